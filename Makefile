@@ -1,0 +1,31 @@
+PYTHON ?= python3
+VENV ?= .venv
+SIZES ?= designs/threshold_detector/sizes.yaml
+CELL = threshold_detector
+NEETRIP = $(VENV)/bin/neetrip
+
+.PHONY: all views update-views test signoff clean
+
+all: views
+
+$(NEETRIP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+views: $(NEETRIP)
+	$(NEETRIP) views $(SIZES)
+
+# the committed views are copies of the built ones, and the sign-off's rebuilt check holds them equal
+update-views: views
+	cp build/views/$(CELL).spice build/views/$(CELL).tcl build/views/$(CELL).lef designs/$(CELL)/
+
+test: $(NEETRIP)
+	$(VENV)/bin/python -m pytest -q
+
+signoff: views
+	signoff run signoff/$(CELL).toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,147 @@
+Design review findings
+======================
+
+The table lists the findings DR-1 to DR-17 of the design review of the threshold detector plan, with the test or run that covers each one in this project. The figures in the failing cases are those of the design review, taken from trial sizings simulated on the schematic and from its cost estimates, not from runs of this project. A row is closed when its covering test or run exists and passes. Beyond the specification loader, the netlist writer and the layout writer nothing is built yet, so every row is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 27 24 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - DR-1
+     - high
+     - At ss_n40c with 20 mV of overdrive at 1 GHz the output never rises, but a missing edge was printed as one period (1.0 ns) and passed the 1.5 ns bound. Windowing each measure to its own cycle also hid any real delay above 0.92 ns.
+     - Each delay is searched in a 3 ns window that opens at its own input crossing, and edges are attributed only when the output rises and falls once per cycle. A missing or misattributed edge, or an output that is not low at rest, prints 3 ns with a flag and is left out of every fit.
+     - tests/test_edges.py holds both cases for the edge attribution in neetrip/edges.py: an output that never rises at 1 GHz reads 3 ns with the flag, and a 1.2 ns edge at 100 MHz reads 1.2 ns. The schematic study uses it. The detector bench's post script that will call it in the sign-off is not built yet.
+     - open
+   * - DR-2
+     - high
+     - A wildcard pending row for the whole specification kept the verdict OPEN while the delay failed at ss_n40c. A later change that pushed the static current over 2 mA at ff_85c would then have passed CI although supply_current had been met.
+     - signoff/pending names every binding row and every fault of the block, with no wildcard under the block's name, and a row is removed in the change that meets it.
+     - The sign-off's lock check, and its rule that a pending row under which nothing fails is an error, on every CI run. signoff/pending names each binding row that still fails, and the area row was removed when the first whole sign-off run passed it.
+     - closed
+   * - DR-3
+     - high
+     - The long_feedback_inverter patch edits sizes.yaml. Writers that refused a sizes file whose recorded netlist hash no longer matched would fail the fault's build, which is no catch, and any edit to the netlist writer would have invalidated every committed sizes file.
+     - The record hashes the size values alone, the writers read any sizes file, and a project test refuses a committed sizes file whose record does not match. Each fault's build reruns ``make views`` with relative paths.
+     - The sign-off's faults check, once the faults are entered in the sign-off configuration, and the project test of the committed sizes file. Neither the fault entries nor that test are built yet.
+     - open
+   * - DR-4
+     - high
+     - At tt_27c the starting design trips 8.6 mV below vth, so a 20 mV overdrive at 100 MHz crosses 373 ps early. The delay model had no offset term and missed by more than its 1.5x tolerance.
+     - The equations predict the systematic offset and add its crossing shift to the delay. The optimiser carries the offset in its objective, the systematic_offset stretch row prints it at every corner, and the datasheet gives the delay against vth and against the trip point.
+     - A test of the predicted systematic offset against the detector bench's DC sweep at one corner, and the systematic_offset row. The equations and the detector bench are not built yet.
+     - open
+   * - DR-5
+     - high
+     - At half width the starting design's offset sigma rose from 2.76 mV to 4.03 mV, still under the 5 mV bound, so the half_input_pair fault would not be caught. A catch needs the sized design at 3.4 mV or more at a sampled corner.
+     - The fault is kept as written and the design is never shrunk to catch it. The catch is predicted from the equations at the sampled corners, and an uncaught fault stays in signoff/pending with its predicted and measured sigma.
+     - The sign-off's faults check and the prediction printed in the size report. The fault entry, the offset bench and the optimiser are not built yet.
+     - open
+   * - DR-6
+     - high
+     - The optimiser confirmed candidates at tt and at the ss and ff extremes only, while the starting design fails at sf_n40c (0.73 ns at 100 MHz and no output at 1 GHz).
+     - Every candidate is simulated on the schematic at all 15 corners, with a 20 % margin held for extraction.
+     - build/size/candidates.csv, which lists all 15 corners for every candidate, and a test on a small stand-in problem. The optimiser and its test are not built yet.
+     - open
+   * - DR-7
+     - high
+     - About 460 ngspice runs of about 10 s each on an extracted netlist of 200 to 400 devices, plus five rebuilds, came to about 117 CPU minutes, which is more than 60 minutes of wall time on two cores.
+     - One detector deck per corner instead of three benches, offset samples at four corners, wide fingers to cut the device count, and a budget measured from the first landing. No row, corner or fault is dropped to fit.
+     - The per-check wall seconds and the whole sign-off's CPU seconds that CI prints, entered in the CI budget table of the README. No sign-off has run on a built layout yet.
+     - open
+   * - DR-8
+     - medium
+     - With the input 20 mV below vth at rest, the ``ddt()`` term of the Verilog-A integrator is zero and its node equation is singular. A gmin shunt lets the node run off, so the model has no first crossing from rest.
+     - The node leaks towards a fitted rest level with a fitted time constant.
+     - A test of the model's operating point at rest and of its first-crossing delay against the extracted netlist. The Verilog-A writer is not built yet.
+     - open
+   * - DR-9
+     - medium
+     - 200 mismatch samples at 15 corners and the full delay grid at 15 corners on the extracted netlist came to about 5.5 CPU hours for the datasheet run.
+     - 40 samples at 15 corners, the V-I converter alone at tt_27c only, and the full delay grid at tt_27c and the two worst corners. The datasheet is a target of its own and carries the hash of its sizes.
+     - The recorded time of the datasheet run. The datasheet writer is not built yet.
+     - open
+   * - DR-10
+     - medium
+     - The characterisation tables stopped at 0.6 V of source-to-bulk voltage, while the PMOS follower works near 0.85 V. The missing body effect is about 57 mV of threshold, or 23 % of the 250 mV parking distance.
+     - Source-to-bulk points at 0, 0.25, 0.5, 0.75 and 1.0 V.
+     - A test of one table point at 0.85 V of body bias against a direct simulation. The characterisation is not built yet.
+     - open
+   * - DR-11
+     - medium
+     - The flat netlist can neither separate the V-I output impedance from the comparator input nor break the loop for Tian's method. In a parked state the feedback inverter is saturated and the loop gain is below one, so a phase margin taken there finds no crossing.
+     - The tool's own benches use a netlist with each stage as a subcircuit and split nets. The probe point and the impedance states are set by DR-14 and DR-15.
+     - The input impedance and stability benches and their hand-calculation checks. Neither bench is built yet.
+     - open
+   * - DR-12
+     - medium
+     - The 4 mm trace adds about 1.25 pF and 0.5 nH, so the driver sees 3.75 pF behind 1.5 nH instead of 2.5 pF. A lossless 1 nH into 2.5 pF also stopped a transient with "timestep too small".
+     - The trace is a lumped RLC ladder of at least four sections with the skin-depth resistance at 1 GHz (about 1.3 ohm over 4 mm).
+     - tests/test_load.py compares the four-section ladder with the microstrip worked out on paper (0.311 pF/mm, 0.127 nH/mm and 1.33 ohm over 4 mm, so 3.75 pF behind 1.5 nH in all). The schematic study drives this ladder. The sign-off benches that will carry it are not built yet.
+     - closed
+   * - DR-13
+     - high
+     - The plan's offset remedy (a comparator switching point that tracks vbias) gave -17.1 to -7.7 mV over the corners, or +2.3 to +25.3 mV and no trip at sf_n40c once re-ratioed at tt_27c, and the offset moved from +21.7 mV at 0.6 V to -15.1 mV at 1.0 V of common mode. A hard 3 mV limit was therefore infeasible, and the equation left out the first driver stage's switching point.
+     - No remedy is named until one holds at 15 corners and three common modes. The offset is an objective term instead of a constraint, and the equation carries both switching points.
+     - The systematic_offset row at every corner, and a test of the equation's prediction against the detector bench's DC sweep at three corners. The equations and the detector bench are not built yet.
+     - open
+   * - DR-14
+     - high
+     - With the resistive feedback the comparator's input impedance (0.77 to 2.7 kohm) came close to the V-I output impedance (0.95 to 17 kohm), a ratio from 0.46 at ff_85c at the trip point to 10.3 at ss_n40c at rest. The plan applied the ratio outside the dead band only, so this would have passed.
+     - The ratio of ten holds at rest and at the trip point, at every corner, up to 1 GHz, as a constraint of the optimiser. More chain gain is the lever.
+     - The input impedance bench in both states at every corner, and a hand calculation of the feedback-limited input impedance at one point. Neither is built yet, and neetrip:design:impedance_ratio stays in signoff/pending until the ratio is met.
+     - open
+   * - DR-15
+     - high
+     - At the trip point the followers carry at most 0.5 nA, so a phase margin taken on the follower loop passes by default while the active loop through the feedback inverter and the always-on device goes unmeasured. The input impedance peaked 1.3 to 2.4 times at 3 to 6 GHz.
+     - Tian's probe at the input node, at rest, at the trip point and 100 mV either side, at every corner, with a phase margin of at least 60 degrees.
+     - The stability bench, and a check of one phase margin against the overshoot of a step response. Neither is built yet, and neetrip:design:phase_margin stays in signoff/pending until the margin is met.
+     - open
+   * - DR-16
+     - medium
+     - At sf_n40c a 10 mV shift of the first driver stage's switching point moved the trip point by 2.6 mV (0.2 mV at tt_27c), so dividing the comparator's spread by the V-I open-circuit gain under-predicts it about 2.6 times. The offset corners of CI had left sf_n40c out.
+     - Each switching point is referred to the input through its own trip sensitivity, and sf_n40c is one of the sampled corners.
+     - The offset_sigma row at tt_27c, ss_n40c, sf_n40c and ff_85c, which the locked limits file names, and the predicted sigma against it. The offset bench and the equations are not built yet.
+     - open
+   * - DR-17
+     - medium
+     - The long_feedback_inverter patch itself works (a 0.6 um feedback inverter gave no output edge within 4.5 ns at three corners), but while the clean design fails the delay row at sf_n40c the fault cannot turn a passing item into a failing one, and a fault row cannot stand at a release.
+     - sf_n40c is closed by the design and not listed as pending.
+     - The sign-off's faults check once the delay row passes at every corner. On the schematic the trial sizes give 0.697 ns and 203 ps at sf_n40c (study/common_mode.md). The detector bench, the extracted figures and the fault entry are not built yet.
+     - open
+
+Second review cases
+-------------------
+
+Three cases came from a second reading of the plan and the specification. Each was simulated on the schematic of the trial sizes with ``neetrip study``, whose reports are study/common_mode.md (15 corners at 0.6, 0.9 and 1.0 V of common mode, no mismatch) and study/mismatch.md (8 fixed seeds at tt_27c, ss_n40c and sf_n40c, at 0.9 V). A flagged transient reads 3 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 34 20 6
+
+   * - Case
+     - What was claimed
+     - What the simulation showed
+     - Row in signoff/pending
+     - Status
+   * - 1
+     - The port promises 0.6 V to 1.0 V of common mode, but every bench runs at 0.9 V, and at 0.6 V the V-I converter's NMOS inputs are barely on, so the block cannot follow.
+     - It holds. At 0.6 V every one of the 15 corners gives no output edge for a 20 mV overdrive, with the trip point 10.3 to 68.9 mV above vth. At 1.0 V ss_n40c, ff_27c and ff_85c give no edge and sf_27c reads 401 ps of dispersion. At 0.9 V every corner passes. The input stage needs a redesign that conducts at 0.6 V, and a project check must gate delay, dispersion and toggling at 0.6 V and 1.0 V.
+     - neetrip:design:common_mode_range, neetrip:benches:common_mode
+     - open
+   * - 2
+     - Delay and dispersion are judged without mismatch only, and an offset of one sigma moves the 20 mV crossing by about 190 ps at 100 MHz.
+     - It holds, and more strongly than claimed. Without mismatch the trial design trips 1.9 to 9.6 mV below vth at 14 of the 15 corners at 0.9 V (3.2 mV above it at fs_85c), and that systematic offset is what lets the slow corners answer 20 mV. A sample whose mismatch brings the trip point near vth gives no output at 1 GHz and 20 mV: 3 of 8 seeds at ss_n40c and 2 of 8 at sf_n40c, while tt_27c passes all 8 (largest dispersion 196 ps). The comparator is too slow at the cold slow corners for a true 20 mV overdrive at 1 GHz.
+     - neetrip:design:delay_under_mismatch, neetrip:benches:delay_under_mismatch
+     - open
+   * - 3
+     - The supply current is taken 100 mV from the threshold, while at the idle input (20 mV below vth) the driver's first stages can draw crowbar current.
+     - The mechanism is there but small in this design. At 0.9 V the idle and the 20 mV-above currents are at most 1.614 mA (ff_85c), under the 1.710 mA taken 100 mV above vth. At 1.0 V and sf_n40c the idle current (0.134 mA) exceeds both 100 mV figures (0.071 mA and 0.070 mA). The rule stands: the detector bench reports the current at all four inputs and the row takes the largest.
+     - neetrip:benches:idle_current
+     - not built yet

@@ -1,0 +1,88 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import circuit
+from .errors import ToolError
+
+
+def views(args):
+    from . import layout, magic
+
+    sizes_path = Path(args.sizes)
+    _, devices = circuit.load_sizes(sizes_path)
+    out = Path(args.out)
+    gds_dir = Path(args.gds)
+    out.mkdir(parents=True, exist_ok=True)
+    gds_dir.mkdir(parents=True, exist_ok=True)
+
+    netlist = out / f"{circuit.CELL}.spice"
+    netlist.write_text(circuit.write_netlist(sizes_path, devices))
+
+    script = out / f"{circuit.CELL}.tcl"
+    gds = gds_dir / f"{circuit.CELL}.gds"
+    lef = out / f"{circuit.CELL}.lef"
+    script.write_text(layout.layout_script(devices, sizes_path))
+    magic.run_script(script, gds=gds, lef=lef, workdir=Path(args.work))
+    for path in (netlist, script, gds, lef):
+        print(f"wrote {path}")
+
+
+def seed_list(text):
+    if text in ("", "none"):
+        return [None]
+    if "-" in text:
+        first, last = (int(word) for word in text.split("-"))
+        return list(range(first, last + 1))
+    return [int(word) for word in text.split(",")]
+
+
+def study(args):
+    from . import spec as specification, study as runs
+
+    spec = specification.load_spec(args.spec)
+    corners = spec.corners if args.corners == "all" else [spec.corner(name) for name in args.corners.split(",")]
+    vcms = [float(word) for word in args.vcm.split(",")]
+    points = runs.run(spec, args.sizes, corners, vcms, seed_list(args.seeds), args.work, workers=args.jobs)
+    command = "neetrip study " + " ".join(args.words)
+    text = runs.report(points, command)
+    if args.report:
+        Path(args.report).write_text(text)
+        print(f"wrote {args.report}")
+    print(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="neetrip", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("views", help="write the netlist, the Magic script, the GDS and the LEF of a sizes file")
+    command.add_argument("sizes")
+    command.add_argument("--out", default="build/views")
+    command.add_argument("--gds", default="build/gds")
+    command.add_argument("--work", default="build/magic")
+    command.set_defaults(run=views)
+
+    command = commands.add_parser("study", help="run the detector on the schematic at chosen corners, common modes and seeds")
+    command.add_argument("spec")
+    command.add_argument("--sizes", default="designs/threshold_detector/sizes.yaml")
+    command.add_argument("--corners", default="all")
+    command.add_argument("--vcm", default="0.9")
+    command.add_argument("--seeds", default="none", help="none, a list 1,2,3 or a range 1-8")
+    command.add_argument("--jobs", type=int, default=None)
+    command.add_argument("--work", default="build/study")
+    command.add_argument("--report", default=None)
+    command.set_defaults(run=study)
+
+    args = parser.parse_args(argv)
+    args.words = list(argv if argv is not None else sys.argv[1:])
+    try:
+        args.run(args)
+    except (circuit.SizesError, ToolError, OSError, ValueError, KeyError) as error:
+        print(f"neetrip: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,103 @@
+"""Batch ngspice runs, one folder and one thread each, on any concurrent.futures executor."""
+
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+import math
+import os
+from pathlib import Path
+import re
+import shutil
+import subprocess
+
+from .errors import ToolError
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|no such|unknown|singular matrix|timestep too small",
+                   re.IGNORECASE)
+
+
+@dataclass(frozen=True)
+class Job:
+    name: str
+    folder: Path
+    deck: str
+
+
+@dataclass
+class Result:
+    name: str
+    folder: Path
+    figures: dict
+    log: str
+
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ToolError("PDK_ROOT is not set")
+    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise ToolError(f"the kit's combined models are missing: {library}")
+    return library
+
+
+def ngspice():
+    path = shutil.which("ngspice")
+    if not path:
+        raise ToolError("ngspice is not on PATH")
+    return path
+
+
+def parse_figures(text, source):
+    """Every 'name = number' line; a figure that ngspice could not measure is an error."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise ToolError(f"{source}: {name} was not measured ({value})") from None
+        if not math.isfinite(number):
+            raise ToolError(f"{source}: {name} is {value}")
+        figures[name] = number
+    return figures
+
+
+def run_job(job):
+    folder = Path(job.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(job.deck)
+    process = subprocess.run([ngspice(), "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                             stdin=subprocess.DEVNULL)
+    log = process.stdout + process.stderr
+    (folder / "run.txt").write_text(log)
+    if process.returncode != 0:
+        raise ToolError(f"{job.name}: ngspice exited with {process.returncode}, see {folder / 'run.txt'}")
+    errors = [line for line in log.splitlines() if ERROR.search(line)]
+    if errors:
+        raise ToolError(f"{job.name}: ngspice reported {errors[0].strip()!r}, see {folder / 'run.txt'}")
+    return Result(job.name, folder, parse_figures(process.stdout, job.name), log)
+
+
+def run_all(jobs, executor=None, workers=None, progress=print):
+    """Runs the jobs side by side; the first failure stops the whole set."""
+    ngspice()
+    own = executor is None
+    if own:
+        executor = ProcessPoolExecutor(max_workers=workers or max(1, (os.cpu_count() or 2) // 2))
+    try:
+        futures = [executor.submit(run_job, job) for job in jobs]
+        results = []
+        for index, future in enumerate(futures):
+            results.append(future.result())
+            if progress:
+                progress(f"  {index + 1}/{len(futures)} {jobs[index].name}")
+        return results
+    finally:
+        if own:
+            executor.shutdown(cancel_futures=True)

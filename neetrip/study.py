@@ -1,0 +1,173 @@
+"""Schematic runs of the detector away from the sign-off's conditions: other common modes and mismatch."""
+
+from dataclasses import dataclass, field
+import math
+from pathlib import Path
+
+import jinja2
+
+from . import circuit, edges, load, simulate
+from .errors import ToolError
+
+TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("neetrip", "templates"),
+                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+START = 0.2e-9
+STEP = 5e-12
+AMPLITUDES_MV = (40, 70, 120, 220)
+
+
+@dataclass(frozen=True)
+class Transient:
+    name: str
+    amplitude: float
+    frequency: float
+    cycles: int
+    toggle: bool = False
+
+    @property
+    def stop(self):
+        return START + self.cycles / self.frequency + 3e-9
+
+
+@dataclass
+class Point:
+    corner: str
+    vcm: float
+    seed: object
+    figures: dict = field(default_factory=dict)
+
+
+def transients(spec, overdrives_mv=None, frequencies_mhz=None):
+    """Delay transients (three cycles at the frequencies named in the conditions) and the toggle transients."""
+    conditions = spec.conditions
+    vth_step = conditions.threshold_above_common_mode_mv * 1e-3
+    overdrives = overdrives_mv or conditions.overdrives_mv
+    frequencies = frequencies_mhz or conditions.frequencies_mhz
+    cases = []
+    for overdrive in overdrives:
+        for frequency in frequencies:
+            cycles = 3 if frequency in conditions.delay.third_cycle_mhz else 1
+            cases.append(Transient(f"delay_{overdrive:g}mv_{frequency:g}mhz", vth_step + overdrive * 1e-3,
+                                   frequency * 1e6, cycles))
+    toggle = conditions.toggle
+    for frequency in toggle.frequencies_mhz:
+        cases.append(Transient(f"toggle_{frequency:g}mhz", vth_step + toggle.past_threshold_mv * 1e-3,
+                               frequency * 1e6, toggle.settle_periods + toggle.periods + 1, toggle=True))
+    return cases
+
+
+def render(spec, corner, netlist, vcm, seed, cases, title):
+    conditions = spec.conditions
+    vth = vcm + conditions.threshold_above_common_mode_mv * 1e-3
+    static = []
+    for offset_mv in conditions.static_current.vin_from_vth_mv:
+        side = "below" if offset_mv < 0 else "above"
+        static.append({"name": f"i_{side}_{abs(offset_mv):g}mv", "vin": f"{vth + offset_mv * 1e-3:.6f}"})
+    coarse = conditions.offset_sweep.coarse_step_mv * 1e-3
+    fine = conditions.offset_sweep.fine_step_mv * 1e-3
+    low, high = vth - 0.1, vth + 0.1
+    sweeps = [
+        {"name": "rising", "start": f"{low:.4f}", "stop": f"{high:.4f}", "coarse": f"{coarse:g}",
+         "coarse_abs": f"{coarse:g}", "fine": f"{fine:g}"},
+        {"name": "falling", "start": f"{high:.4f}", "stop": f"{low:.4f}", "coarse": f"{-coarse:g}",
+         "coarse_abs": f"{coarse:g}", "fine": f"{-fine:g}"},
+    ]
+    section = corner.process + ("_mm" if seed is not None else "")
+    return TEMPLATES.get_template("detector_schematic.sp.j2").render(
+        title=title, library=simulate.kit_library(), section=section, seed=seed, temp=corner.temp,
+        vdd=corner.vdd, netlist=Path(netlist).resolve(), vth=f"{vth:.6f}", vcm=f"{vcm:.4f}", start=f"{START:g}",
+        load=load.spice_lines(load.ladder(spec.load)), static=static, sweeps=sweeps, half=corner.vdd / 2,
+        transients=[{"name": case.name, "amplitude": f"{case.amplitude:.4f}", "frequency": f"{case.frequency:g}",
+                     "stop": f"{case.stop:.4g}"} for case in cases],
+        step=f"{STEP:g}")
+
+
+def measure(spec, corner, point, result, cases):
+    vth = point.vcm + spec.conditions.threshold_above_common_mode_mv * 1e-3
+    vdd = corner.vdd
+    figures = dict(result.figures)
+    trip = (figures.pop("trip_rising") + figures.pop("trip_falling")) / 2
+    figures["offset_mv"] = (trip - vth) * 1e3
+    delays_20mv, every_delay, flags = [], [], []
+    for case in cases:
+        wave = edges.read_wrdata(result.folder / f"{case.name}.txt", ["v(vin)", "v(load)"])
+        if case.toggle:
+            figures[case.name] = edges.toggles(wave["time"], wave["v(vin)"], wave["v(load)"], vth, vdd,
+                                               spec.conditions.toggle.periods)
+            continue
+        delays = edges.transient_delays(wave["time"], wave["v(vin)"], wave["v(load)"], vth, vdd, case.cycles,
+                                        window=spec.conditions.delay.window_ns * 1e-9)
+        if case.cycles > 1:
+            judged = [delays.delays[0], delays.delays[-1]]
+        else:
+            judged = delays.delays[:1]
+        figures[case.name + "_ns"] = max(judged) * 1e9
+        every_delay += judged
+        flags.append(delays.flag)
+        if case.name.startswith("delay_20mv"):
+            delays_20mv += judged
+    figures["delay_20mv_ns"] = max(delays_20mv) * 1e9
+    figures["dispersion_ps"] = edges.dispersion(every_delay) * 1e12
+    figures["flagged"] = int(any(flags))
+    figures["static_current_ma"] = max(value for name, value in figures.items() if name.startswith("i_"))
+    point.figures = figures
+    return point
+
+
+def run(spec, sizes_path, corners, vcms, seeds, folder, cases=None, executor=None, workers=None):
+    """One ngspice run per corner, common mode and seed (None for no mismatch)."""
+    _, devices = circuit.load_sizes(sizes_path)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{circuit.CELL}.spice"
+    netlist.write_text(circuit.write_netlist(sizes_path, devices, generator="neetrip study"))
+    cases = cases or transients(spec)
+    jobs, points = [], []
+    for corner in corners:
+        for vcm in vcms:
+            for seed in seeds:
+                tag = f"{corner.name}_cm{round(vcm * 1000)}" + ("" if seed is None else f"_seed{seed}")
+                title = f"detector on the schematic, {tag}, written by neetrip study"
+                jobs.append(simulate.Job(tag, folder / tag, render(spec, corner, netlist, vcm, seed, cases, title)))
+                points.append(Point(corner.name, vcm, seed))
+    results = simulate.run_all(jobs, executor=executor, workers=workers)
+    by_name = {corner.name: corner for corner in corners}
+    return [measure(spec, by_name[point.corner], point, result, cases) for point, result in zip(points, results)]
+
+
+def sigma(values):
+    if len(values) < 2:
+        raise ToolError("a sigma needs at least two samples")
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+COLUMNS = [
+    ("corner", "corner", "{}"),
+    ("vcm", "common mode (V)", "{:.2f}"),
+    ("seed", "seed", "{}"),
+    ("delay_20mv_ns", "delay at 20 mV (ns)", "{:.3f}"),
+    ("dispersion_ps", "dispersion (ps)", "{:.0f}"),
+    ("offset_mv", "trip less vth (mV)", "{:+.2f}"),
+    ("i_below_100mv", "current 100 mV below vth (mA)", "{:.3f}"),
+    ("i_below_20mv", "current at idle, 20 mV below vth (mA)", "{:.3f}"),
+    ("i_above_20mv", "current 20 mV above vth (mA)", "{:.3f}"),
+    ("i_above_100mv", "current 100 mV above vth (mA)", "{:.3f}"),
+    ("toggle_500mhz", "toggle 500 MHz", "{:.0f}"),
+    ("toggle_1000mhz", "toggle 1 GHz", "{:.0f}"),
+    ("flagged", "flagged transient", "{:.0f}"),
+]
+
+
+def report(points, command):
+    lines = [f"Generated by `{command}` on the schematic netlist. Delays are at the load capacitor, "
+             "and a flagged transient reads 3 ns.", ""]
+    lines.append("| " + " | ".join(title for _, title, _ in COLUMNS) + " |")
+    lines.append("|" + "---|" * len(COLUMNS))
+    for point in points:
+        cells = []
+        for key, _, form in COLUMNS:
+            value = getattr(point, key) if key in ("corner", "vcm", "seed") else point.figures[key]
+            cells.append("none" if value is None else form.format(value))
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,2 @@
+cell: threshold_detector
+devices: {mp_tail: [w: 1

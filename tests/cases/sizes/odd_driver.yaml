@@ -1,0 +1,3 @@
+cell: threshold_detector
+driver_stages: 5
+devices: {}

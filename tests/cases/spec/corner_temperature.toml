@@ -1,0 +1,3 @@
+[[corner]]
+name = "ss_85c"
+temp = 90

@@ -1,0 +1,2 @@
+corners:
+  - {name: ff_27c, vdd: 1.62}

@@ -1,0 +1,2 @@
+kit: sky130
+kit: sky130

@@ -1,0 +1,2 @@
+corners:
+  - {name: tt_125c, process: tt, vdd: 1.8, temp: 125}

@@ -1,0 +1,2 @@
+rows:
+  - {name: offset_sigma, samples: 39}

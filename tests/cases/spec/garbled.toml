@@ -1,0 +1,5 @@
+kind = "analog"
+
+[[spec]
+name = "area"
+max = 5000

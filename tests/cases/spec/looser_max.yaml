@@ -1,0 +1,2 @@
+rows:
+  - {name: delay_20mv, max: 1.6}

@@ -1,0 +1,2 @@
+corners:
+  - {name: ss_85c, temp: 90}

@@ -1,0 +1,2 @@
+corners:
+  - {name: sf_n40c, drop: true}

@@ -1,0 +1,2 @@
+rows:
+  - {name: dispersion, drop: true}

@@ -1,0 +1,2 @@
+rows:
+  - {name: area, remove: [max]}

@@ -1,0 +1,2 @@
+- cell: threshold_detector
+- kit: sky130

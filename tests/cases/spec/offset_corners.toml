@@ -1,0 +1,3 @@
+[[spec]]
+name = "offset_sigma"
+corners = ["tt_27c", "ss_n40c", "ff_85c"]

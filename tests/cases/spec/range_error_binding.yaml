@@ -1,0 +1,2 @@
+rows:
+  - {name: range_error, stretch: false}

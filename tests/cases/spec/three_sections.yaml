@@ -1,0 +1,3 @@
+load:
+  trace:
+    sections: 3

@@ -1,0 +1,2 @@
+rows:
+  - {name: systematic_offset, min: -2.5}

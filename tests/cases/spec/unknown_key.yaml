@@ -1,0 +1,1 @@
+supply_v: 1.8

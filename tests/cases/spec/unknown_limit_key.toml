@@ -1,0 +1,3 @@
+[[spec]]
+name = "area"
+typ = 4000

@@ -1,0 +1,2 @@
+rows:
+  - {name: delay_20mv, typ: 1.0}

@@ -1,0 +1,87 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from neetrip import simulate, spec as specification, study
+from neetrip.errors import ToolError
+
+SPEC = specification.load_spec("specs/threshold_detector.yaml")
+SIZES = "designs/threshold_detector/sizes.yaml"
+
+
+def test_transients_follow_the_conditions():
+    cases = study.transients(SPEC)
+    delays = [case for case in cases if not case.toggle]
+    assert len(delays) == 12
+    assert {case.cycles for case in delays if case.frequency == 1e8} == {1}
+    assert {case.cycles for case in delays if case.frequency > 1e8} == {3}
+    twenty = next(case for case in delays if case.name == "delay_20mv_100mhz")
+    assert twenty.amplitude == pytest.approx(0.04)
+    toggle = next(case for case in cases if case.name == "toggle_500mhz")
+    assert toggle.amplitude == pytest.approx(0.07)
+    assert toggle.cycles >= SPEC.conditions.toggle.periods + 2
+
+
+def test_deck_names_its_section_seed_and_load(tmp_path):
+    corner = SPEC.corner("ss_n40c")
+    deck = study.render(SPEC, corner, tmp_path / "cell.spice", 0.6, 7, study.transients(SPEC), "a title")
+    lines = deck.splitlines()
+    assert lines[0] == "* a title"
+    assert lines[1].endswith("sky130.lib.spice ss_mm")
+    assert lines.index(".option seed=7") < lines.index(".temp -40")
+    assert "Vth vth 0 0.620000" in lines
+    assert "Cswitch load 0 2.5e-12" in lines
+    assert deck.count("\ntran ") == 14
+    assert "let i_below_20mv = -i(vdd) * 1e3" in deck
+
+
+def test_deck_without_seed_has_no_mismatch(tmp_path):
+    deck = study.render(SPEC, SPEC.corner("tt_27c"), tmp_path / "cell.spice", 0.9, None, [], "t")
+    assert deck.splitlines()[1].endswith(" tt")
+    assert ".option seed" not in deck
+
+
+def test_figures_are_parsed_and_a_failed_measure_is_refused():
+    assert simulate.parse_figures("trip_rising = 9.1e-01\nnoise line\n", "run") == {"trip_rising": 0.91}
+    with pytest.raises(ToolError, match="not measured"):
+        simulate.parse_figures("trip_rising = failed\n", "run")
+    with pytest.raises(ToolError, match="nan"):
+        simulate.parse_figures("trip_rising = nan\n", "run")
+
+
+def test_sigma_needs_two_samples():
+    assert study.sigma([1.0, 3.0]) == pytest.approx(np.sqrt(2))
+    with pytest.raises(ToolError):
+        study.sigma([1.0])
+
+
+def test_missing_ngspice_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(shutil, "which", lambda name: None)
+    with pytest.raises(ToolError, match="ngspice is not on PATH"):
+        simulate.run_job(simulate.Job("x", tmp_path, "* t\n.end\n"))
+
+
+def test_unknown_kit_section_fails(tmp_path):
+    deck = f"* nokit\n.lib {simulate.kit_library()} nokit\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nquit\n.endc\n.end\n"
+    with pytest.raises(ToolError):
+        simulate.run_job(simulate.Job("nokit", tmp_path, deck))
+
+
+def test_delay_agrees_with_ngspice_measure(tmp_path):
+    # the delay from the waveform against ngspice's own measure of the same transient
+    case = study.Transient("delay_20mv_100mhz", 0.04, 1e8, 1)
+    corner = SPEC.corner("tt_27c")
+    netlist = tmp_path / "cell.spice"
+    from neetrip import circuit
+    _, devices = circuit.load_sizes(SIZES)
+    netlist.write_text(circuit.write_netlist(SIZES, devices))
+    deck = study.render(SPEC, corner, netlist, 0.9, None, [case], "cross-check")
+    deck = deck.replace("wrdata delay_20mv_100mhz.txt v(vin) v(load)\n",
+                        "wrdata delay_20mv_100mhz.txt v(vin) v(load)\n"
+                        "meas tran check trig v(vin) val=0.92 rise=1 targ v(load) val=0.9 rise=1\n"
+                        "print check\n")
+    result = simulate.run_job(simulate.Job("check", tmp_path / "run", deck))
+    point = study.measure(SPEC, corner, study.Point("tt_27c", 0.9, None), result, [case])
+    assert point.figures["delay_20mv_ns"] == pytest.approx(result.figures["check"] * 1e9, abs=0.002)
+    assert 0.1 < point.figures["delay_20mv_ns"] < 1.5
