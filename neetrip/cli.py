@@ -44,7 +44,7 @@ def study(args):
     corners = spec.corners if args.corners == "all" else [spec.corner(name) for name in args.corners.split(",")]
     vcms = [float(word) for word in args.vcm.split(",")]
     points = runs.run(spec, args.sizes, corners, vcms, seed_list(args.seeds), args.work, workers=args.jobs)
-    command = "neetrip study " + " ".join(args.words)
+    command = "neetrip " + " ".join(args.words)
     text = runs.report(points, command)
     if args.report:
         Path(args.report).write_text(text)
