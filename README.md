@@ -12,6 +12,10 @@ The cell is drawn flat and contains three stages.
 
 Only `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` are used, at vdd = 1.8 V. The schematic is a flat SPICE netlist with one line per device giving the total width and the finger count.
 
+The threshold drives the inverter that sets vbias, and the signal drives the inverter whose current goes to the comparator. With the signal on the bias inverter the tails would have to move before the output current could, which the starting designs found slower and more dispersive. The always-on feedback pair (an nfet of 0.42/0.3 um with its gate at vdd beside a pfet of 1/0.15 um with its gate at vss) holds the comparator input at the feedback inverter's switching point at rest, so a small overdrive does not have to slew that node off a follower's conduction edge. The pfet carries the current where the nfet alone is nearly off (fs corners).
+
+The trial sizes in designs/threshold_detector/sizes.yaml were chosen without the optimiser. The V-I converter and the comparator follow the fourth trial sizing that the design started from (tails of 128 um, PMOS inputs of 48 and 52 um in 4 um fingers, NMOS inputs of 16 um, a feedback inverter of 8/4 um and followers of 4/2 um, PMOS/NMOS). The driver has six stages from 4/2 um to 160/72 um. With a last stage of 360/160 um, a `neetrip study` run at ff_n40c saw the load swing from -1.3 V to 2.4 V and cross vdd/2 twice on each rising edge, so the weaker stage, whose output resistance damps the 1.5 nH and 3.75 pF load, was kept.
+
 | Port | Direction | Function |
 |---|---|---|
 | vin | input | signal, common mode 0.6 V to 1.0 V (0.9 V in every testbench) |
@@ -39,6 +43,14 @@ make test
 
 SIZES selects another sizes file, and PYTHON selects the interpreter that the virtual environment is made from.
 
+`neetrip study SPEC` runs the detector on the schematic at chosen corners (`--corners`), common modes (`--vcm 0.6,0.9,1.0`) and mismatch seeds (`--seeds 1-8`), one ngspice run with one thread per point, and writes a Markdown table (`--report`). The reports in study/ were made this way and name their command. Delays are taken at the load capacitor with the 3 ns window and the edge attribution of neetrip/edges.py, and a transient whose output misses or adds an edge reads 3 ns with a flag.
+
+## Layout
+
+The layout writer (neetrip/layout.py) emits designs/threshold_detector/threshold_detector.tcl, which Magic runs to write the GDS and the LEF. A first Magic pass draws each distinct device with the PDK's generator and the writer reads the drawn rectangles, so every wire is computed from generated geometry, and the script stops if a generator later draws a different outline. The PMOS row sits in one n-well above the NMOS row, the columns run from the V-I tails to the last driver stage, and the driver is nearest the out pin. Source and drain fingers are joined on metal2, gates on metal1, and each net has one metal3 vertical per column. A p-tap ring around the cell and an n-tap ring around the n-well are strapped on li1 and metal1 and tied to vss and vdd. The ports are labelled on metal3 at the cell edge.
+
+The common-centroid input pair with dummies and the guard-ring check are not built yet and stand in signoff/pending.
+
 The Python packages (numpy, scipy, jinja2, pyyaml and pytest) come from PyPI. Everything else is the machine's: ngspice, Magic, Netgen, KLayout, OpenVAF, the sky130A PDK under PDK_ROOT and `signoff`.
 
 ## Sign-off
@@ -57,12 +69,16 @@ The rows, bounds and corners are locked in signoff/threshold_detector.limits.tom
 
 | Row | Bound | Worst figure | Corner | Run |
 |---|---|---|---|---|
-| delay_20mv | at most 1.5 ns | not measured yet | | |
-| dispersion | at most 400 ps | not measured yet | | |
-| offset_sigma | at most 5 mV | not measured yet | | |
-| supply_current | at most 2 mA | not measured yet | | |
-| toggle_500mhz | 1 | not measured yet | | |
-| area | at most 5000 um2 | not measured yet | | |
+| delay_20mv | at most 1.5 ns | not measured, the detector bench is not built yet | | |
+| dispersion | at most 400 ps | not measured, the detector bench is not built yet | | |
+| offset_sigma | at most 5 mV | not measured, the offset bench is not built yet | | |
+| supply_current | at most 2 mA | not measured, the detector bench is not built yet | | |
+| toggle_500mhz | 1 | not measured, the detector bench is not built yet | | |
+| area | at most 5000 um2 | 1768.9 um2 | | CI run of commit 44b26db on a clean clone |
+
+The extracted cell holds 190 transistors, one per finger, as `signoff extract` writes it.
+
+The same rows were simulated on the schematic (not the extracted cell) with `neetrip study` at 0.9 V of common mode, in study/common_mode.md. There the worst delay at 20 mV is 0.867 ns (ss_n40c), the worst dispersion 324 ps (fs_85c), the largest static current 1.710 mA (ff_85c, 100 mV above vth), and both toggle figures are 1 at every corner. These are no sign-off figures, and the same report shows the failures at 0.6 V and 1.0 V that signoff/pending lists.
 
 ## CI budget
 
@@ -70,15 +86,19 @@ CI runs `bash .ci/run` in a fresh clone and must end within 60 minutes on two co
 
 The checks run side by side, so report.json records wall seconds for each check and CI measures CPU seconds for the whole sign-off only.
 
+The table comes from the CI run of commit 44b26db on a clean clone with 8 cores. No bench runs yet, so these times do not yet include the detector and offset benches that dominate the budget.
+
 | Check | Wall seconds | CPU seconds |
 |---|---|---|
-| lock | not measured yet | not recorded per check |
-| drc | not measured yet | not recorded per check |
-| lvs | not measured yet | not recorded per check |
-| pex | not measured yet | not recorded per check |
-| lef | not measured yet | not recorded per check |
-| spec | not measured yet | not recorded per check |
-| rebuilt | not measured yet | not recorded per check |
-| goals | not measured yet | not recorded per check |
-| faults | not measured yet | not recorded per check |
-| whole sign-off | not measured yet | not measured yet |
+| lock | 0.1 | not recorded per check |
+| drc | 7.4 | not recorded per check |
+| lvs | 2.5 | not recorded per check |
+| pex | 7.2 | not recorded per check |
+| lef | 0.3 | not recorded per check |
+| spec | 0.0 (no bench yet) | not recorded per check |
+| rebuilt | 0.3 | not recorded per check |
+| goals | 0.0 (no goal) | not recorded per check |
+| faults | 11.7 | not recorded per check |
+| whole sign-off | 20 | 40 |
+
+The whole CI run took 77 s: 32 s to install, 22 s of tests, 3 s to build the views and 20 s of sign-off.
