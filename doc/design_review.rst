@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table lists the findings DR-1 to DR-17 of the design review of the threshold detector plan, with the test or run that covers each one in this project. The figures in the failing cases are those of the design review, taken from trial sizings simulated on the schematic and from its cost estimates, not from runs of this project. A row is closed when its covering test or run exists and passes. Beyond the specification loader, the netlist writer and the layout writer nothing is built yet, so every row is open.
+The table lists the findings DR-1 to DR-17 of the design review of the threshold detector plan, with the test or run that covers each one in this project. The figures in the failing cases are those of the design review, taken from trial sizings simulated on the schematic and from its cost estimates, not from runs of this project. A row is closed when its covering test or run exists and passes. The specification loader, the netlist and layout writers, the load ladder, the edge attribution and the schematic study are built. The sign-off benches, the equations and the optimiser are not, so most rows are open.
 
 .. list-table::
    :header-rows: 1
@@ -87,13 +87,13 @@ The table lists the findings DR-1 to DR-17 of the design review of the threshold
      - closed
    * - DR-13
      - high
-     - The plan's offset remedy (a comparator switching point that tracks vbias) gave -17.1 to -7.7 mV over the corners, or +2.3 to +25.3 mV and no trip at sf_n40c once re-ratioed at tt_27c, and the offset moved from +21.7 mV at 0.6 V to -15.1 mV at 1.0 V of common mode. A hard 3 mV limit was therefore infeasible, and the equation left out the first driver stage's switching point.
+     - The first offset remedy (a comparator switching point that tracks vbias) gave -17.1 to -7.7 mV over the corners, or +2.3 to +25.3 mV and no trip at sf_n40c once re-ratioed at tt_27c, and the offset moved from +21.7 mV at 0.6 V to -15.1 mV at 1.0 V of common mode. A hard 3 mV limit was therefore infeasible, and the equation left out the first driver stage's switching point.
      - No remedy is named until one holds at 15 corners and three common modes. The offset is an objective term instead of a constraint, and the equation carries both switching points.
      - The systematic_offset row at every corner, and a test of the equation's prediction against the detector bench's DC sweep at three corners. The equations and the detector bench are not built yet.
      - open
    * - DR-14
      - high
-     - With the resistive feedback the comparator's input impedance (0.77 to 2.7 kohm) came close to the V-I output impedance (0.95 to 17 kohm), a ratio from 0.46 at ff_85c at the trip point to 10.3 at ss_n40c at rest. The plan applied the ratio outside the dead band only, so this would have passed.
+     - With the resistive feedback the comparator's input impedance (0.77 to 2.7 kohm) came close to the V-I output impedance (0.95 to 17 kohm), a ratio from 0.46 at ff_85c at the trip point to 10.3 at ss_n40c at rest. The ratio had been applied outside the dead band only, so this would have passed.
      - The ratio of ten holds at rest and at the trip point, at every corner, up to 1 GHz, as a constraint of the optimiser. More chain gain is the lever.
      - The input impedance bench in both states at every corner, and a hand calculation of the feedback-limited input impedance at one point. Neither is built yet, and neetrip:design:impedance_ratio stays in signoff/pending until the ratio is met.
      - open
@@ -119,7 +119,7 @@ The table lists the findings DR-1 to DR-17 of the design review of the threshold
 Second review cases
 -------------------
 
-Three cases came from a second reading of the plan and the specification. Each was simulated on the schematic of the trial sizes with ``neetrip study``, whose reports are study/common_mode.md (15 corners at 0.6, 0.9 and 1.0 V of common mode, no mismatch) and study/mismatch.md (8 fixed seeds at tt_27c, ss_n40c and sf_n40c, at 0.9 V). A flagged transient reads 3 ns.
+Three cases came from a second reading of the architecture and the specification. Each was simulated on the schematic of the trial sizes with ``neetrip study``, whose reports are study/common_mode.md (15 corners at 0.6, 0.9 and 1.0 V of common mode, no mismatch) and study/mismatch.md (8 fixed seeds at tt_27c, ss_n40c and sf_n40c, at 0.9 V). A flagged transient reads 3 ns.
 
 .. list-table::
    :header-rows: 1
