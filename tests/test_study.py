@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from neetrip import simulate, spec as specification, study
-from neetrip.errors import ToolError
+from neetrip.errors import MeasureError, ToolError
 
 SPEC = specification.load_spec("specs/threshold_detector.yaml")
 SIZES = "designs/threshold_detector/sizes.yaml"
@@ -85,3 +85,37 @@ def test_delay_agrees_with_ngspice_measure(tmp_path):
     point = study.measure(SPEC, corner, study.Point("tt_27c", 0.9, None), result, [case])
     assert point.figures["delay_20mv_ns"] == pytest.approx(result.figures["check"] * 1e9, abs=0.002)
     assert 0.1 < point.figures["delay_20mv_ns"] < 1.5
+
+
+def write_wave(path, delay, frequency=1e8, amplitude=0.04, stop=13.2e-9):
+    time = np.arange(0, stop, 5e-12)
+    vin = 0.9 + amplitude * np.sin(2 * np.pi * frequency * np.clip(time - study.START, 0, None))
+    crossing = study.START + np.arcsin(0.02 / amplitude) / (2 * np.pi * frequency)
+    fall = study.START + (0.5 / frequency) - np.arcsin(0.02 / amplitude) / (2 * np.pi * frequency)
+    out = 1.8 * np.clip((time - crossing - delay) / 20e-12 + 0.5, 0, 1)
+    out -= 1.8 * np.clip((time - fall - delay) / 20e-12 + 0.5, 0, 1)
+    rows = "\n".join(f"{t:.6e} {a:.6e} {b:.6e}" for t, a, b in zip(time, vin, out))
+    path.write_text("time v(vin) v(load)\n" + rows + "\n")
+
+
+@pytest.mark.parametrize("first, second", [(300e-12, 700e-12), (700e-12, 300e-12)])
+def test_measure_takes_the_largest_delay_and_current_in_either_order(tmp_path, first, second):
+    cases = [study.Transient("delay_20mv_100mhz", 0.04, 1e8, 1), study.Transient("delay_200mv_100mhz", 0.22, 1e8, 1)]
+    write_wave(tmp_path / "delay_20mv_100mhz.txt", first)
+    write_wave(tmp_path / "delay_200mv_100mhz.txt", second, amplitude=0.22)
+    currents = {"i_below_100mv": 1.2, "i_above_100mv": 1.7} if first < second else {"i_below_100mv": 1.7, "i_above_100mv": 1.2}
+    figures = {"trip_rising": 0.9150, "trip_falling": 0.9140, **currents}
+    result = simulate.Result("fake", tmp_path, figures, "")
+    point = study.measure(SPEC, SPEC.corner("tt_27c"), study.Point("tt_27c", 0.9, None), result, cases)
+    assert point.figures["delay_20mv_ns"] == pytest.approx(first * 1e9, abs=0.002)
+    assert point.figures["dispersion_ps"] == pytest.approx(abs(second - first) * 1e12, abs=2)
+    assert point.figures["static_current_ma"] == pytest.approx(1.7)
+    assert point.figures["offset_mv"] == pytest.approx(-5.5)
+    assert point.figures["flagged"] == 0
+
+
+def test_measure_refuses_a_missing_waveform(tmp_path):
+    cases = [study.Transient("delay_20mv_100mhz", 0.04, 1e8, 1)]
+    result = simulate.Result("fake", tmp_path, {"trip_rising": 0.92, "trip_falling": 0.92, "i_below_100mv": 1.0}, "")
+    with pytest.raises(MeasureError, match="delay_20mv_100mhz"):
+        study.measure(SPEC, SPEC.corner("tt_27c"), study.Point("tt_27c", 0.9, None), result, cases)
