@@ -43,9 +43,10 @@ def study(args):
     spec = specification.load_spec(args.spec)
     corners = spec.corners if args.corners == "all" else [spec.corner(name) for name in args.corners.split(",")]
     vcms = [float(word) for word in args.vcm.split(",")]
-    points = runs.run(spec, args.sizes, corners, vcms, seed_list(args.seeds), args.work, workers=args.jobs)
+    points = runs.run(spec, args.sizes, corners, vcms, seed_list(args.seeds), args.work, workers=args.jobs,
+                      trip_at_mv=args.trip_at)
     command = "neetrip " + " ".join(args.words)
-    text = runs.report(points, command)
+    text = runs.report(points, command, trip_at_mv=args.trip_at)
     if args.report:
         Path(args.report).write_text(text)
         print(f"wrote {args.report}")
@@ -72,6 +73,8 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, default=None)
     command.add_argument("--work", default="build/study")
     command.add_argument("--report", default=None)
+    command.add_argument("--trip-at", type=float, default=None, metavar="MV",
+                         help="also rerun each point with the threshold source moved so that the trip point lies MV above vth")
     command.set_defaults(run=study)
 
     args = parser.parse_args(argv)

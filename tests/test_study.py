@@ -119,3 +119,10 @@ def test_measure_refuses_a_missing_waveform(tmp_path):
     result = simulate.Result("fake", tmp_path, {"trip_rising": 0.92, "trip_falling": 0.92, "i_below_100mv": 1.0}, "")
     with pytest.raises(MeasureError, match="delay_20mv_100mhz"):
         study.measure(SPEC, SPEC.corner("tt_27c"), study.Point("tt_27c", 0.9, None), result, cases)
+
+
+def test_source_shift_moves_only_the_threshold_source(tmp_path):
+    deck = study.render(SPEC, SPEC.corner("tt_27c"), tmp_path / "cell.spice", 0.9, None, [], "t", source_shift=-0.005)
+    assert "Vth vth 0 0.915000" in deck
+    assert "dc vin 0.8200 1.0200 0.001" in deck
+    assert "alter vin dc=0.820000" in deck

@@ -7,7 +7,7 @@
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vth vth 0 {{ vth }}
+Vth vth 0 {{ vth_source }}
 Vin vin 0 dc {{ vcm }} sin({{ vcm }} 0.04 1e8 {{ start }})
 Xdut vin vth out vdd vss threshold_detector
 {% for line in load %}{{ line }}

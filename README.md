@@ -43,7 +43,7 @@ make test
 
 SIZES selects another sizes file, and PYTHON selects the interpreter that the virtual environment is made from.
 
-`neetrip study SPEC` runs the detector on the schematic at chosen corners (`--corners`), common modes (`--vcm 0.6,0.9,1.0`) and mismatch seeds (`--seeds 1-8`), one ngspice run with one thread per point, and writes a Markdown table (`--report`). The reports in study/ were made this way and name their command. Delays are taken at the load capacitor with the 3 ns window and the edge attribution of neetrip/edges.py, and a transient whose output misses or adds an edge reads 3 ns with a flag.
+`neetrip study SPEC` runs the detector on the schematic at chosen corners (`--corners`), common modes (`--vcm 0.6,0.9,1.0`) and mismatch seeds (`--seeds 1-8`), one ngspice run with one thread per point, and writes a Markdown table (`--report`). With `--trip-at MV` each point is run a second time with the threshold source moved so that the trip point lies MV from vth, which shows the delay of a part whose offset sits there. The reports in study/ and study/attempts/ were made this way and name their command. Delays are taken at the load capacitor with the 3 ns window and the edge attribution of neetrip/edges.py, and a transient whose output misses or adds an edge reads 3 ns with a flag.
 
 ## Layout
 
