@@ -137,7 +137,7 @@ Three cases came from a second reading of the architecture and the specification
      - open
    * - 2
      - Delay and dispersion are judged without mismatch only, and an offset of one sigma moves the 20 mV crossing by about 190 ps at 100 MHz.
-     - It holds, and more strongly than claimed. Without mismatch the trial design trips 1.9 to 9.6 mV below vth at 14 of the 15 corners at 0.9 V (3.2 mV above it at fs_85c), and that systematic offset is what lets the slow corners answer 20 mV. A sample whose mismatch brings the trip point near vth gives no output at 1 GHz and 20 mV: 3 of 8 seeds at ss_n40c and 2 of 8 at sf_n40c, while tt_27c passes all 8 (largest dispersion 196 ps). The comparator is too slow at the cold slow corners for a true 20 mV overdrive at 1 GHz. With the threshold source moved so that the trip point lies within 1 mV of vth (study/trip_at_zero.md), ss_n40c and sf_n40c give no output for 20 mV at 1 GHz, while tt_27c, ff_85c and fs_85c still pass. A 20 mV overdrive at 1 GHz stays above the trip point for 333 ps, and at ss_n40c the feedback node then passes the first driver stage's switching point by about 50 mV, too briefly to switch it. Three attempts on the sizes (study/attempts: the first driver stage ratioed 2/4 um, NMOS inputs of 32 um with a 192 um NMOS tail, and a 0.5 um feedback nfet) each still miss at both corners, and the first broke the nominal dispersion at sf_n40c (489 ps). The remedy needs more gain-bandwidth in the comparator and the first driver stage at the cold slow corners, which is work for the optimiser and the equations.
+     - It holds, and more strongly than claimed. Without mismatch the trial design trips 1.9 to 9.6 mV below vth at 14 of the 15 corners at 0.9 V (3.2 mV above it at fs_85c), and that systematic offset is what lets the slow corners answer 20 mV. A sample whose mismatch brings the trip point near vth gives no output at 1 GHz and 20 mV: 3 of 8 seeds at ss_n40c and 2 of 8 at sf_n40c, while tt_27c passes all 8 (largest dispersion 196 ps). The comparator is too slow at the cold slow corners for a true 20 mV overdrive at 1 GHz. With the threshold source moved so that the trip point lies within 1 mV of vth (study/trip_at_zero.md), ss_n40c and sf_n40c give no output for 20 mV at 1 GHz, while tt_27c, ff_85c and fs_85c still pass. A 20 mV overdrive at 1 GHz stays above the trip point for 333 ps. A probe of the inner nodes at ss_n40c, made outside the study reports and not committed, showed the feedback node passing the first driver stage's switching point by about 50 mV, too briefly to switch it. Three attempts on the sizes (study/attempts: the first driver stage ratioed 2/4 um, NMOS inputs of 32 um with a 192 um NMOS tail, and a 0.5 um feedback nfet) each still miss at both corners, and the first broke the nominal dispersion at sf_n40c (489 ps). The remedy needs more gain-bandwidth in the comparator and the first driver stage at the cold slow corners, which is work for the optimiser and the equations.
      - neetrip:design:delay_under_mismatch, neetrip:benches:delay_under_mismatch
      - open
    * - 3
