@@ -61,7 +61,7 @@ The Python packages (numpy, scipy, jinja2, pyyaml and pytest) come from PyPI. Ev
 signoff run signoff/threshold_detector.toml
 ```
 
-and its report is written to build/signoff/threshold_detector/report.json. The last line printed is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 and means that every failing item is listed in signoff/pending, the one list of what is not met or not built. SIGNOFF FAIL exits 1 and SIGNOFF ERROR exits 2. No release is cut while signoff/pending holds a row.
+and its report is written to build/signoff/threshold_detector/report.json. The sign-off judges the views that `make views` has just built in build/, so a planted fault that edits the sizes or a writer reaches the judged layout and netlist, and its rebuilt check holds the committed copies in designs/threshold_detector/ equal to them. The last line printed is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 and means that every failing item is listed in signoff/pending, the one list of what is not met or not built. SIGNOFF FAIL exits 1 and SIGNOFF ERROR exits 2. No release is cut while signoff/pending holds a row.
 
 ## Sign-off figures
 
