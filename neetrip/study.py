@@ -1,13 +1,11 @@
 """Schematic runs of the detector away from the sign-off's conditions: other common modes and mismatch."""
 
 from dataclasses import dataclass, field
-import math
 from pathlib import Path
 
 import jinja2
 
 from . import circuit, edges, load, simulate
-from .errors import ToolError
 
 TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("neetrip", "templates"),
                                undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
@@ -155,13 +153,6 @@ def run(spec, sizes_path, corners, vcms, seeds, folder, cases=None, executor=Non
     results = simulate.run_all(moved_jobs, executor=executor, workers=workers)
     moved = [measure(spec, by_name[point.corner], point, result, cases) for point, result in zip(moved_points, results)]
     return [row for pair in zip(points, moved) for row in pair]
-
-
-def sigma(values):
-    if len(values) < 2:
-        raise ToolError("a sigma needs at least two samples")
-    mean = sum(values) / len(values)
-    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
 COLUMNS = [

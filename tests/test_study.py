@@ -50,12 +50,6 @@ def test_figures_are_parsed_and_a_failed_measure_is_refused():
         simulate.parse_figures("trip_rising = nan\n", "run")
 
 
-def test_sigma_needs_two_samples():
-    assert study.sigma([1.0, 3.0]) == pytest.approx(np.sqrt(2))
-    with pytest.raises(ToolError):
-        study.sigma([1.0])
-
-
 def test_missing_ngspice_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(shutil, "which", lambda name: None)
     with pytest.raises(ToolError, match="ngspice is not on PATH"):
