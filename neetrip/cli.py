@@ -46,7 +46,7 @@ def study(args):
     points = runs.run(spec, args.sizes, corners, vcms, seed_list(args.seeds), args.work, workers=args.jobs,
                       trip_at_mv=args.trip_at)
     command = "neetrip " + " ".join(args.words)
-    text = runs.report(points, command, trip_at_mv=args.trip_at)
+    text = runs.report(points, command)
     if args.report:
         Path(args.report).write_text(text)
         print(f"wrote {args.report}")
