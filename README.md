@@ -14,7 +14,7 @@ Only `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` are used, at vdd = 
 
 The threshold drives the inverter that sets vbias, and the signal drives the inverter whose current goes to the comparator. With the signal on the bias inverter the tails would have to move before the output current could, which the starting designs found slower and more dispersive. The always-on feedback pair (an nfet of 0.42/0.3 um with its gate at vdd beside a pfet of 1/0.15 um with its gate at vss) holds the comparator input at the feedback inverter's switching point at rest, so a small overdrive does not have to slew that node off a follower's conduction edge. The pfet carries the current where the nfet alone is nearly off (fs corners).
 
-The trial sizes in designs/threshold_detector/sizes.yaml were chosen without the optimiser. The V-I converter and the comparator follow the fourth trial sizing that the design started from (tails of 128 um, PMOS inputs of 48 and 52 um in 4 um fingers, NMOS inputs of 16 um, a feedback inverter of 8/4 um and followers of 4/2 um, PMOS/NMOS). The driver has six stages from 4/2 um to 160/72 um. With a last stage of 360/160 um, a `neetrip study` run at ff_n40c saw the load swing from -1.3 V to 2.4 V and cross vdd/2 twice on each rising edge, so the weaker stage, whose output resistance damps the 1.5 nH and 3.75 pF load, was kept.
+The trial sizes in designs/threshold_detector/sizes.yaml were chosen without the optimiser. The V-I converter and the comparator follow the fourth trial sizing that the design started from (tails of 128 um, PMOS inputs of 48 and 52 um in 4 um fingers, NMOS inputs of 16 um, a feedback inverter of 8/4 um and followers of 4/2 um, PMOS/NMOS). The driver has six stages from 4/2 um to 160/72 um. With a last stage of 360/160 um, a `neetrip study` run at ff_n40c (made on those sizes, whose report was replaced when the sizes changed) saw the load swing from -1.3 V to 2.4 V and cross vdd/2 twice on each rising edge, so the weaker stage, whose output resistance damps the 1.5 nH and 3.75 pF load, was kept.
 
 | Port | Direction | Function |
 |---|---|---|
