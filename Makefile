@@ -1,6 +1,7 @@
 PYTHON ?= python3
 VENV ?= .venv
 SIZES ?= designs/threshold_detector/sizes.yaml
+SPEC ?= specs/threshold_detector.yaml
 CELL = threshold_detector
 NEETRIP = $(VENV)/bin/neetrip
 
@@ -16,10 +17,12 @@ $(NEETRIP): pyproject.toml
 
 views: $(NEETRIP)
 	$(NEETRIP) views $(SIZES)
+	$(NEETRIP) benches $(SPEC)
 
 # the committed views are copies of the built ones, and the sign-off's rebuilt check holds them equal
 update-views: views
 	cp build/views/$(CELL).spice build/views/$(CELL).tcl build/views/$(CELL).lef designs/$(CELL)/
+	cp build/benches/detector.sp build/benches/offset.sp benches/
 
 test: $(NEETRIP)
 	$(VENV)/bin/python -m pytest -q

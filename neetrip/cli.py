@@ -28,6 +28,14 @@ def views(args):
         print(f"wrote {path}")
 
 
+def write_benches(args):
+    from . import benches, spec as specification
+
+    spec = specification.load_spec(args.spec)
+    for path in benches.write(spec, args.out):
+        print(f"wrote {path}")
+
+
 def seed_list(text):
     if text in ("", "none"):
         return [None]
@@ -63,6 +71,11 @@ def main(argv=None):
     command.add_argument("--gds", default="build/gds")
     command.add_argument("--work", default="build/magic")
     command.set_defaults(run=views)
+
+    command = commands.add_parser("benches", help="write the short sign-off benches of a specification")
+    command.add_argument("spec")
+    command.add_argument("--out", default="build/benches")
+    command.set_defaults(run=write_benches)
 
     command = commands.add_parser("study", help="run the detector on the schematic at chosen corners, common modes and seeds")
     command.add_argument("spec")

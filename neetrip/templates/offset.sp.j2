@@ -1,0 +1,19 @@
+* {{ title }}
+.option klu
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vth vth 0 {{ vth }}
+Vin vsource 0 dc {{ vcm }} sin({{ vcm }} 0 {{ first_frequency }} {{ start }})
+Vstair stair 0 pwl({{ stair.pwl }})
+Estair vin vsource stair 0 0
+Xdut vin vth out vdd vss threshold_detector
+.control
+save vin out
+
+* trip point of this sample
+{% include "sweeps.sp.j2" %}
+let offset_mv = (($trip_rising + $trip_falling) / 2 - {{ vth }}) * 1e3
+print offset_mv
+quit
+.endc
+.end
