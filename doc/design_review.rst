@@ -17,8 +17,8 @@ The table lists the findings DR-1 to DR-17 of the design review of the threshold
      - high
      - At ss_n40c with 20 mV of overdrive at 1 GHz the output never rises, but a missing edge was printed as one period (1.0 ns) and passed the 1.5 ns bound. Windowing each measure to its own cycle also hid any real delay above 0.92 ns.
      - Each delay is searched in a 3 ns window that opens at its own input crossing, and edges are attributed only when the output rises and falls once per cycle. A missing or misattributed edge, or an output that is not low at rest, prints 3 ns with a flag and is left out of every fit.
-     - tests/test_edges.py holds both cases for the edge attribution in neetrip/edges.py: an output that never rises at 1 GHz reads 3 ns with the flag, and a 1.2 ns edge at 100 MHz reads 1.2 ns. The schematic study uses it. The detector bench's post script that will call it in the sign-off is not built yet.
-     - open
+     - tests/test_edges.py holds both cases for the edge attribution in neetrip/edges.py, and tests/test_post.py holds them again for the detector bench's post script that the sign-off runs after every detector deck: an output that never rises in the 1 GHz 20 mV case prints 3 ns for both judged crossings with the flag count at 1, so delay_20mv_ns fails its 1.5 ns bound, and a 1.2 ns edge at 100 MHz reads 1.2 ns within 1 ps. An output high at rest and an edge before the input crossing are flagged the same way, and a missing or garbled waveform or log prints no figure and fails the run.
+     - closed
    * - DR-2
      - high
      - A wildcard pending row for the whole specification kept the verdict OPEN while the delay failed at ss_n40c. A later change that pushed the static current over 2 mA at ff_85c would then have passed CI although supply_current had been met.
@@ -83,7 +83,7 @@ The table lists the findings DR-1 to DR-17 of the design review of the threshold
      - medium
      - The 4 mm trace adds about 1.25 pF and 0.5 nH, so the driver sees 3.75 pF behind 1.5 nH instead of 2.5 pF. A lossless 1 nH into 2.5 pF also stopped a transient with "timestep too small".
      - The trace is a lumped RLC ladder of at least four sections with the skin-depth resistance at 1 GHz (about 1.3 ohm over 4 mm).
-     - tests/test_load.py compares the four-section ladder with the microstrip worked out on paper (0.311 pF/mm, 0.127 nH/mm and 1.33 ohm over 4 mm, so 3.75 pF behind 1.5 nH in all). The schematic study drives this ladder. The sign-off benches that will carry it are not built yet.
+     - tests/test_load.py compares the four-section ladder with the microstrip worked out on paper (0.311 pF/mm, 0.127 nH/mm and 1.33 ohm over 4 mm, so 3.75 pF behind 1.5 nH in all). The detector testbench of the sign-off drives this ladder from out at every corner, and tests/test_benches.py checks that the committed deck holds it.
      - closed
    * - DR-13
      - high

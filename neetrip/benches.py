@@ -12,6 +12,9 @@ TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("neetrip", "templates
                                undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 START = 0.2e-9
 STEP = 5e-12
+# the internal step of a delay transient may reach three print steps, which moved the delays at tt_27c
+# by 0.6 to 1.8 ps and cut the deck's time by about a fifth
+TRANSIENT_MAX = 15e-12
 NAMES = ("detector", "offset")
 
 # The trip point is found on a staircase of settled input levels run as a transient, because at the cold
@@ -20,7 +23,7 @@ NAMES = ("detector", "offset")
 SPAN = 0.03
 REST = 5e-9
 HOLD = 5e-9
-EDGE = 0.1e-9
+EDGE = 0.5e-9
 
 
 @dataclass(frozen=True)
@@ -66,18 +69,18 @@ def threshold(spec):
 
 
 def staircase(spec):
-    """Unit staircase: level k is reached EDGE after REST + (k - 1) HOLD and held to REST + k HOLD."""
+    """Unit staircase: level k is reached EDGE after REST + (k - 1) HOLD and held to REST + k HOLD.
+
+    The steps are a smooth function of time in a B source, because the corners of a PWL source are
+    breakpoints that cut the time step at every level, which tripled the cost of a staircase."""
     sweep = spec.conditions.offset_sweep
     coarse_levels = round(2 * SPAN * 1e3 / sweep.coarse_step_mv)
     fine_levels = round(2 * sweep.coarse_step_mv / sweep.fine_step_mv)
-    levels = max(coarse_levels, fine_levels)
-    points = [(0.0, 0), (REST, 0)]
-    for level in range(1, levels + 1):
-        begin = REST + (level - 1) * HOLD
-        points += [(begin + EDGE, level), (begin + HOLD, level)]
+    steps = f"(time - {REST:g}) / {HOLD:g}"
+    rise = f"min(1, ({steps} - floor({steps})) / {EDGE / HOLD:g})"
     return {
-        "pwl": " ".join(f"{time:.6g} {level}" for time, level in points),
-        "rest": f"{REST:g}", "hold": f"{HOLD:g}", "guard": "1e-12", "print": f"{HOLD / 10:g}", "tmax": f"{HOLD / 5:g}",
+        "source": f"time < {REST:g} ? 0 : floor({steps}) + {rise} * {rise} * (3 - 2 * {rise})",
+        "rest": f"{REST:g}", "hold": f"{HOLD:g}", "guard": "1e-12", "print": f"{HOLD / 10:g}", "tmax": f"{HOLD / 2:g}",
         "coarse_levels": coarse_levels, "fine_levels": fine_levels,
     }
 
@@ -119,7 +122,7 @@ def render(spec, name):
     if name == "offset":
         return TEMPLATES.get_template("offset.sp.j2").render(**common)
     return TEMPLATES.get_template("detector.sp.j2").render(
-        **common, step=f"{STEP:g}", static=static_points(spec), first_amplitude=f"{cases[0].amplitude:.4f}",
+        **common, step=f"{STEP:g}", transient_max=f"{TRANSIENT_MAX:g}", static=static_points(spec), first_amplitude=f"{cases[0].amplitude:.4f}",
         load=load.spice_lines(load.ladder(spec.load)),
         transients=[{"name": case.name, "amplitude": f"{case.amplitude:.4f}", "frequency": f"{case.frequency:g}",
                      "stop": f"{math.ceil(round(case.stop / 1e-12, 6)) * 1e-12:.12g}"} for case in cases])

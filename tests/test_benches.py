@@ -121,20 +121,27 @@ def test_staircases_run_both_ways_coarse_then_fine(deck):
     assert f"{VTH - benches.SPAN:.4f}" in starts and f"{VTH + benches.SPAN:.4f}" in starts
 
 
+def staircase_level(time):
+    # the B source expression, read as Python
+    condition, expression = benches.staircase(SPEC)["source"].split(" ? 0 : ")
+    limit = float(condition.split("<")[1])
+    return 0.0 if time < limit else eval(expression, {"min": min, "floor": math.floor, "time": time})
+
+
 def test_staircase_levels_settle_for_a_hold_each():
+    rest, hold, edge = benches.REST, benches.HOLD, benches.EDGE
+    assert staircase_level(rest / 2) == 0
+    for level in (1, 17, 60):
+        begin = rest + (level - 1) * hold
+        assert staircase_level(begin + edge / 2) == pytest.approx(level - 0.5)
+        assert staircase_level(begin + edge) == pytest.approx(level)
+        assert staircase_level(begin + hold - 1e-12) == pytest.approx(level)
+
+
+def test_staircase_spans_the_search():
     stair = benches.staircase(SPEC)
-    points = [float(word) for word in stair["pwl"].split()]
-    times, levels = points[0::2], points[1::2]
     assert stair["coarse_levels"] == round(2 * benches.SPAN / 1e-3)
     assert stair["fine_levels"] == 40
-    assert levels[-1] == max(stair["coarse_levels"], stair["fine_levels"])
-
-    # level k is reached an edge after its step starts and held until the next step
-    for level in (1, 17, 60):
-        begin = benches.REST + (level - 1) * benches.HOLD
-        index = levels.index(level)
-        assert times[index] == pytest.approx(begin + benches.EDGE)
-        assert times[index + 1] == pytest.approx(begin + benches.HOLD)
 
 
 def test_staircase_stops_after_the_last_level():

@@ -4,7 +4,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vth vth 0 {{ vth }}
 Vin vsource 0 dc {{ vcm }} sin({{ vcm }} {{ first_amplitude }} {{ first_frequency }} {{ start }})
-Vstair stair 0 pwl({{ stair.pwl }})
+Bstair stair 0 V = {{ stair.source }}
 Estair vin vsource stair 0 0
 Xdut vin vth out vdd vss threshold_detector
 {% for line in load %}{{ line }}
@@ -31,7 +31,7 @@ print systematic_offset_mv
 alter @estair[gain]=0
 alter vin dc={{ vcm }}
 {% for case in transients %}alter @vin[sin] = [ {{ vcm }} {{ case.amplitude }} {{ case.frequency }} {{ start }} ]
-tran {{ step }} {{ case.stop }}
+tran {{ step }} {{ case.stop }} 0 {{ transient_max }}
 wrdata {{ case.name }}.txt v(vin) v(load)
 {% endfor %}quit
 .endc

@@ -4,7 +4,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vth vth 0 {{ vth }}
 Vin vsource 0 dc {{ vcm }} sin({{ vcm }} 0 {{ first_frequency }} {{ start }})
-Vstair stair 0 pwl({{ stair.pwl }})
+Bstair stair 0 V = {{ stair.source }}
 Estair vin vsource stair 0 0
 Xdut vin vth out vdd vss threshold_detector
 .control
