@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table lists the findings DR-1 to DR-17 of the design review of the threshold detector plan, with the test or run that covers each one in this project. The figures in the failing cases are those of the design review, taken from trial sizings simulated on the schematic and from its cost estimates, not from runs of this project. A row is closed when its covering test or run exists and passes. The specification loader, the netlist and layout writers, the load ladder, the edge attribution and the schematic study are built. The sign-off benches, the equations and the optimiser are not, so most rows are open.
+The table lists the findings DR-1 to DR-17 of the design review of the threshold detector plan, with the test or run that covers each one in this project. The figures in the failing cases are those of the design review, taken from trial sizings simulated on the schematic and from its cost estimates, not from runs of this project. A row is closed when its covering test or run exists and passes. The specification loader, the netlist and layout writers, the load ladder, the edge attribution, the schematic study and the sign-off's detector and offset testbenches with their post script are built. The equations and the optimiser are not, so most rows are open.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The table lists the findings DR-1 to DR-17 of the design review of the threshold
      - high
      - At half width the starting design's offset sigma rose from 2.76 mV to 4.03 mV, still under the 5 mV bound, so the half_input_pair fault would not be caught. A catch needs the sized design at 3.4 mV or more at a sampled corner.
      - The fault is kept as written and the design is never shrunk to catch it. The catch is predicted from the equations at the sampled corners, and an uncaught fault stays in signoff/pending with its predicted and measured sigma.
-     - The sign-off's faults check and the prediction printed in the size report. The fault entry, the offset bench and the optimiser are not built yet.
+     - The sign-off's faults check with the half_input_pair entry, and the offset testbench. In the CI run recorded in the README the trial sizes gave an offset sigma of 2.93, 3.12, 3.47 and 2.79 mV at tt_27c, ss_n40c, sf_n40c and ff_85c, and the fault 4.04, 3.97, 4.38 and 3.82 mV, all under the 5 mV bound, so the fault is not caught and stands in signoff/pending with both sets of figures. The prediction from the equations is not built yet.
      - open
    * - DR-6
      - high
@@ -53,7 +53,7 @@ The table lists the findings DR-1 to DR-17 of the design review of the threshold
      - high
      - About 460 ngspice runs of about 10 s each on an extracted netlist of 200 to 400 devices, plus five rebuilds, came to about 117 CPU minutes, which is more than 60 minutes of wall time on two cores.
      - One detector deck per corner instead of three benches, offset samples at four corners, wide fingers to cut the device count, and a budget measured from the first landing. No row, corner or fault is dropped to fit.
-     - The per-check wall seconds and the whole sign-off's CPU seconds that CI prints, entered in the CI budget table of the README. No sign-off has run on a built layout yet.
+     - The per-check wall seconds and the whole sign-off's CPU seconds that CI prints, entered in the CI budget table of the README. The first whole run with the testbenches took 68 minutes on 8 cores (352 CPU minutes), because each fault's sign-off runs with two ngspice jobs. After the trip search moved from a DC sweep to a smooth staircase transient and the delay transients to a 15 ps internal step, the CI run of commit b40b210 took 31 minutes on 8 cores, of which the sign-off took 1,788 s and 155 CPU minutes. Two cores would need about 78 minutes, so the budget is not met there, and neetrip:ci:two_core_budget lists it until the extracted cell is smaller.
      - open
    * - DR-8
      - medium
@@ -107,13 +107,13 @@ The table lists the findings DR-1 to DR-17 of the design review of the threshold
      - medium
      - At sf_n40c a 10 mV shift of the first driver stage's switching point moved the trip point by 2.6 mV (0.2 mV at tt_27c), so dividing the comparator's spread by the V-I open-circuit gain under-predicts it about 2.6 times. The offset corners of CI had left sf_n40c out.
      - Each switching point is referred to the input through its own trip sensitivity, and sf_n40c is one of the sampled corners.
-     - The offset_sigma row at tt_27c, ss_n40c, sf_n40c and ff_85c, which the locked limits file names, and the predicted sigma against it. The offset bench and the equations are not built yet.
+     - The offset_sigma row at tt_27c, ss_n40c, sf_n40c and ff_85c, judged by the sign-off on 40 fixed-seed samples of the offset testbench at each. In the CI run recorded in the README sf_n40c gave the largest sigma (3.47 mV against 2.79 to 3.12 mV elsewhere) and the largest systematic shift (a mean of -10.4 mV). The predicted sigma is not built yet.
      - open
    * - DR-17
      - medium
      - The long_feedback_inverter patch itself works (a 0.6 um feedback inverter gave no output edge within 4.5 ns at three corners), but while the clean design fails the delay row at sf_n40c the fault cannot turn a passing item into a failing one, and a fault row cannot stand at a release.
      - sf_n40c is closed by the design and not listed as pending.
-     - The sign-off's faults check once the delay row passes at every corner. On the schematic the trial sizes give 0.697 ns and 203 ps at sf_n40c (study/common_mode.md). The detector bench, the extracted figures and the fault entry are not built yet.
+     - The sign-off's faults check with the long_feedback_inverter entry. On the extracted cell the trial sizes still give no 20 mV edge at ss_n40c, sf_n40c and fs_85c, so the sign-off reports that the fault can catch nothing, and it stands in signoff/pending. With the fault the corners read gave no 20 mV edge at seven more corners. On the schematic the trial sizes give 0.697 ns and 203 ps at sf_n40c (study/common_mode.md).
      - open
 
 Second review cases
@@ -143,5 +143,5 @@ Three cases came from a second reading of the architecture and the specification
    * - 3
      - The supply current is taken 100 mV from the threshold, while at the idle input (20 mV below vth) the driver's first stages can draw crowbar current.
      - The mechanism is there but small in this design. At 0.9 V the idle and the 20 mV-above currents are at most 1.614 mA (ff_85c), under the 1.710 mA taken 100 mV above vth. At 1.0 V and sf_n40c the idle current (0.134 mA) exceeds both 100 mV figures (0.071 mA and 0.070 mA). The rule stands: the detector bench reports the current at all four inputs and the row takes the largest.
-     - neetrip:benches:idle_current
-     - not built yet
+     - none, the row was removed when the detector testbench came to print static_current_ma at all four inputs (the CI run of commit b40b210: 1.458 mA idle and 1.522 mA 100 mV above vth at ff_85c)
+     - closed

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import circuit, edges, load, simulate
+from . import benches, circuit, edges, load, simulate
 
 TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("neetrip", "templates"),
                                undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
@@ -14,17 +14,9 @@ STEP = 5e-12
 AMPLITUDES_MV = (40, 70, 120, 220)
 
 
-@dataclass(frozen=True)
-class Transient:
-    name: str
-    amplitude: float
-    frequency: float
-    cycles: int
-    toggle: bool = False
-
-    @property
-    def stop(self):
-        return START + self.cycles / self.frequency + 3e-9
+def transient(name, amplitude, frequency, cycles, toggle=False):
+    """The study runs each case a whole cycle longer than the sign-off's testbench."""
+    return benches.Transient(name, amplitude, frequency, cycles, START + cycles / frequency + 3e-9, toggle)
 
 
 @dataclass
@@ -46,11 +38,11 @@ def transients(spec, overdrives_mv=None, frequencies_mhz=None):
     for overdrive in overdrives:
         for frequency in frequencies:
             cycles = 3 if frequency in conditions.delay.third_cycle_mhz else 1
-            cases.append(Transient(f"delay_{overdrive:g}mv_{frequency:g}mhz", vth_step + overdrive * 1e-3,
+            cases.append(transient(f"delay_{overdrive:g}mv_{frequency:g}mhz", vth_step + overdrive * 1e-3,
                                    frequency * 1e6, cycles))
     toggle = conditions.toggle
     for frequency in toggle.frequencies_mhz:
-        cases.append(Transient(f"toggle_{frequency:g}mhz", vth_step + toggle.past_threshold_mv * 1e-3,
+        cases.append(transient(f"toggle_{frequency:g}mhz", vth_step + toggle.past_threshold_mv * 1e-3,
                                frequency * 1e6, toggle.settle_periods + toggle.periods + 1, toggle=True))
     return cases
 

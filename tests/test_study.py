@@ -64,7 +64,7 @@ def test_unknown_kit_section_fails(tmp_path):
 
 def test_delay_agrees_with_ngspice_measure(tmp_path):
     # the delay from the waveform against ngspice's own measure of the same transient
-    case = study.Transient("delay_20mv_100mhz", 0.04, 1e8, 1)
+    case = study.transient("delay_20mv_100mhz", 0.04, 1e8, 1)
     corner = SPEC.corner("tt_27c")
     netlist = tmp_path / "cell.spice"
     from neetrip import circuit
@@ -94,7 +94,7 @@ def write_wave(path, delay, frequency=1e8, amplitude=0.04, stop=13.2e-9):
 
 @pytest.mark.parametrize("first, second", [(300e-12, 700e-12), (700e-12, 300e-12)])
 def test_measure_takes_the_largest_delay_and_current_in_either_order(tmp_path, first, second):
-    cases = [study.Transient("delay_20mv_100mhz", 0.04, 1e8, 1), study.Transient("delay_200mv_100mhz", 0.22, 1e8, 1)]
+    cases = [study.transient("delay_20mv_100mhz", 0.04, 1e8, 1), study.transient("delay_200mv_100mhz", 0.22, 1e8, 1)]
     write_wave(tmp_path / "delay_20mv_100mhz.txt", first)
     write_wave(tmp_path / "delay_200mv_100mhz.txt", second, amplitude=0.22)
     currents = {"i_below_100mv": 1.2, "i_above_100mv": 1.7} if first < second else {"i_below_100mv": 1.7, "i_above_100mv": 1.2}
@@ -109,7 +109,7 @@ def test_measure_takes_the_largest_delay_and_current_in_either_order(tmp_path, f
 
 
 def test_measure_refuses_a_missing_waveform(tmp_path):
-    cases = [study.Transient("delay_20mv_100mhz", 0.04, 1e8, 1)]
+    cases = [study.transient("delay_20mv_100mhz", 0.04, 1e8, 1)]
     result = simulate.Result("fake", tmp_path, {"trip_rising": 0.92, "trip_falling": 0.92, "i_below_100mv": 1.0}, "")
     with pytest.raises(MeasureError, match="delay_20mv_100mhz"):
         study.measure(SPEC, SPEC.corner("tt_27c"), study.Point("tt_27c", 0.9, None), result, cases)

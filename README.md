@@ -88,40 +88,85 @@ and its report is written to build/signoff/threshold_detector/report.json. The s
 
 ## Sign-off figures
 
-The rows, bounds and corners are locked in signoff/threshold_detector.limits.toml. Every binding row must hold on the extracted netlist at all 15 corners (tt, ss, ff, sf and fs at -40, 27 and 85 C). The offset row is judged on 40 fixed-seed mismatch samples at tt_27c, ss_n40c, sf_n40c and ff_85c. The stretch rows are printed and gate nothing. Each figure entered below names the CI run whose report.json it comes from.
+The rows, bounds and corners are locked in signoff/threshold_detector.limits.toml. Every binding row must hold on the extracted netlist at all 15 corners (tt, ss, ff, sf and fs at -40, 27 and 85 C). The offset row is judged on 40 fixed-seed mismatch samples at tt_27c, ss_n40c, sf_n40c and ff_85c. The stretch rows are printed and gate nothing.
 
-| Row | Bound | Worst figure | Corner | Run |
+Every figure below comes from the CI run of commit b40b210 (`.ci/run` with CI=true on a clean clone, 8 cores), from its report.json and its run folders. The verdict was SIGNOFF OPEN.
+
+| Row | Bound | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| delay_20mv | at most 1.5 ns | not measured, the detector bench is not built yet | | |
-| dispersion | at most 400 ps | not measured, the detector bench is not built yet | | |
-| offset_sigma | at most 5 mV | not measured, the offset bench is not built yet | | |
-| supply_current | at most 2 mA | not measured, the detector bench is not built yet | | |
-| toggle_500mhz | 1 | not measured, the detector bench is not built yet | | |
-| area | at most 5000 um2 | 1768.9 um2 | | CI run of commit 44b26db on a clean clone |
+| delay_20mv | at most 1.5 ns | 3 ns (no output edge) | ss_n40c, sf_n40c, fs_85c | fails, pending |
+| dispersion | at most 400 ps | 2395.5 ps | fs_85c | fails, pending |
+| offset_sigma | at most 5 mV | 3.466 mV | sf_n40c | met |
+| supply_current | at most 2 mA | 1.522 mA | ff_85c, 100 mV above vth | met |
+| toggle_500mhz | 1 | 1 at every corner | | met |
+| area | at most 5000 um2 | 1768.9 um2 | | met |
+| dispersion_233ps (stretch) | at most 233 ps | 2395.5 ps | fs_85c | missed at 5 corners |
+| range_error (stretch) | at most 7.0 cm | 71.8 cm | fs_85c | missed at 5 corners |
+| toggle_1ghz (stretch) | 1 | 0 | ss_n40c, ss_27c, ss_85c, sf_n40c | missed at 4 corners |
+| energy_per_decision (stretch) | at most 2.8 pJ | 6.26 pJ | fs_85c | missed at 1 corner |
+| systematic_offset (stretch) | -3 mV to 3 mV | -9.90 mV | sf_n40c | missed at 13 corners |
 
-The extracted cell holds 190 transistors, one per finger, as `signoff extract` writes it.
+A delay that reads 3 ns is a missing output edge in its 3 ns window, and it also sets the dispersion of its corner. The missing edges are the 20 mV cases at 600 MHz and 1 GHz and the 50 mV case at 1 GHz at ss_n40c, and the 20 mV case at 1 GHz at sf_n40c and fs_85c. The schematic answers all of them (study/common_mode.md), so the wiring of the first-cut layout is what loses them.
+
+| Corner | Largest delay at 20 mV (ns) | Dispersion (ps) | Largest static current (mA) | Toggle 500 MHz / 1 GHz | Systematic offset (mV) | Energy (pJ) |
+|---|---|---|---|---|---|---|
+| tt_n40c | 0.925 | 244.6 | 0.315 | 1 / 1 | -6.15 | 0.52 |
+| tt_27c | 0.735 | 115.2 | 0.772 | 1 / 1 | -5.65 | 1.02 |
+| tt_85c | 0.714 | 111.1 | 1.154 | 1 / 1 | -4.04 | 1.48 |
+| ss_n40c | 3 | 2150.8 | 0.149 | 1 / 0 | -4.98 | 0.81 |
+| ss_27c | 0.948 | 230.8 | 0.503 | 1 / 0 | -4.04 | 0.86 |
+| ss_85c | 0.867 | 182.9 | 0.842 | 1 / 0 | -2.90 | 1.32 |
+| ff_n40c | 0.647 | 101.3 | 0.617 | 1 / 1 | -6.62 | 0.72 |
+| ff_27c | 0.611 | 121.2 | 1.135 | 1 / 1 | -6.72 | 1.25 |
+| ff_85c | 0.637 | 97.5 | 1.522 | 1 / 1 | -3.55 | 1.75 |
+| sf_n40c | 3 | 2241.4 | 0.159 | 1 / 0 | -9.90 | 0.86 |
+| sf_27c | 0.764 | 160.2 | 0.567 | 1 / 1 | -8.72 | 0.78 |
+| sf_85c | 0.707 | 178.2 | 0.978 | 1 / 1 | -8.36 | 1.24 |
+| fs_n40c | 0.852 | 220.5 | 0.491 | 1 / 1 | -3.42 | 0.75 |
+| fs_27c | 0.844 | 238.7 | 0.913 | 1 / 1 | -1.25 | 1.39 |
+| fs_85c | 3 | 2395.5 | 1.159 | 1 / 1 | +4.88 | 6.26 |
+
+| Offset corner | Sigma of 40 samples (mV) | Mean (mV) |
+|---|---|---|
+| tt_27c | 2.931 | -6.24 |
+| ss_n40c | 3.124 | -5.55 |
+| sf_n40c | 3.466 | -10.36 |
+| ff_85c | 2.788 | -4.05 |
+
+The extracted netlist that the testbenches include holds 135 transistors (one per finger), 8,100 resistors and 220 capacitors.
+
+| Fault | Patch | Must fail | Result in the CI run |
+|---|---|---|---|
+| input_output_short | a metal3 strap joins cin to fb in the layout writer | lvs | caught by LVS (cin and fb one net at (17.79, 18.74)) |
+| poly_spacing | a poly piece 0.10 um from a gate contact in the layout writer | drc | caught by KLayout poly.2 at (2.655, 27.275) |
+| long_feedback_inverter | mp_inv and mn_inv at 0.6 um instead of 0.15 um in sizes.yaml | spec:delay_20mv | not caught, because delay_20mv already fails without the fault, pending |
+| half_input_pair | mp_ref, mn_ref, mp_sig and mn_sig at half width in sizes.yaml | spec:offset_sigma | not caught, sigma 4.04, 3.97, 4.38 and 3.82 mV (tt_27c, ss_n40c, sf_n40c, ff_85c) against 2.93, 3.12, 3.47 and 2.79 mV without it, pending |
+
+With the long feedback inverter the seven corners that the sign-off ran to the end gave no 20 mV edge at all (tt_27c, tt_85c, ss_27c, ss_85c, sf_27c, sf_85c and fs_27c), so the patch works, but the sign-off cannot count a catch while the clean cell fails the same row. The half-width input pair raises the sigma by about the square root of two, as expected, and stays under the bound, so the fault is kept as written and the design is not shrunk to catch it.
 
 The same rows were simulated on the schematic (not the extracted cell) with `neetrip study` at 0.9 V of common mode, in study/common_mode.md. There the worst delay at 20 mV is 0.867 ns (ss_n40c), the worst dispersion 324 ps (fs_85c), the largest static current 1.710 mA (ff_85c, 100 mV above vth), and both toggle figures are 1 at every corner. These are no sign-off figures, and the same report shows the failures at 0.6 V and 1.0 V that signoff/pending lists.
 
 ## CI budget
 
-CI runs `bash .ci/run` in a fresh clone and must end within 60 minutes on two cores. The script checks the tools and PDK_ROOT, installs make, python3-venv and time from Debian, builds the virtual environment, runs `make test` and `make views`, and then runs the whole sign-off. It prints the wall seconds of each check from report.json, the CPU seconds of the whole sign-off, signoff/pending and the wall time of each stage. CI fails when a test fails or none is collected, when a build fails, and when the sign-off exits non-zero. A guard stops the sign-off if it would run past the 60 minutes.
+CI runs `bash .ci/run` in a fresh clone and must end within 60 minutes. The script checks the tools and PDK_ROOT, installs whichever of make, python3-venv and time from Debian is missing (with --no-remove, so an install that would remove a package fails), builds the virtual environment, runs `make test` and `make views`, and then runs the whole sign-off. It prints the wall seconds of each check from report.json, the CPU seconds of the whole sign-off, signoff/pending and the wall time of each stage. CI fails when a test fails or none is collected, when a build fails, and when the sign-off exits non-zero. A guard stops the sign-off if it would run past the 60 minutes.
 
-The checks run side by side, so report.json records wall seconds for each check and CI measures CPU seconds for the whole sign-off only.
+The checks run side by side, so report.json records wall seconds for each check and CI measures CPU seconds for the whole sign-off only. The sign-off runs the testbenches of the clean cell with as many ngspice jobs as there are cores, and each fault's own sign-off with two, so the faults check takes longest.
 
-The table comes from the CI run of commit 44b26db on a clean clone with 8 cores. No bench runs yet, so these times do not yet include the detector and offset benches that dominate the budget.
+The table comes from the CI run of commit b40b210 on a clean clone with 8 cores.
 
-| Check | Wall seconds | CPU seconds |
-|---|---|---|
-| lock | 0.1 | not recorded per check |
-| drc | 7.4 | not recorded per check |
-| lvs | 2.5 | not recorded per check |
-| pex | 7.2 | not recorded per check |
-| lef | 0.3 | not recorded per check |
-| spec | 0.0 (no bench yet) | not recorded per check |
-| rebuilt | 0.3 | not recorded per check |
-| goals | 0.0 (no goal) | not recorded per check |
-| faults | 11.7 | not recorded per check |
-| whole sign-off | 20 | 40 |
+| Check | Wall seconds |
+|---|---|
+| lock | 0.0 |
+| drc | 5.3 |
+| lvs | 2.1 |
+| pex | 5.9 |
+| lef | 0.2 |
+| spec | 682.4 |
+| rebuilt | 0.2 |
+| goals | 0.0 (no goal) |
+| faults | 1104.5 |
+| whole sign-off | 1788 (9294 CPU seconds) |
 
-The whole CI run took 77 s: 32 s to install, 22 s of tests, 3 s to build the views and 20 s of sign-off.
+The whole CI run took 1855 s: 18 s to install, 47 s of tests, 2 s to build the views and 1787 s of sign-off. One detector deck took 170 to 381 s and one offset sample 7 to 9 s on average at tt_27c, ss_n40c and ff_85c and 29 s at sf_n40c, each with the other runs beside it. On two cores the sign-off's 155 CPU minutes would take about 78 minutes, so the two-core budget is not met. neetrip:ci:two_core_budget lists it in signoff/pending. The extracted cell's resistor network and its one transistor per finger set the cost of every run, and the layout is where it can be cut.
+
+Two earlier whole sign-off runs on this machine set the cuts. With DC sweeps for the trip search the first was stopped after 20 minutes, with its -40 C detector decks still in their sweeps. With a PWL staircase and a 5 ps internal step the second (the working tree of commit fd665de) took 68 minutes of wall time and 352 CPU minutes.
