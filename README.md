@@ -66,7 +66,7 @@ The sign-off runs two short testbenches on the extracted cell. `neetrip benches 
 
 The trip point is the input at which out crosses vdd/2, the mean of a rising and a falling search. Each search steps vin in 1 mV levels from 30 mV on the far side of vth, then in 0.05 mV levels over the 1 mV either side of the first coarse crossing. The levels are a staircase in a transient (a unit staircase from a B source, scaled by a controlled source), each level reached in 0.5 ns and held for 5 ns with time steps of at most 2.5 ns, and out is read at the end of each hold. The staircase is a smooth function of time instead of a PWL source, because every PWL corner is a breakpoint that cuts the time step, and a sample at tt_27c took 21.6 s with PWL steps and 7.6 s with the smooth ones, to the same offset. The crossing is interpolated between the two settled levels around it, as a DC sweep's measure would be.
 
-A DC sweep was the first form. At the -40 C corners of the tt, ff, sf and fs models (and at ff up to about 10 C) Newton failed at nearly every sweep point, on the schematic and on the extracted cell. In a probe a lone L = 0.15 um nfet with its gate above 1.5 V and a 1 Mohm load failed the same way at ff_n40c, and converged at 27 C, at L = 0.5 um or with a 1 kohm load, so the saturated driver stages are the likely cause. On the schematic gmin stepping recovers each point in milliseconds, but on the extracted cell gmin stepping failed and source stepping took about 2 s a point, so one offset sample at sf_n40c took minutes. The transient's own time steps converge there. tests/test_staircase.py compares the staircase with the DC sweep on the schematic at tt_27c and sf_n40c, where both must agree within one fine step (0.05 mV). On the extracted cell at tt_27c with mismatch seed 1 the staircase gave -3.9745 mV and the DC sweep -3.975 mV. At sf_n40c with the same seed a PWL staircase with 0.1 ns edges and 1 ns steps gave -7.877 mV and the smooth one -7.851 mV. These were single ngspice runs of decks assembled by hand from the sign-off's run folder, which are not committed.
+A DC sweep was the first form. At the -40 C corners of the tt, ff, sf and fs models (and at ff up to about 10 C) Newton failed at nearly every sweep point, on the schematic and on the extracted cell. In a probe a lone L = 0.15 um nfet with its gate above 1.5 V and a 1 Mohm load failed the same way at ff_n40c, and converged at 27 C, at L = 0.5 um or with a 1 kohm load, so the saturated driver stages are the likely cause. On the schematic gmin stepping recovers each point in milliseconds, but on the extracted cell gmin stepping failed and source stepping took about 2 s a point, so one offset sample at sf_n40c took minutes. The transient's own time steps converge there. tests/test_staircase.py compares the staircase with the DC sweep on the schematic at tt_27c and sf_n40c, where both must agree within one fine step (0.05 mV). On the extracted cell at tt_27c with mismatch seed 1 the staircase gave -3.9745 mV and the DC sweep -3.975 mV. At sf_n40c with the same seed a PWL staircase with 0.1 ns edges and 1 ns steps gave -7.877 mV and the smooth one -7.851 mV. These were single ngspice runs of probe decks made from the sign-off's run folder outside the project's commands, and the decks are not committed.
 
 A trip point more than 30 mV from vth leaves the coarse staircase without a crossing, so its measure fails and the run is void, and the row fails instead of reading a figure.
 
@@ -74,7 +74,7 @@ A trip point more than 30 mV from vth leaves the coarse staircase without a cros
 
 The sine of each transient starts from rest at its zero phase 0.2 ns after the DC operating point. The print step is 5 ps and the internal step at most 15 ps. On the extracted cell at tt_27c an internal step of at most 15 ps moved the 20 delays by 0.6 to 1.8 ps (all earlier) and the dispersion from 115.42 ps to 115.17 ps against a 5 ps step, and cut the deck from 323 s to 259 s (one run each, side by side with the sign-off's fault runs, so the times are loaded ones). A delay case stops half an input period after its last judged cycle plus the 3 ns search window, so that the fall of the last cycle is seen. A toggle case stops half a period after the rising crossing that closes its fifth judged period. The deck writes v(vin) and v(load) of each transient with `wrdata`, and the post script (`python -m neetrip.post`) finds the crossings with the window and the edge attribution of neetrip/edges.py. A transient whose output misses or adds an edge, is not low at rest or switches before the input prints the 3 ns window for each of its delays and counts in flagged_transients. The post script computes every figure before it prints the first, so a missing or garbled waveform or log prints nothing and exits non-zero, and the run fails.
 
-Both decks set `.option klu`. On the first-cut extracted cell an 8.2 ns transient at tt_27c took 44 s with the default sparse solver and 20 s with KLU and gave the same delay to 0.1 ps (one ngspice run each, a hand-written deck, not committed).
+Both decks set `.option klu`. On the first-cut extracted cell an 8.2 ns transient at tt_27c took 44 s with the default sparse solver and 20 s with KLU and gave the same delay to 0.1 ps (one ngspice run each of a probe deck, not committed).
 
 ## Sign-off
 
