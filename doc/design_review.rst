@@ -53,7 +53,7 @@ The table lists the findings DR-1 to DR-17 of the design review of the threshold
      - high
      - About 460 ngspice runs of about 10 s each on an extracted netlist of 200 to 400 devices, plus five rebuilds, came to about 117 CPU minutes, which is more than 60 minutes of wall time on two cores.
      - One detector deck per corner instead of three benches, offset samples at four corners, wide fingers to cut the device count, and a budget measured from the first landing. No row, corner or fault is dropped to fit.
-     - The per-check wall seconds and the whole sign-off's CPU seconds that CI prints, entered in the CI budget table of the README. The first whole run with the testbenches took 68 minutes on 8 cores (352 CPU minutes), because each fault's sign-off runs with two ngspice jobs. After the trip search moved from a DC sweep to a smooth staircase transient and the delay transients to a 15 ps internal step, the CI run of commit b40b210 took 31 minutes on 8 cores, of which the sign-off took 1,788 s and 155 CPU minutes. Two cores would need about 78 minutes, so the budget is not met there, and neetrip:ci:two_core_budget lists it until the extracted cell is smaller.
+     - The per-check wall seconds and the whole sign-off's CPU seconds that CI prints, entered in the CI budget table of the README. The first complete whole run with the testbenches (a PWL staircase, on the working tree of commit fd665de) took 68 minutes on 8 cores (352 CPU minutes), because each fault's sign-off runs with two ngspice jobs. After the trip search moved from a DC sweep to a smooth staircase transient and the delay transients to a 15 ps internal step, the CI run of commit b40b210 took 31 minutes on 8 cores, of which the sign-off took 1,788 s and 155 CPU minutes. Two cores would need about 78 minutes, so the budget is not met there, and neetrip:ci:two_core_budget lists it until the extracted cell is smaller.
      - open
    * - DR-8
      - medium
@@ -113,7 +113,7 @@ The table lists the findings DR-1 to DR-17 of the design review of the threshold
      - medium
      - The long_feedback_inverter patch itself works (a 0.6 um feedback inverter gave no output edge within 4.5 ns at three corners), but while the clean design fails the delay row at sf_n40c the fault cannot turn a passing item into a failing one, and a fault row cannot stand at a release.
      - sf_n40c is closed by the design and not listed as pending.
-     - The sign-off's faults check with the long_feedback_inverter entry. On the extracted cell the trial sizes still give no 20 mV edge at ss_n40c, sf_n40c and fs_85c, so the sign-off reports that the fault can catch nothing, and it stands in signoff/pending. With the fault the corners read gave no 20 mV edge at seven more corners. On the schematic the trial sizes give 0.697 ns and 203 ps at sf_n40c (study/common_mode.md).
+     - The sign-off's faults check with the long_feedback_inverter entry. On the extracted cell the trial sizes still give no 20 mV edge at ss_n40c, sf_n40c and fs_85c, so the sign-off reports that the fault can catch nothing, and it stands in signoff/pending. With the fault the whole sign-off run of the working tree of commit fd665de gave no 20 mV edge at seven more corners (the seven whose decks ran to the end). On the schematic the trial sizes give 0.697 ns and 203 ps at sf_n40c (study/common_mode.md).
      - open
 
 Second review cases

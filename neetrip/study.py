@@ -15,7 +15,7 @@ AMPLITUDES_MV = (40, 70, 120, 220)
 
 
 def transient(name, amplitude, frequency, cycles, toggle=False):
-    """The study runs each case a whole cycle longer than the sign-off's testbench."""
+    """The study runs each case half a cycle longer than the sign-off's testbench, and each toggle case 3 ns longer as well."""
     return benches.Transient(name, amplitude, frequency, cycles, START + cycles / frequency + 3e-9, toggle)
 
 

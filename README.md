@@ -139,10 +139,10 @@ The extracted netlist that the testbenches include holds 135 transistors (one pe
 |---|---|---|---|
 | input_output_short | a metal3 strap joins cin to fb in the layout writer | lvs | caught by LVS (cin and fb one net at (17.79, 18.74)) |
 | poly_spacing | a poly piece 0.10 um from a gate contact in the layout writer | drc | caught by KLayout poly.2 at (2.655, 27.275) |
-| long_feedback_inverter | mp_inv and mn_inv at 0.6 um instead of 0.15 um in sizes.yaml | spec:delay_20mv | not caught, because delay_20mv already fails without the fault, pending |
+| long_feedback_inverter | mp_inv and mn_inv at 0.6 um instead of 0.15 um in sizes.yaml | spec:delay_20mv | not caught, because delay_20mv already fails without the fault (the sign-off's own reason), pending |
 | half_input_pair | mp_ref, mn_ref, mp_sig and mn_sig at half width in sizes.yaml | spec:offset_sigma | not caught, sigma 4.04, 3.97, 4.38 and 3.82 mV (tt_27c, ss_n40c, sf_n40c, ff_85c) against 2.93, 3.12, 3.47 and 2.79 mV without it, pending |
 
-With the long feedback inverter the seven corners that the sign-off ran to the end gave no 20 mV edge at all (tt_27c, tt_85c, ss_27c, ss_85c, sf_27c, sf_85c and fs_27c), so the patch works, but the sign-off cannot count a catch while the clean cell fails the same row. The half-width input pair raises the sigma by about the square root of two, as expected, and stays under the bound, so the fault is kept as written and the design is not shrunk to catch it.
+The fault runs of the CI run were not read deck by deck. In the second whole sign-off run described under CI budget (the working tree of commit fd665de, with the same sizes and patches) the long feedback inverter gave no 20 mV edge at all at the seven corners whose decks ran to the end (tt_27c, tt_85c, ss_27c, ss_85c, sf_27c, sf_85c and fs_27c), so the patch works, but the sign-off cannot count a catch while the clean cell fails the same row. The half-width input pair raises the sigma 1.26 to 1.38 times, a little less than the square root of two, and stays under the bound, so the fault is kept as written and the design is not shrunk to catch it.
 
 The same rows were simulated on the schematic (not the extracted cell) with `neetrip study` at 0.9 V of common mode, in study/common_mode.md. There the worst delay at 20 mV is 0.867 ns (ss_n40c), the worst dispersion 324 ps (fs_85c), the largest static current 1.710 mA (ff_85c, 100 mV above vth), and both toggle figures are 1 at every corner. These are no sign-off figures, and the same report shows the failures at 0.6 V and 1.0 V that signoff/pending lists.
 
