@@ -5,7 +5,7 @@ SPEC ?= specs/threshold_detector.yaml
 CELL = threshold_detector
 NEETRIP = $(VENV)/bin/neetrip
 
-.PHONY: all views update-views test signoff clean
+.PHONY: all views update-views tables test signoff clean
 
 all: views
 
@@ -23,6 +23,9 @@ views: $(NEETRIP)
 update-views: views
 	cp build/views/$(CELL).spice build/views/$(CELL).tcl build/views/$(CELL).lef designs/$(CELL)/
 	cp build/benches/detector.sp build/benches/offset.sp benches/
+
+tables: $(NEETRIP)
+	$(NEETRIP) characterise $(SPEC)
 
 test: $(NEETRIP)
 	$(VENV)/bin/python -m pytest -q

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table lists the findings DR-1 to DR-17 of the design review of the threshold detector plan, with the test or run that covers each one in this project. The figures in the failing cases are those of the design review, taken from trial sizings simulated on the schematic and from its cost estimates, not from runs of this project. A row is closed when its covering test or run exists and passes. The specification loader, the netlist and layout writers, the load ladder, the edge attribution, the schematic study and the sign-off's detector and offset testbenches with their post script are built. The equations and the optimiser are not, so most rows are open.
+The table lists the findings DR-1 to DR-17 of the design review of the threshold detector plan, with the test or run that covers each one in this project. The figures in the failing cases are those of the design review, taken from trial sizings simulated on the schematic and from its cost estimates, not from runs of this project. A row is closed when its covering test or run exists and passes. The specification loader, the characterisation tables, the netlist and layout writers, the load ladder, the edge attribution, the schematic study and the sign-off's detector and offset testbenches with their post script are built. The equations and the optimiser are not, so most rows are open.
 
 .. list-table::
    :header-rows: 1
@@ -71,8 +71,8 @@ The table lists the findings DR-1 to DR-17 of the design review of the threshold
      - medium
      - The characterisation tables stopped at 0.6 V of source-to-bulk voltage, while the PMOS follower works near 0.85 V. The missing body effect is about 57 mV of threshold, or 23 % of the 250 mV parking distance.
      - Source-to-bulk points at 0, 0.25, 0.5, 0.75 and 1.0 V.
-     - A test of one table point at 0.85 V of body bias against a direct simulation. The characterisation is not built yet.
-     - open
+     - tests/test_characterise.py characterises tt_27c on a reduced grid that keeps the 0.75 and 1.0 V points and reads the drain current, gm and threshold of a 4/0.15 um nfet and pfet at 0.85 V of body bias (vgs and vds 0.9 V) against an operating-point simulation of the same device, within 3 % for current and gm and 1 % for the threshold, and requires the nfet's threshold there to lie more than 50 mV above its zero-bias value.
+     - closed
    * - DR-11
      - medium
      - The flat netlist can neither separate the V-I output impedance from the comparator input nor break the loop for Tian's method. In a parked state the feedback inverter is saturated and the loop gain is below one, so a phase margin taken there finds no crossing.

@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -61,6 +62,23 @@ def study(args):
     print(text)
 
 
+def characterise(args):
+    from . import characterise as tables, spec as specification
+
+    spec = specification.load_spec(args.spec)
+    corners = spec.corners if args.corners == "all" else [spec.corner(name) for name in args.corners.split(",")]
+    grid = tables.Grid() if args.finger_width is None else tables.Grid(finger_width=args.finger_width)
+    print(f"characterising nfet_01v8 and pfet_01v8 at {len(corners)} corners, {grid.finger_width:g} um fingers")
+    paths, wall, cpu = tables.timed_run(corners, args.work, args.out, grid, workers=args.jobs or os.cpu_count())
+    for path in paths:
+        print(f"wrote {path}")
+    if any(corner.name == args.plot_corner for corner in corners):
+        table = tables.Table.load(Path(args.out) / f"{args.plot_corner}.npz")
+        for path in tables.plot(table, args.plots):
+            print(f"wrote {path}")
+    print(f"characterised {len(corners)} corners in {wall:.1f} s wall, {cpu:.1f} s CPU")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="neetrip", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -76,6 +94,17 @@ def main(argv=None):
     command.add_argument("spec")
     command.add_argument("--out", default="build/benches")
     command.set_defaults(run=write_benches)
+
+    command = commands.add_parser("characterise", help="sweep the unit devices at every corner and write the gm/ID tables")
+    command.add_argument("spec")
+    command.add_argument("--corners", default="all")
+    command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one per core)")
+    command.add_argument("--finger-width", type=float, default=None, metavar="UM")
+    command.add_argument("--work", default="build/characterise")
+    command.add_argument("--out", default="build/tables")
+    command.add_argument("--plots", default="build/plots")
+    command.add_argument("--plot-corner", default="tt_27c")
+    command.set_defaults(run=characterise)
 
     command = commands.add_parser("study", help="run the detector on the schematic at chosen corners, common modes and seeds")
     command.add_argument("spec")

@@ -1,6 +1,6 @@
 """Batch ngspice runs, one folder and one thread each, on any concurrent.futures executor."""
 
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 import math
 import os
@@ -85,18 +85,27 @@ def run_job(job):
 
 
 def run_all(jobs, executor=None, workers=None, progress=print):
-    """Runs the jobs side by side; the first failure stops the whole set."""
+    """Runs the jobs side by side and returns their results in the order of the jobs.
+
+    The first failure cancels the jobs not yet started and is raised.
+    """
     ngspice()
     own = executor is None
     if own:
         executor = ProcessPoolExecutor(max_workers=workers or max(1, (os.cpu_count() or 2) // 2))
     try:
-        futures = [executor.submit(run_job, job) for job in jobs]
-        results = []
-        for index, future in enumerate(futures):
-            results.append(future.result())
+        futures = {executor.submit(run_job, job): index for index, job in enumerate(jobs)}
+        results = [None] * len(jobs)
+        for done, future in enumerate(as_completed(futures), start=1):
+            index = futures[future]
+            try:
+                results[index] = future.result()
+            except BaseException:
+                for other in futures:
+                    other.cancel()
+                raise
             if progress:
-                progress(f"  {index + 1}/{len(futures)} {jobs[index].name}")
+                progress(f"  {done}/{len(jobs)} {jobs[index].name}")
         return results
     finally:
         if own:

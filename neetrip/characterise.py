@@ -1,0 +1,381 @@
+"""Unit-device characterisation: DC sweeps per corner and the gm/ID tables read from them."""
+
+from dataclasses import dataclass, field
+import json
+import math
+from pathlib import Path
+import resource
+import subprocess
+import time
+
+import jinja2
+import numpy as np
+
+from . import circuit, simulate
+from .errors import ToolError
+
+TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("neetrip", "templates"),
+                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+KINDS = ("nfet", "pfet")
+
+# the finger width that every device described by the tables is built from (the 3 to 5 um bin of the kit)
+FINGER_WIDTH = 4.0
+
+# operating-point values read from the kit's BSIM4 instance at each sweep point
+OPERATING = ("gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "cdb", "csb",
+             "cgso", "cgdo", "cgbo", "capbd", "capbs")
+
+QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "cdb", "csb",
+              "gm_id", "id_w", "gain", "ft")
+
+UNITS = {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "vth": "V", "vdsat": "V",
+         "cgg": "F", "cgs": "F", "cgd": "F", "cdd": "F", "cdb": "F", "csb": "F",
+         "gm_id": "1/V", "id_w": "A/um", "gain": "V/V", "ft": "Hz", "vgs": "V"}
+
+
+class GridError(ValueError):
+    """A table lookup outside the characterised grid, or of a quantity the tables do not hold."""
+
+
+@dataclass(frozen=True)
+class Grid:
+    lengths: tuple = (0.15, 0.18, 0.25, 0.35, 0.5, 1.0)
+    vds: tuple = (0.1, 0.45, 0.9, 1.35, 1.8)
+    vsb: tuple = (0.0, 0.25, 0.5, 0.75, 1.0)
+    vgs_stop: float = 1.8
+    vgs_step: float = 0.01
+    finger_width: float = FINGER_WIDTH
+
+    @property
+    def vgs(self):
+        count = round(self.vgs_stop / self.vgs_step) + 1
+        return np.round(np.arange(count) * self.vgs_step, 9)
+
+
+def device_name(kind, length):
+    return f"{kind[0]}{round(length * 1000)}"
+
+
+def instance(kind, length):
+    """The BSIM4 instance inside the kit's subcircuit, as ngspice names it."""
+    return f"m.x{device_name(kind, length)}.m{circuit.MODELS[kind]}"
+
+
+def columns(kind, length):
+    """Vector names of one device in the sweep files: the ammeter current, then the operating point."""
+    name = device_name(kind, length)
+    return [f"i(v{name})"] + [f"@{instance(kind, length)}[{key}]" for key in OPERATING]
+
+
+def sweep_file(vds_index, vsb_index):
+    return f"sweep_d{vds_index}_b{vsb_index}.txt"
+
+
+def render(corner, grid=Grid(), section=None, title=None):
+    devices, saves = [], []
+    for kind in KINDS:
+        gate, drive, bulk = ("gs", "ds", "bn") if kind == "nfet" else ("gp", "dp", "sb")
+        for length in grid.lengths:
+            name = device_name(kind, length)
+            device = circuit.Device(name, "characterise", kind, f"d{name}", gate, "0", bulk,
+                                    grid.finger_width, length, 1)
+            devices.append({"name": name, "drive": drive, "line": circuit.device_line(device)})
+            saves += columns(kind, length)
+    sweeps = [{"vds": f"{vds:g}", "vsb": f"{vsb:g}", "file": sweep_file(i, j)}
+              for i, vds in enumerate(grid.vds) for j, vsb in enumerate(grid.vsb)]
+    title = title or (f"nfet_01v8 and pfet_01v8 at {corner.name}, {grid.finger_width:g} um fingers, "
+                      "written by neetrip characterise")
+    return TEMPLATES.get_template("characterise.sp.j2").render(
+        title=title, library=simulate.kit_library(), section=section or corner.process, temp=f"{corner.temp:g}",
+        devices=devices, saves=saves, sweeps=sweeps,
+        vgs={"start": "0", "stop": f"{grid.vgs_stop:g}", "step": f"{grid.vgs_step:g}"})
+
+
+def read_sweep(path, names, vgs, source):
+    """Columns of one wrdata file by name; every line must hold one number per named vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise ToolError(f"{source}: the sweep file {path.name} was not written")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise ToolError(f"{source}: {path.name} is empty")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header[1:]]
+    if missing:
+        raise ToolError(f"{source}: {path.name} lacks {missing[0]}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(header):
+            raise ToolError(f"{source}: {path.name} line {number} holds {len(words)} fields, not {len(header)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise ToolError(f"{source}: {path.name} line {number} is not numeric: {line.strip()[:60]!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ToolError(f"{source}: {path.name} line {number} holds a value that is not finite")
+        rows.append(values)
+    data = np.array(rows)
+    if data.shape[0] != len(vgs) or not np.allclose(data[:, 0], vgs, atol=1e-6):
+        raise ToolError(f"{source}: {path.name} does not sweep vgs over the grid ({data.shape[0]} points, "
+                        f"{len(vgs)} expected)")
+    return {name: data[:, header.index(name)] for name in names}
+
+
+def derive(raw, kind, finger_width):
+    """Table quantities from the sweep vectors of one device.
+
+    The kit's BSIM4 operating point gives the intrinsic capacitances as charge derivatives without the
+    overlap and junction parts, so these are added here to give the capacitances seen at the terminals.
+    """
+    current = raw["i"] if kind == "nfet" else -raw["i"]
+    values = {
+        "id": current,
+        "gm": raw["gm"], "gds": raw["gds"], "gmb": raw["gmbs"],
+        "vth": np.abs(raw["vth"]), "vdsat": np.abs(raw["vdsat"]),
+        "cgg": raw["cgg"] + raw["cgso"] + raw["cgdo"] + raw["cgbo"],
+        "cgs": raw["cgso"] - raw["cgs"],
+        "cgd": raw["cgdo"] - raw["cgd"],
+        "cdd": raw["cdd"] + raw["cgdo"] + raw["capbd"],
+        "cdb": raw["capbd"] - raw["cdb"],
+        "csb": raw["capbs"] - raw["csb"],
+    }
+    with np.errstate(divide="ignore", invalid="ignore"):
+        # leakage can leave id at or below zero at vgs = 0, where gm/ID means nothing
+        values["gm_id"] = np.where(current > 0, values["gm"] / current, np.nan)
+        values["id_w"] = values["id"] / finger_width
+        values["gain"] = values["gm"] / values["gds"]
+        values["ft"] = values["gm"] / (2 * np.pi * values["cgg"])
+    return values
+
+
+def collect(folder, grid, source):
+    """All sweep files of one run folder as arrays indexed by length, vds, vsb and vgs."""
+    vgs = grid.vgs
+    shape = (len(grid.lengths), len(grid.vds), len(grid.vsb), len(vgs))
+    arrays = {f"{kind}.{quantity}": np.empty(shape) for kind in KINDS for quantity in QUANTITIES}
+    for i in range(len(grid.vds)):
+        for j in range(len(grid.vsb)):
+            names = [name for kind in KINDS for length in grid.lengths for name in columns(kind, length)]
+            sweep = read_sweep(Path(folder) / sweep_file(i, j), names, vgs, source)
+            for kind in KINDS:
+                for k, length in enumerate(grid.lengths):
+                    names = columns(kind, length)
+                    raw = {"i": sweep[names[0]]}
+                    raw.update({key: sweep[name] for key, name in zip(OPERATING, names[1:])})
+                    for quantity, value in derive(raw, kind, grid.finger_width).items():
+                        arrays[f"{kind}.{quantity}"][k, i, j] = value
+    return arrays
+
+
+def ngspice_version():
+    process = subprocess.run([simulate.ngspice(), "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    for line in process.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip(" *")
+    raise ToolError("ngspice -v printed no version")
+
+
+@dataclass
+class Table:
+    """gm/ID tables of one corner; pfet voltages are magnitudes (source to gate, drain and bulk)."""
+    grid: Grid
+    arrays: dict
+    provenance: dict = field(default_factory=dict)
+
+    def save(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        grid = {"lengths": np.array(self.grid.lengths), "vds": np.array(self.grid.vds),
+                "vsb": np.array(self.grid.vsb), "vgs": self.grid.vgs,
+                "finger_width": np.array(self.grid.finger_width)}
+        np.savez(path, provenance=np.array(json.dumps(self.provenance, sort_keys=True)), **grid,
+                 **{f"table.{key}": value for key, value in self.arrays.items()})
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise ToolError(f"no table {path}; run neetrip characterise first")
+        try:
+            with np.load(path, allow_pickle=False) as data:
+                vgs = data["vgs"]
+                step = float(vgs[1] - vgs[0])
+                grid = Grid(tuple(float(v) for v in data["lengths"]), tuple(float(v) for v in data["vds"]),
+                            tuple(float(v) for v in data["vsb"]), float(vgs[-1]), round(step, 9),
+                            float(data["finger_width"]))
+                arrays = {key[len("table."):]: data[key] for key in data.files if key.startswith("table.")}
+                provenance = json.loads(str(data["provenance"]))
+        except (OSError, KeyError, ValueError, IndexError) as error:
+            raise ToolError(f"{path} is not a neetrip table: {error}") from None
+        expected = {f"{kind}.{quantity}" for kind in KINDS for quantity in QUANTITIES}
+        if set(arrays) != expected:
+            raise ToolError(f"{path} lacks {sorted(expected - set(arrays))[:3]}")
+        return cls(grid, arrays, provenance)
+
+    def _axis(self, name, values, value):
+        values = np.asarray(values, dtype=float)
+        if not values[0] - 1e-9 <= value <= values[-1] + 1e-9:
+            raise GridError(f"{name} = {value:g} lies outside the grid, {values[0]:g} to {values[-1]:g}")
+        index = int(np.clip(np.searchsorted(values, value, side="right") - 1, 0, len(values) - 2))
+        weight = (value - values[index]) / (values[index + 1] - values[index])
+        return index, float(np.clip(weight, 0.0, 1.0))
+
+    def _curve(self, kind, quantity, k, i, j):
+        if quantity == "vgs":
+            return self.grid.vgs
+        return self.arrays[f"{kind}.{quantity}"][k, i, j]
+
+    def lookup(self, kind, quantity, length, vds, vsb=0.0, vgs=None, gm_id=None):
+        """A quantity at a gate voltage or a gm/ID, interpolated linearly in length, vds, vsb and vgs.
+
+        At a given gm/ID each curve is read on its strong-inversion side (see strong_side), where
+        gm/ID falls as vgs rises, and a gm/ID beyond that side is refused.
+        """
+        if kind not in KINDS:
+            raise GridError(f"no device type {kind!r}; the tables hold {', '.join(KINDS)}")
+        if quantity not in QUANTITIES and quantity != "vgs":
+            raise GridError(f"no quantity {quantity!r}; the tables hold {', '.join(QUANTITIES + ('vgs',))}")
+        if (vgs is None) == (gm_id is None):
+            raise GridError("give exactly one of vgs and gm_id")
+        axes = [self._axis("length", self.grid.lengths, length), self._axis("vds", self.grid.vds, vds),
+                self._axis("vsb", self.grid.vsb, vsb)]
+        if vgs is not None:
+            point = self._axis("vgs", self.grid.vgs, vgs)
+        total = 0.0
+        for corner in range(8):
+            indices, weight = [], 1.0
+            for bit, (index, fraction) in enumerate(axes):
+                upper = (corner >> bit) & 1
+                indices.append(index + upper)
+                weight *= fraction if upper else 1.0 - fraction
+            if weight == 0.0:
+                continue
+            curve = self._curve(kind, quantity, *indices)
+            if vgs is not None:
+                index, fraction = point
+                value = curve[index] * (1.0 - fraction) + curve[index + 1] * fraction
+            else:
+                value = self._at_gm_id(kind, curve, indices, gm_id)
+            total += weight * value
+        return float(total)
+
+    def _at_gm_id(self, kind, curve, indices, gm_id):
+        ratio = self.arrays[f"{kind}.gm_id"][tuple(indices)]
+        start = strong_side(ratio)
+        branch = ratio[start:]
+        if len(branch) < 2:
+            raise GridError(f"{kind} gm/ID has no falling strong-inversion side at length index {indices[0]}, "
+                            f"vds index {indices[1]}, vsb index {indices[2]}")
+        if not branch[-1] - 1e-12 <= gm_id <= branch[0] + 1e-12:
+            raise GridError(f"gm/ID = {gm_id:g} /V lies outside {branch[-1]:.3g} to {branch[0]:.3g} /V, the "
+                            "strong-inversion side of this length, vds and vsb; look it up by vgs instead")
+        return float(np.interp(gm_id, branch[::-1], curve[start:][::-1]))
+
+
+def strong_side(ratio):
+    """Index where gm/ID, read down from the top of the vgs sweep, stops rising.
+
+    The kit's pfet has a second hump in gm/ID below its weak-inversion peak, so a gm/ID there names two
+    gate voltages. Only the side between the top of the sweep and the first maximum below it is unique.
+    """
+    ratio = np.asarray(ratio, dtype=float)
+    rising = np.diff(ratio) < 0
+    index = len(ratio) - 1
+    while index > 0 and rising[index - 1]:
+        index -= 1
+    return index
+
+
+def check_grid(grid):
+    circuit.check_size("the unit device", {"w": grid.finger_width, "l": min(grid.lengths), "nf": 1})
+    for name in ("lengths", "vds", "vsb"):
+        values = getattr(grid, name)
+        if len(values) < 2 or list(values) != sorted(set(values)):
+            raise GridError(f"the {name} of the grid must rise and hold at least two points")
+    if grid.vgs_step <= 0 or grid.vgs_stop <= grid.vgs_step:
+        raise GridError("the vgs sweep of the grid is empty")
+
+
+def run(corners, work, out, grid=Grid(), executor=None, workers=None, progress=print, section=None):
+    """One ngspice run per corner, side by side; returns the table paths in the order of the corners."""
+    check_grid(grid)
+    work, out = Path(work), Path(out)
+    jobs = [simulate.Job(corner.name, work / corner.name, render(corner, grid, section=section))
+            for corner in corners]
+    version = ngspice_version()
+    results = simulate.run_all(jobs, executor=executor, workers=workers, progress=progress)
+    paths = []
+    for corner, result in zip(corners, results):
+        arrays = collect(result.folder, grid, corner.name)
+        provenance = {"corner": corner.name, "section": section or corner.process, "temp": corner.temp,
+                      "models": str(simulate.kit_library()), "simulator": version,
+                      "finger_width_um": grid.finger_width, "units": UNITS,
+                      "generator": "neetrip characterise",
+                      "voltages": "vgs, vds and vsb; magnitudes for the pfet"}
+        path = out / f"{corner.name}.npz"
+        Table(grid, arrays, provenance).save(path)
+        paths.append(path)
+    return paths
+
+
+def timed_run(corners, work, out, grid=Grid(), executor=None, workers=None, progress=print):
+    """run() with the wall time and the CPU time of the ngspice processes it waited for."""
+    start_wall = time.perf_counter()
+    start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    paths = run(corners, work, out, grid, executor=executor, workers=workers, progress=progress)
+    end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (end_cpu.ru_utime - start_cpu.ru_utime) + (end_cpu.ru_stime - start_cpu.ru_stime)
+    return paths, time.perf_counter() - start_wall, cpu
+
+
+def plot(table, folder, vds=0.9, vsb=0.0):
+    """gm/ID against current density, transit frequency and intrinsic gain for each length, as PNG files."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = table.provenance.get("corner", "table")
+    i = table.grid.vds.index(vds)
+    j = table.grid.vsb.index(vsb)
+    figures = [("gm_id_density", "id_w", "current density (A/um)", "log"),
+               ("transit_frequency", "ft", "transit frequency (GHz)", "linear"),
+               ("intrinsic_gain", "gain", "intrinsic gain gm/gds", "log")]
+    paths = []
+    for name, quantity, label, scale in figures:
+        figure, axes = pyplot.subplots(1, 2, figsize=(10, 4), sharey=quantity == "id_w")
+        for axis, kind in zip(axes, KINDS):
+            for k, length in enumerate(table.grid.lengths):
+                ratio = table.arrays[f"{kind}.gm_id"][k, i, j]
+                value = table.arrays[f"{kind}.{quantity}"][k, i, j]
+                keep = np.isfinite(ratio) & (ratio > 0)
+                if quantity != "id_w":
+                    # below the gm/ID peak the leakage folds the curves back on themselves
+                    keep &= np.arange(len(ratio)) >= np.nanargmax(ratio)
+                if quantity == "id_w":
+                    axis.plot(value[keep], ratio[keep], label=f"L = {length:g} um")
+                else:
+                    axis.plot(ratio[keep], value[keep] / (1e9 if quantity == "ft" else 1), label=f"L = {length:g} um")
+            if quantity == "id_w":
+                axis.set_xscale("log")
+                axis.set_xlabel(label)
+                axis.set_ylabel("gm/ID (1/V)")
+            else:
+                axis.set_xlabel("gm/ID (1/V)")
+                axis.set_ylabel(label)
+                axis.set_yscale(scale)
+            axis.set_title(f"{kind}_01v8, {corner}, |vds| = {vds:g} V, |vsb| = {vsb:g} V, "
+                           f"{table.grid.finger_width:g} um finger", fontsize=9)
+            axis.grid(True, which="both", alpha=0.3)
+            axis.legend(fontsize=7)
+        figure.tight_layout()
+        path = folder / f"{corner}_{name}.png"
+        figure.savefig(path, dpi=110)
+        pyplot.close(figure)
+        paths.append(path)
+    return paths
