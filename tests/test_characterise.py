@@ -19,6 +19,8 @@ with contextlib.chdir(ROOT):
 SMALL = Grid(lengths=(0.15, 0.5), vds=(0.45, 0.9), vsb=(0.0, 0.75, 1.0))
 OMEGA = 2 * math.pi * 1e7
 
+# every comparison sets abs=0, because pytest.approx's default absolute tolerance of 1e-12 would pass any capacitance
+
 
 @pytest.fixture(scope="module")
 def table(tmp_path_factory):
@@ -117,7 +119,7 @@ def test_capacitances_against_an_ac_simulation(table, reference, name, kind, len
     assert value == pytest.approx(expected, rel=0.06, abs=0)
 
 
-def test_derived_quantities_by_hand():
+def test_derived_quantities_against_a_hand_calculation():
     raw = {"i": np.array([-2e-4]), "gm": np.array([1.6e-3]), "gds": np.array([8e-5]), "gmbs": np.array([2e-4]),
            "vth": np.array([-0.7]), "vdsat": np.array([-0.15]), "cgg": np.array([3e-15]), "cgs": np.array([-2e-15]),
            "cgd": np.array([1e-17]), "cdd": np.array([-1e-18]), "cdb": np.array([-2e-16]), "csb": np.array([-3e-16]),

@@ -36,6 +36,7 @@ make test
 | Target | Action |
 |---|---|
 | `make`, `make views` | Creates .venv with `python3 -m venv`, installs the package with its test extra and writes the views of designs/threshold_detector/sizes.yaml and the testbenches of specs/threshold_detector.yaml. The netlist, the Magic script and the LEF go to build/views, Magic writes the GDS to build/gds, and the testbenches go to build/benches. |
+| `make tables` | Runs `neetrip characterise` on the specification's 15 corners and writes the gm/ID tables to build/tables and the tt_27c plots to build/plots. |
 | `make test` | Runs pytest in the virtual environment. |
 | `make update-views` | Builds the views and copies the netlist, the Magic script and the LEF into designs/threshold_detector/ and the testbenches into benches/, where the sign-off compares them with the built ones. |
 | `make signoff` | Builds the views and runs the whole sign-off. |
@@ -45,13 +46,53 @@ SIZES selects another sizes file, SPEC another specification, and PYTHON selects
 
 `neetrip study SPEC` runs the detector on the schematic at chosen corners (`--corners`), common modes (`--vcm 0.6,0.9,1.0`) and mismatch seeds (`--seeds 1-8`), one ngspice run with one thread per point, and writes a Markdown table (`--report`). With `--trip-at MV` each point is run a second time with the threshold source moved so that the trip point lies MV from vth, which shows the delay of a part whose offset sits there. The reports in study/ and study/attempts/ were made this way and name their command. Delays are taken at the load capacitor with the 3 ns window and the edge attribution of neetrip/edges.py, and a transient whose output misses or adds an edge reads 3 ns with a flag.
 
+## Characterisation
+
+The sizing equations read the unit devices from tables rather than from square-law formulas. `neetrip characterise specs/threshold_detector.yaml` renders one deck per corner from neetrip/templates/characterise.sp.j2 and runs the 15 decks side by side, one ngspice process and one thread each, so the kit's combined models are loaded once per corner. Each deck holds one nfet_01v8 and one pfet_01v8 of a single 4 um finger for each length, each behind its own drain ammeter, because the models are binned in length and `alter` does not re-bin. ngspice picks the bin from the finger width (in a probe, w = 16 um with nf = 4 took the same bin as the 4 um device and w = 16 um with nf = 1 the bin for 7 um and wider), so a wider device built from whole 4 um fingers stays in the 3 to 5 um bin of the table devices, and `--finger-width` writes tables at another width.
+
+| Axis | Points |
+|---|---|
+| length | 0.15, 0.18, 0.25, 0.35, 0.5 and 1.0 um |
+| vgs | 0 to 1.8 V in 10 mV steps |
+| vds | 0.1, 0.45, 0.9, 1.35 and 1.8 V |
+| vsb | 0, 0.25, 0.5, 0.75 and 1.0 V |
+
+The pfet's voltages are magnitudes (source to gate, drain and bulk). A run that fails, prints an error, leaves a sweep file unwritten or a line it cannot read fails the whole pass with a message that names the corner, and no table is written for it.
+
+Each corner's table is build/tables/CORNER.npz, with the grid, the finger width and its provenance (corner, kit section, temperature, model file, ngspice version and units) stored beside the arrays.
+
+| Quantity | Meaning |
+|---|---|
+| id, gm, gds, gmb | drain current and conductances of one finger |
+| vth, vdsat | threshold and saturation voltage from the model |
+| cgg, cgs, cgd, cdd, cdb, csb | capacitances seen at the terminals |
+| gm_id, id_w, gain, ft | gm/ID, current density (A/um), gm/gds and gm/(2 pi cgg) |
+
+The kit's BSIM4 instance reports its intrinsic capacitances as charge derivatives without the overlap and junction parts. The tables therefore add them, so that cgg = cgg + cgso + cgdo + cgbo, cgd = cgdo - cgd, cgs = cgso - cgs, cdd = cdd + cgdo + capbd, cdb = capbd - cdb and csb = capbs - csb, with the model's own names on the right.
+
+`Table.load(path).lookup(kind, quantity, length, vds, vsb, vgs=...)` interpolates linearly in length, vds, vsb and vgs, and `gm_id=...` in place of vgs reads each curve at that gm/ID (`quantity="vgs"` gives the gate voltage). A point outside the grid, an unknown device type or quantity, and a gm/ID off the curve are refused with the valid range. A gm/ID is read only on the strong-inversion side, between the top of the vgs sweep and the first gm/ID maximum below it, because the kit's pfet has a second hump in gm/ID below its weak-inversion peak, so a gm/ID there names two gate voltages. At tt_27c with vds at 0.9 V and no body bias that side reaches 15.2 /V at L = 0.15 um and 28.7 /V at L = 1.0 um for the pfet, and 24.5 to 27.4 /V for the nfet. Beyond it a lookup is made by vgs.
+
+The plots of gm/ID against current density, and of transit frequency and intrinsic gain against gm/ID, for each length at tt_27c (vds 0.9 V, no body bias) go to build/plots.
+
+tests/test_characterise.py characterises tt_27c on a reduced grid (lengths 0.15 and 0.5 um, vds 0.45 and 0.9 V, vsb 0, 0.75 and 1.0 V) and compares it with separate simulations of devices drawn apart from the table devices.
+
+| Check | Second simulation | Tolerance |
+|---|---|---|
+| id, gm, gds and gmb of a 12/0.15 um nfet in 3 fingers and a 20/0.5 um pfet in 5 fingers | operating point | 3 % |
+| id, gm and vth at 0.85 V of body bias, read between the 0.75 and 1.0 V points | operating point of a 4/0.15 um device | 3 %, vth 1 % |
+| cgg, cgd, cdd, cgs, cdb and csb, in saturation (L = 0.15 um, vgs and vds 0.9 V) and in triode (L = 0.5 um, vgs 1.8 V, vds 0.45 V) | imaginary part of the terminal currents of a 10 MHz AC analysis, one terminal driven at a time | 6 % |
+
+Of the 24 capacitance comparisons, 23 lie within 4.9 %. The saturated pfet's cgd reads 0.0551 fF against 0.0607 fF, 9.3 % low, because it is the small difference of the overlap part (0.291 fF) and the intrinsic part (0.236 fF). That case stays in the tests as an expected failure and in signoff/pending as neetrip:characterise:saturated_pfet_cgd. The other tests cover the derived quantities against a hand calculation, linear interpolation on a synthetic table, the strong-inversion side with its two humps in either order, and the failures: a missing ngspice, a deck naming the kit section nokit, a garbled or short sweep line, a missing sweep file or vector, a missing or garbled table and every out-of-grid lookup.
+
+The whole pass over 15 corners took 33.0 s of wall time on this machine's 8 cores (30.0 s for the ngspice runs, 150.7 s of ngspice CPU time, about 10 s a corner), in one run of `neetrip characterise specs/threshold_detector.yaml` at commit edaa581 on an otherwise idle machine.
+
 ## Layout
 
 The layout writer (neetrip/layout.py) emits designs/threshold_detector/threshold_detector.tcl, which Magic runs to write the GDS and the LEF. A first Magic pass draws each distinct device with the PDK's generator and the writer reads the drawn rectangles, so every wire is computed from generated geometry, and the script stops if a generator later draws a different outline. The PMOS row sits in one n-well above the NMOS row, the columns run from the V-I tails to the last driver stage, and the driver is nearest the out pin. Source and drain fingers are joined on metal2, gates on metal1, and each net has one metal3 vertical per column. A p-tap ring around the cell and an n-tap ring around the n-well are strapped on li1 and metal1 and tied to vss and vdd. The ports are labelled on metal3 at the cell edge.
 
 The common-centroid input pair with dummies and the guard-ring check are not built yet and stand in signoff/pending.
 
-The Python packages (numpy, scipy, jinja2, pyyaml and pytest) come from PyPI. Everything else is the machine's: ngspice, Magic, Netgen, KLayout, OpenVAF, the sky130A PDK under PDK_ROOT and `signoff`.
+The Python packages (numpy, scipy, jinja2, pyyaml, matplotlib and pytest) come from PyPI. Everything else is the machine's: ngspice, Magic, Netgen, KLayout, OpenVAF, the sky130A PDK under PDK_ROOT and `signoff`.
 
 ## Testbenches
 
