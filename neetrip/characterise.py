@@ -68,12 +68,16 @@ def columns(kind, length):
     return [f"i(v{name})"] + [f"@{instance(kind, length)}[{key}]" for key in OPERATING]
 
 
+# the drain and body sources, written beside the devices so that each file shows the bias it was taken at
+BIAS = ["v(ds)", "v(sb)"]
+
+
 def sweep_file(vds_index, vsb_index):
     return f"sweep_d{vds_index}_b{vsb_index}.txt"
 
 
 def render(corner, grid=Grid(), section=None, title=None):
-    devices, saves = [], []
+    devices, saves = [], list(BIAS)
     for kind in KINDS:
         gate, drive, bulk = ("gs", "ds", "bn") if kind == "nfet" else ("gp", "dp", "sb")
         for length in grid.lengths:
@@ -157,15 +161,19 @@ def collect(folder, grid, source):
     vgs = grid.vgs
     shape = (len(grid.lengths), len(grid.vds), len(grid.vsb), len(vgs))
     arrays = {f"{kind}.{quantity}": np.empty(shape) for kind in KINDS for quantity in QUANTITIES}
-    for i in range(len(grid.vds)):
-        for j in range(len(grid.vsb)):
-            names = [name for kind in KINDS for length in grid.lengths for name in columns(kind, length)]
-            sweep = read_sweep(Path(folder) / sweep_file(i, j), names, vgs, source)
+    names = BIAS + [name for kind in KINDS for length in grid.lengths for name in columns(kind, length)]
+    for i, vds in enumerate(grid.vds):
+        for j, vsb in enumerate(grid.vsb):
+            path = Path(folder) / sweep_file(i, j)
+            sweep = read_sweep(path, names, vgs, source)
+            for name, value in zip(BIAS, (vds, vsb)):
+                if not np.allclose(sweep[name], value, atol=1e-6):
+                    raise ToolError(f"{source}: {path.name} holds {name} at {sweep[name][0]:g} V, not {value:g} V")
             for kind in KINDS:
                 for k, length in enumerate(grid.lengths):
-                    names = columns(kind, length)
-                    raw = {"i": sweep[names[0]]}
-                    raw.update({key: sweep[name] for key, name in zip(OPERATING, names[1:])})
+                    device = columns(kind, length)
+                    raw = {"i": sweep[device[0]]}
+                    raw.update({key: sweep[name] for key, name in zip(OPERATING, device[1:])})
                     for quantity, value in derive(raw, kind, grid.finger_width).items():
                         arrays[f"{kind}.{quantity}"][k, i, j] = value
     return arrays

@@ -76,6 +76,8 @@ def characterise(args):
         table = tables.Table.load(Path(args.out) / f"{args.plot_corner}.npz")
         for path in tables.plot(table, args.plots):
             print(f"wrote {path}")
+    else:
+        print(f"no plots: {args.plot_corner} was not characterised")
     print(f"characterised {len(corners)} corners in {wall:.1f} s wall, {cpu:.1f} s CPU")
 
 

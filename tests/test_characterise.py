@@ -302,3 +302,19 @@ def test_command_refuses_an_unknown_corner(capsys):
     with contextlib.chdir(ROOT):
         assert cli.main(["characterise", "specs/threshold_detector.yaml", "--corners", "nokit_27c"]) == 1
     assert "nokit_27c" in capsys.readouterr().err
+
+
+def test_a_sweep_at_the_wrong_bias_fails(tmp_path):
+    grid = Grid(lengths=(0.15, 0.5), vds=(0.45, 0.9), vsb=(0.0, 1.0), vgs_stop=0.02, vgs_step=0.01)
+    names = characterise.BIAS + [name for kind in characterise.KINDS for length in grid.lengths
+                                 for name in characterise.columns(kind, length)]
+    for i, vds in enumerate(grid.vds):
+        for j, vsb in enumerate(grid.vsb):
+            # the second file of the drain sweep claims the first file's drain voltage
+            shown = grid.vds[0] if (i, j) == (1, 0) else vds
+            rows = [" ".join(["%g" % vgs, "%g" % shown, "%g" % vsb] + ["1e-6"] * (len(names) - 2))
+                    for vgs in grid.vgs]
+            (tmp_path / characterise.sweep_file(i, j)).write_text(" v-sweep " + " ".join(names) + "\n"
+                                                                  + "\n".join(rows) + "\n")
+    with pytest.raises(ToolError, match="tt_27c: sweep_d1_b0.txt holds v\\(ds\\) at 0.45 V, not 0.9 V"):
+        characterise.collect(tmp_path, grid, "tt_27c")
