@@ -84,7 +84,7 @@ tests/test_characterise.py characterises tt_27c on a reduced grid (lengths 0.15 
 
 Of the 24 capacitance comparisons, 23 lie within 4.9 %. The saturated pfet's cgd reads 0.0551 fF against 0.0607 fF, 9.3 % low, because it is the small difference of the overlap part (0.291 fF) and the intrinsic part (0.236 fF). That case stays in the tests as an expected failure and in signoff/pending as neetrip:characterise:saturated_pfet_cgd. The other tests cover the derived quantities against a hand calculation, linear interpolation on a synthetic table, the strong-inversion side with its two humps in either order, and the failures: a missing ngspice, a deck naming the kit section nokit, a garbled or short sweep line, a missing sweep file or vector, a missing or garbled table and every out-of-grid lookup.
 
-The whole pass over 15 corners took 33.0 s of wall time on this machine's 8 cores (30.0 s for the ngspice runs, 150.7 s of ngspice CPU time, about 10 s a corner), in one run of `neetrip characterise specs/threshold_detector.yaml` at commit edaa581 on an otherwise idle machine.
+The whole pass over 15 corners meets its goal of two minutes on eight cores. Two runs of `neetrip characterise specs/threshold_detector.yaml` at commit ec9246b on this machine's 8 cores, with nothing else running, took 37.9 s and 41.0 s of wall time, of which the ngspice runs took 34.0 s and 36.5 s, and 176 s and 179 s of CPU time in the worker processes and their ngspice runs (about 12 s a corner, most of it the model load and the 25 sweeps).
 
 ## Layout
 
@@ -193,21 +193,21 @@ CI runs `bash .ci/run` in a fresh clone and must end within 60 minutes. The scri
 
 The checks run side by side, so report.json records wall seconds for each check and CI measures CPU seconds for the whole sign-off only. The sign-off runs the testbenches of the clean cell with as many ngspice jobs as there are cores, and each fault's own sign-off with two, so the faults check takes longest.
 
-The table comes from the CI run of commit b40b210 on a clean clone with 8 cores.
+The table comes from the CI run of commit c8d351b on a clean clone with 8 cores.
 
 | Check | Wall seconds |
 |---|---|
-| lock | 0.0 |
-| drc | 5.3 |
-| lvs | 2.1 |
-| pex | 5.9 |
+| lock | 0.1 |
+| drc | 6.7 |
+| lvs | 2.6 |
+| pex | 7.0 |
 | lef | 0.2 |
-| spec | 682.4 |
-| rebuilt | 0.2 |
+| spec | 787.8 |
+| rebuilt | 0.3 |
 | goals | 0.0 (no goal) |
-| faults | 1104.5 |
-| whole sign-off | 1788 (9294 CPU seconds) |
+| faults | 1212.0 |
+| whole sign-off | 2001 (10481 CPU seconds) |
 
-The whole CI run took 1855 s: 18 s to install, 47 s of tests, 2 s to build the views and 1787 s of sign-off. One detector deck took 170 to 381 s and one offset sample 7 to 9 s on average at tt_27c, ss_n40c and ff_85c and 29 s at sf_n40c, each with the other runs beside it. On two cores the sign-off's 155 CPU minutes would take about 78 minutes, so the two-core budget is not met. neetrip:ci:two_core_budget lists it in signoff/pending. The extracted cell's resistor network and its one transistor per finger set the cost of every run, and the layout is where it can be cut.
+The whole CI run took 2111 s: 28 s to install, 79 s of tests (223 passed and the one expected failure), 3 s to build the views and 2001 s of sign-off. The CI run of commit b40b210 had taken 1855 s with 9294 CPU seconds of sign-off on the same design and testbenches, and in it one detector deck took 170 to 381 s and one offset sample 7 to 9 s on average at tt_27c, ss_n40c and ff_85c and 29 s at sf_n40c, each with the other runs beside it. On two cores the sign-off's 175 CPU minutes would take about 87 minutes, so the two-core budget is not met. neetrip:ci:two_core_budget lists it in signoff/pending. The extracted cell's resistor network and its one transistor per finger set the cost of every run, and the layout is where it can be cut.
 
 Two earlier whole sign-off runs on this machine set the cuts. With DC sweeps for the trip search the first was stopped after 20 minutes, with its -40 C detector decks still in their sweeps. With a PWL staircase and a 5 ps internal step the second (the working tree of commit fd665de) took 68 minutes of wall time and 352 CPU minutes.
