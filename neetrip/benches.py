@@ -4,12 +4,8 @@ from dataclasses import dataclass
 import math
 from pathlib import Path
 
-import jinja2
+from . import load, simulate
 
-from . import load
-
-TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("neetrip", "templates"),
-                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 START = 0.2e-9
 STEP = 5e-12
 # the internal step of a delay transient may reach three print steps, which moved the delays at tt_27c
@@ -120,8 +116,8 @@ def render(spec, name):
         "stair": staircase(spec), "start": f"{START:g}", "first_frequency": f"{cases[0].frequency:g}",
     }
     if name == "offset":
-        return TEMPLATES.get_template("offset.sp.j2").render(**common)
-    return TEMPLATES.get_template("detector.sp.j2").render(
+        return simulate.TEMPLATES.get_template("offset.sp.j2").render(**common)
+    return simulate.TEMPLATES.get_template("detector.sp.j2").render(
         **common, step=f"{STEP:g}", transient_max=f"{TRANSIENT_MAX:g}", static=static_points(spec), first_amplitude=f"{cases[0].amplitude:.4f}",
         load=load.spice_lines(load.ladder(spec.load)),
         transients=[{"name": case.name, "amplitude": f"{case.amplitude:.4f}", "frequency": f"{case.frequency:g}",

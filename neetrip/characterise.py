@@ -8,14 +8,10 @@ import resource
 import subprocess
 import time
 
-import jinja2
 import numpy as np
 
 from . import circuit, simulate
 from .errors import ToolError
-
-TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("neetrip", "templates"),
-                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
 KINDS = ("nfet", "pfet")
 
@@ -90,7 +86,7 @@ def render(corner, grid=Grid(), section=None, title=None):
               for i, vds in enumerate(grid.vds) for j, vsb in enumerate(grid.vsb)]
     title = title or (f"nfet_01v8 and pfet_01v8 at {corner.name}, {grid.finger_width:g} um fingers, "
                       "written by neetrip characterise")
-    return TEMPLATES.get_template("characterise.sp.j2").render(
+    return simulate.TEMPLATES.get_template("characterise.sp.j2").render(
         title=title, library=simulate.kit_library(), section=section or corner.process, temp=f"{corner.temp:g}",
         devices=devices, saves=saves, sweeps=sweeps,
         vgs={"start": "0", "stop": f"{grid.vgs_stop:g}", "step": f"{grid.vgs_step:g}"})
@@ -221,7 +217,9 @@ class Table:
             raise ToolError(f"{path} is not a neetrip table: {error}") from None
         expected = {f"{kind}.{quantity}" for kind in KINDS for quantity in QUANTITIES}
         if set(arrays) != expected:
-            raise ToolError(f"{path} lacks {sorted(expected - set(arrays))[:3]}")
+            missing, unknown = sorted(expected - set(arrays)), sorted(set(arrays) - expected)
+            raise ToolError(f"{path} lacks {', '.join(missing[:3]) or 'nothing'} and holds unknown "
+                            f"{', '.join(unknown[:3]) or 'nothing'}")
         return cls(grid, arrays, provenance)
 
     def _axis(self, name, values, value):

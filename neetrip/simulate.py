@@ -9,7 +9,12 @@ import re
 import shutil
 import subprocess
 
+import jinja2
+
 from .errors import ToolError
+
+TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("neetrip", "templates"),
+                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")

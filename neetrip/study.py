@@ -3,12 +3,8 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import jinja2
-
 from . import benches, circuit, edges, load, simulate
 
-TEMPLATES = jinja2.Environment(loader=jinja2.PackageLoader("neetrip", "templates"),
-                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 START = 0.2e-9
 STEP = 5e-12
 AMPLITUDES_MV = (40, 70, 120, 220)
@@ -65,7 +61,7 @@ def render(spec, corner, netlist, vcm, seed, cases, title, source_shift=0.0):
          "coarse_abs": f"{coarse:g}", "fine": f"{-fine:g}"},
     ]
     section = corner.process + ("_mm" if seed is not None else "")
-    return TEMPLATES.get_template("detector_schematic.sp.j2").render(
+    return simulate.TEMPLATES.get_template("detector_schematic.sp.j2").render(
         title=title, library=simulate.kit_library(), section=section, seed=seed, temp=corner.temp,
         vdd=corner.vdd, netlist=Path(netlist).resolve(), vth=f"{vth:.6f}", vth_source=f"{vth + source_shift:.6f}", vcm=f"{vcm:.4f}", start=f"{START:g}",
         load=load.spice_lines(load.ladder(spec.load)), static=static, sweeps=sweeps, half=corner.vdd / 2,
