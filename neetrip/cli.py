@@ -46,11 +46,17 @@ def seed_list(text):
     return [int(word) for word in text.split(",")]
 
 
+def chosen_corners(spec, text):
+    if text == "all":
+        return spec.corners
+    return [spec.corner(name) for name in text.split(",")]
+
+
 def study(args):
     from . import spec as specification, study as runs
 
     spec = specification.load_spec(args.spec)
-    corners = spec.corners if args.corners == "all" else [spec.corner(name) for name in args.corners.split(",")]
+    corners = chosen_corners(spec, args.corners)
     vcms = [float(word) for word in args.vcm.split(",")]
     points = runs.run(spec, args.sizes, corners, vcms, seed_list(args.seeds), args.work, workers=args.jobs,
                       trip_at_mv=args.trip_at)
@@ -66,7 +72,7 @@ def characterise(args):
     from . import characterise as tables, spec as specification
 
     spec = specification.load_spec(args.spec)
-    corners = spec.corners if args.corners == "all" else [spec.corner(name) for name in args.corners.split(",")]
+    corners = chosen_corners(spec, args.corners)
     grid = tables.Grid() if args.finger_width is None else tables.Grid(finger_width=args.finger_width)
     print(f"characterising nfet_01v8 and pfet_01v8 at {len(corners)} corners, {grid.finger_width:g} um fingers")
     paths, wall, cpu = tables.timed_run(corners, args.work, args.out, grid, workers=args.jobs or os.cpu_count())

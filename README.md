@@ -70,7 +70,7 @@ Each corner's table is build/tables/CORNER.npz, with the grid, the finger width 
 
 The kit's BSIM4 instance reports its intrinsic capacitances as charge derivatives without the overlap and junction parts. The tables therefore add them, so that cgg = cgg + cgso + cgdo + cgbo, cgd = cgdo - cgd, cgs = cgso - cgs, cdd = cdd + cgdo + capbd, cdb = capbd - cdb and csb = capbs - csb, with the model's own names on the right.
 
-`Table.load(path).lookup(kind, quantity, length, vds, vsb, vgs=...)` interpolates linearly in length, vds, vsb and vgs, and `gm_id=...` in place of vgs reads each curve at that gm/ID (`quantity="vgs"` gives the gate voltage). A point outside the grid, an unknown device type or quantity, and a gm/ID off the curve are refused with the valid range. A gm/ID is read only on the strong-inversion side, between the top of the vgs sweep and the first gm/ID maximum below it, because the kit's pfet has a second hump in gm/ID below its weak-inversion peak, so a gm/ID there names two gate voltages. At tt_27c with vds at 0.9 V and no body bias that side reaches 15.2 /V at L = 0.15 um and 28.7 /V at L = 1.0 um for the pfet, and 24.5 to 27.4 /V for the nfet. Beyond it a lookup is made by vgs.
+`Table.load(path).lookup(kind, quantity, length, vds, vsb, vgs=...)` interpolates linearly in length, vds, vsb and vgs, and `gm_id=...` in place of vgs reads each curve at that gm/ID (`quantity="vgs"` gives the gate voltage). A point outside the grid, an unknown device type or quantity, and a gm/ID off the curve are refused with the valid range. A gm/ID is read only on the strong-inversion side, between the top of the vgs sweep and the first gm/ID maximum below it, because the kit's pfet has a second hump in gm/ID below its weak-inversion peak, so a gm/ID there names two gate voltages. In a run of `neetrip characterise specs/threshold_detector.yaml --corners tt_27c` at commit 19cd06c, at vds 0.9 V and no body bias, that side reaches 15.2 /V at L = 0.15 um and 28.7 /V at L = 1.0 um for the pfet, and 24.5 to 27.4 /V for the nfet. Beyond it a lookup is made by vgs.
 
 The plots of gm/ID against current density, and of transit frequency and intrinsic gain against gm/ID, for each length at tt_27c (vds 0.9 V, no body bias) go to build/plots.
 
@@ -82,7 +82,7 @@ tests/test_characterise.py characterises tt_27c on a reduced grid (lengths 0.15 
 | id, gm and vth at 0.85 V of body bias, read between the 0.75 and 1.0 V points | operating point of a 4/0.15 um device | 3 %, vth 1 % |
 | cgg, cgd, cdd, cgs, cdb and csb, in saturation (L = 0.15 um, vgs and vds 0.9 V) and in triode (L = 0.5 um, vgs 1.8 V, vds 0.45 V) | imaginary part of the terminal currents of a 10 MHz AC analysis, one terminal driven at a time | 6 % |
 
-Of the 24 capacitance comparisons, 23 lie within 4.9 %. The saturated pfet's cgd reads 0.0551 fF against 0.0607 fF, 9.3 % low, because it is the small difference of the overlap part (0.291 fF) and the intrinsic part (0.236 fF). That case stays in the tests as an expected failure and in signoff/pending as neetrip:characterise:saturated_pfet_cgd. The other tests cover the derived quantities against a hand calculation, linear interpolation on a synthetic table, the strong-inversion side with its two humps in either order, and the failures: a missing ngspice, a deck naming the kit section nokit, a garbled or short sweep line, a missing sweep file or vector, a missing or garbled table and every out-of-grid lookup.
+The figures below come from the tt_27c table of that run read against the tests' reference deck, run once beside it. Of the 24 capacitance comparisons, 23 lie within 4.9 % (the largest is the saturated nfet's cdb, 4.8 %). The saturated pfet's cgd reads 0.0551 fF against 0.0607 fF, 9.3 % low, because it is the small difference of the overlap part (0.291 fF) and the intrinsic part (0.236 fF). That case stays in the tests as an expected failure and in signoff/pending as neetrip:characterise:saturated_pfet_cgd. The other tests cover the derived quantities against a hand calculation, linear interpolation on a synthetic table, the strong-inversion side with its two humps in either order, and the failures: a missing ngspice, a deck naming the kit section nokit, a garbled or short sweep line, a missing sweep file or vector, a missing or garbled table and every out-of-grid lookup.
 
 The whole pass over 15 corners meets its goal of two minutes on eight cores. Two runs of `neetrip characterise specs/threshold_detector.yaml` at commit ec9246b on this machine's 8 cores, with nothing else running, took 37.9 s and 41.0 s of wall time, of which the ngspice runs took 34.0 s and 36.5 s, and 176 s and 179 s of CPU time in the worker processes and their ngspice runs (about 12 s a corner, most of it the model load and the 25 sweeps).
 
