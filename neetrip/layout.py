@@ -1,6 +1,7 @@
 """Magic script that places the kit's generated devices of the threshold detector and routes them."""
 
 from dataclasses import dataclass, field
+import math
 from pathlib import Path
 
 from . import circuit, magic
@@ -16,7 +17,20 @@ PORTS = {
     "vss": ("inout", "ground", "bottom"),
 }
 WIDE_NETS = {"out"}
+# the tails sit between the threshold and signal branches, and the signal branch beside the comparator
+COLUMN_ORDER = ("ref", "tail", "sig")
 DIFFUSION_LAYERS = {"ndiff", "pdiff", "ndiffc", "pdiffc", "nmos", "pmos"}
+
+# The source and drain columns of neighbouring fingers couple along their whole length (about 0.15 fF/um
+# with full contacts and metal), and on a stage's output that charge is paid on every edge. The contacts
+# and metal1 of the small-signal devices, and the metal1 of the driver stages before the last, cover only
+# part of each finger. The last stage drives out, where the load hides this coupling and its current needs
+# every contact.
+SHORT_CONTACTS = {
+    **dict.fromkeys(("sig", "ref", "inv", "follow", "feedback"), " diffcov 50 viasrc 40 viadrn 40"),
+    **dict.fromkeys(("drv1", "drv2", "drv3", "drv4", "drv5"), " viasrc 50 viadrn 50"),
+}
+SHORT_CONTACT_WIDTH = 2.0
 
 # lengths in nm, every one a multiple of the 5 nm grid
 GRID = 5
@@ -42,6 +56,8 @@ STACK_TO_STUB = 200
 RAIL_OVERLAP = 100
 RING_CONTACT_INSET = 300
 TRACK_SPACE = 300
+# a stage's input and output wires kept this far apart, because their coupling is multiplied by the gain
+PAIR_SPACE = 1200
 RING_STRAP = 180
 RING_GAP = 750
 RING_TO_COLUMN = 480
@@ -166,6 +182,8 @@ def _number(value):
 
 def generator_call(device):
     parameters = f"w {_number(device.finger_width)} l {_number(device.l)} nf {device.nf} guard 0"
+    if device.finger_width >= SHORT_CONTACT_WIDTH:
+        parameters += SHORT_CONTACTS.get(device.name[3:], "")
     return GENERATORS[device.kind], parameters
 
 
@@ -286,7 +304,9 @@ class Layout:
             if len(group) > 2 or len(set(kinds)) != len(kinds):
                 names = ", ".join(place.device.name for place in group)
                 raise ToolError(f"layout: devices {names} cannot share one column")
-        return order
+        rank = {key: COLUMN_ORDER.index(key) if key in COLUMN_ORDER else len(COLUMN_ORDER) + index
+                for key, index in keys.items()}
+        return [order[keys[key]] for key in sorted(keys, key=rank.get)]
 
     def net_columns(self, groups):
         seen = {}
@@ -342,24 +362,44 @@ class Layout:
         result.sort(key=lambda vertical: (vertical.rank, vertical.net))
         return result
 
+    def pairs(self):
+        """Gate and drain nets of each device, the input and output of an inverting stage."""
+        found = set()
+        for place in self.places:
+            gate, drain = place.device.gate, place.device.drain
+            if gate != drain and not {gate, drain} & {"vdd", "vss"}:
+                found.add(frozenset((gate, drain)))
+        return found
+
+    def spacing(self, first, second):
+        return PAIR_SPACE if frozenset((first.net, second.net)) in self.paired else M3_SPACE
+
     def place_columns(self, left):
         groups = self.columns()
         seen = self.net_columns(groups)
         tracked = {net for net, found in seen.items()
                    if net not in ("vdd", "vss") and (len(found) > 1 or net in PORTS)}
+        self.paired = self.pairs()
         self.verticals = []
         cursor = left
         for group in groups:
             verticals = self.build_verticals(group, tracked)
             device_width = max(place.cell.bbox.x1 - place.cell.bbox.x0 for place in group) + 2 * DEVICE_MARGIN
             wires = sum(vertical.width for vertical in verticals)
-            width = max(device_width, wires + M3_SPACE * len(verticals))
+            spaces = [self.spacing(first, second) for first, second in zip(verticals, verticals[1:])]
+            needed = wires + sum(spaces) + M3_SPACE
+            width = max(device_width, needed)
             width = -(-width // (2 * GRID)) * 2 * GRID
-            gap = (width - wires) / max(1, len(verticals))
-            position = cursor + gap / 2
-            for vertical in verticals:
+            extra = (width - needed) / max(1, len(verticals))
+            if self.verticals and verticals:
+                # the pair rule holds across the boundary with the column before
+                last, first = max(self.verticals, key=lambda vertical: vertical.x), verticals[0]
+                gap = cursor + (M3_SPACE + extra) / 2 - (last.x + last.width / 2)
+                cursor += max(0, math.ceil((self.spacing(last, first) - gap) / (2 * GRID)) * 2 * GRID)
+            position = cursor + (M3_SPACE + extra) / 2
+            for vertical, space in zip(verticals, spaces + [0]):
                 vertical.x = snap(position + vertical.width / 2)
-                position += vertical.width + gap
+                position += vertical.width + space + extra
             centre = cursor + width // 2
             for place in group:
                 place.x = snap(centre - (place.cell.bbox.x0 + place.cell.bbox.x1) / 2)
@@ -419,17 +459,29 @@ class Layout:
                 spans[net] = (0, spans[net][1])
             elif side == "right":
                 spans[net] = (spans[net][0], right_edge)
-        tracks = []
+        # each track takes the lowest free level over its own span, so the channel is only as tall as
+        # its busiest stretch
+        placed = {}
         for net in sorted(spans, key=lambda name: (spans[name][0], name)):
             width = WIDE_TRACK if net in WIDE_NETS else WIRE
-            for track in tracks:
-                if track["width"] == width and track["end"] + M2_SPACE + TRACK_SPACE <= spans[net][0]:
-                    track["nets"].append(net)
-                    track["end"] = spans[net][1]
-                    break
-            else:
-                tracks.append({"width": width, "nets": [net], "end": spans[net][1]})
-        return spans, tracks
+            level = 0
+            moved = True
+            while moved:
+                moved = False
+                for other, (low, high) in placed.items():
+                    apart = PAIR_SPACE if self.overlapping_pair(net, other, spans) else TRACK_SPACE
+                    beside = (spans[net][0] < spans[other][1] + M2_SPACE + TRACK_SPACE
+                              and spans[other][0] < spans[net][1] + M2_SPACE + TRACK_SPACE)
+                    if beside and level < high + apart and low < level + width + apart:
+                        level = high + apart
+                        moved = True
+            placed[net] = (level, level + width)
+        return spans, placed
+
+    def overlapping_pair(self, net, other, spans):
+        if frozenset((net, other)) not in self.paired:
+            return False
+        return spans[net][0] < spans[other][1] + PAIR_SPACE and spans[other][0] < spans[net][1] + PAIR_SPACE
 
     # drawing
 
@@ -450,7 +502,7 @@ class Layout:
         x_nring_right = right + RING_TO_COLUMN
         x_pring_right = x_nring_right + RING_GAP
         self.width = x_pring_right + RING_STRAP
-        spans, tracks = self.assign_tracks(self.width)
+        spans, levels = self.assign_tracks(self.width)
 
         # nmos row on the vss rail
         nmos = [place for place in self.places if place.device.kind == "nfet"]
@@ -463,11 +515,8 @@ class Layout:
 
         # channel
         cursor = nmos_top + M3_SPACE
-        track_y = {}
-        for track in tracks:
-            for net in track["nets"]:
-                track_y[net] = (cursor, cursor + track["width"])
-            cursor += track["width"] + TRACK_SPACE
+        track_y = {net: (cursor + low, cursor + high) for net, (low, high) in levels.items()}
+        cursor += max((high for _, high in levels.values()), default=0) + TRACK_SPACE
         y_nring = max(cursor + BAND // 2, nmos_top + WELL_TO_NMOS)
 
         # pmos row in the n-well

@@ -235,3 +235,75 @@ def test_magic_draws_the_committed_sizes(tmp_path):
         assert "DIRECTION" in pin and "USE" in pin and "LAYER met3" in pin
     width, height = map(float, re.search(r"SIZE (\S+) BY (\S+) ;", text).groups())
     assert width * height <= 5000
+
+
+# wiring rules of the committed sizes, on the stand-in generator
+
+def built_layout(path=SIZES):
+    _, devices = circuit.load_sizes(path)
+    built = layout.Layout(devices, layout.device_cells(devices, fake_probe))
+    built.build()
+    return built
+
+
+def test_stage_pairs_are_the_gate_and_drain_nets():
+    pairs = built_layout().pairs()
+    assert frozenset(("cin", "fb")) in pairs and frozenset(("d5", "out")) in pairs
+    assert frozenset(("vin", "cin")) in pairs and frozenset(("fb", "d1")) in pairs
+    assert not any(pair & {"vdd", "vss"} for pair in pairs)
+    assert frozenset(("cin", "vh")) not in pairs
+
+
+def test_wires_of_a_stage_pair_keep_apart_within_and_across_columns():
+    built = built_layout()
+    ordered = sorted(built.verticals, key=lambda vertical: vertical.x)
+    checked = 0
+    for left, right in zip(ordered, ordered[1:]):
+        gap = (right.x - right.width / 2) - (left.x + left.width / 2)
+        if frozenset((left.net, right.net)) in built.paired:
+            assert gap >= layout.PAIR_SPACE - layout.GRID, (left.net, right.net, gap)
+            checked += 1
+        else:
+            assert gap >= layout.M3_SPACE - layout.GRID, (left.net, right.net, gap)
+    assert checked > 0
+
+
+def test_tracks_never_overlap_and_pair_tracks_keep_apart():
+    built = built_layout()
+    spans, levels = built.assign_tracks(built.width)
+    assert set(spans) == set(levels)
+    nets = sorted(levels)
+    for index, first in enumerate(nets):
+        for second in nets[index + 1:]:
+            beside = (spans[first][0] < spans[second][1] + layout.M2_SPACE + layout.TRACK_SPACE
+                      and spans[second][0] < spans[first][1] + layout.M2_SPACE + layout.TRACK_SPACE)
+            if not beside:
+                continue
+            apart = layout.PAIR_SPACE if built.overlapping_pair(first, second, spans) else layout.TRACK_SPACE
+            (low_a, high_a), (low_b, high_b) = levels[first], levels[second]
+            assert low_b >= high_a + apart or low_a >= high_b + apart, (first, second)
+
+
+def test_tracks_of_separate_stretches_share_a_level():
+    built = built_layout()
+    _, levels = built.assign_tracks(built.width)
+    stacked = sum(high - low + layout.TRACK_SPACE for low, high in levels.values())
+    assert max(high for _, high in levels.values()) < stacked / 2
+    assert len([net for net, (low, _) in levels.items() if low == 0]) > 1
+
+
+def test_tails_sit_between_the_threshold_and_signal_branches():
+    keys = [group[0].device.name[3:] for group in built_layout().columns()]
+    assert keys[:4] == ["ref", "tail", "sig", "inv"]
+    assert keys[-1] == "drv6"
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("mp_sig", " diffcov 50 viasrc 40 viadrn 40"), ("mn_inv", " diffcov 50 viasrc 40 viadrn 40"),
+    ("mp_drv5", " viasrc 50 viadrn 50"), ("mp_drv6", ""), ("mp_tail", ""), ("mn_feedback", "")])
+def test_short_contacts_on_the_signal_and_inner_driver_devices(name, expected):
+    _, devices = circuit.load_sizes(SIZES)
+    device = next(device for device in devices if device.name == name)
+    _, parameters = layout.generator_call(device)
+    base = f"w {layout._number(device.finger_width)} l {layout._number(device.l)} nf {device.nf} guard 0"
+    assert parameters == base + expected
