@@ -68,6 +68,26 @@ def study(args):
     print(text)
 
 
+def delays(args):
+    from . import delays as runs, spec as specification
+
+    spec = specification.load_spec(args.spec)
+    netlists = {}
+    for word in args.netlist:
+        name, _, path = word.partition("=")
+        if not name or not path or name in netlists:
+            raise ToolError(f"give each netlist once as NAME=PATH, not {word!r}")
+        netlists[name] = path
+    frequencies = [float(word) for word in args.frequencies.split(",")]
+    chosen = runs.cases(spec, args.overdrive, frequencies)
+    measurements = runs.run(spec, netlists, chosen_corners(spec, args.corners), chosen, args.work, workers=args.jobs)
+    text = runs.report(measurements, "neetrip " + " ".join(args.words))
+    Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.report).write_text(text)
+    print(text)
+    print(f"wrote {args.report}")
+
+
 def characterise(args):
     from . import characterise as tables, spec as specification
 
@@ -85,6 +105,18 @@ def characterise(args):
     else:
         print(f"no plots: {args.plot_corner} was not characterised")
     print(f"characterised {len(corners)} corners in {wall:.1f} s wall, {cpu:.1f} s CPU")
+
+
+def parasitics(args):
+    from . import parasitics as nets, spec as specification
+
+    spec = specification.load_spec(args.spec)
+    text = nets.run(spec, args.extracted, args.schematic, spec.corner(args.corner), args.work)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(text)
+    print(f"wrote {out}")
 
 
 def main(argv=None):
@@ -114,6 +146,18 @@ def main(argv=None):
     command.add_argument("--plot-corner", default="tt_27c")
     command.set_defaults(run=characterise)
 
+    command = commands.add_parser("delays", help="run the detector bench's delay transients on schematic and extracted netlists")
+    command.add_argument("spec")
+    command.add_argument("--netlist", action="append", required=True, metavar="NAME=PATH",
+                         help="a netlist of the cell, repeated; ratios are against the first")
+    command.add_argument("--corners", default="tt_27c,ss_n40c,sf_n40c")
+    command.add_argument("--overdrive", type=float, default=20.0, metavar="MV")
+    command.add_argument("--frequencies", default="100,1000", metavar="MHZ")
+    command.add_argument("--jobs", type=int, default=None)
+    command.add_argument("--work", default="build/delays")
+    command.add_argument("--report", default="build/delays.md")
+    command.set_defaults(run=delays)
+
     command = commands.add_parser("study", help="run the detector on the schematic at chosen corners, common modes and seeds")
     command.add_argument("spec")
     command.add_argument("--sizes", default="designs/threshold_detector/sizes.yaml")
@@ -126,6 +170,16 @@ def main(argv=None):
     command.add_argument("--trip-at", type=float, default=None, metavar="MV",
                          help="also rerun each point with the threshold source moved so that the trip point lies MV above vth")
     command.set_defaults(run=study)
+
+    command = commands.add_parser("parasitics", help="report the wiring, resistance and device capacitance of each "
+                                  "net of the extracted netlist")
+    command.add_argument("spec")
+    command.add_argument("--extracted", default=f"build/extracted/{circuit.CELL}.spice")
+    command.add_argument("--schematic", default=f"build/views/{circuit.CELL}.spice")
+    command.add_argument("--corner", default="tt_27c")
+    command.add_argument("--work", default="build/parasitics")
+    command.add_argument("--out", default="build/parasitics.md")
+    command.set_defaults(run=parasitics)
 
     args = parser.parse_args(argv)
     args.words = list(argv if argv is not None else sys.argv[1:])

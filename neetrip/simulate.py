@@ -35,6 +35,7 @@ class Result:
     folder: Path
     figures: dict
     log: str
+    cpu_seconds: float = 0.0
 
 
 def kit_library():
@@ -77,16 +78,21 @@ def run_job(job):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(job.deck)
-    process = subprocess.run([ngspice(), "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                             stdin=subprocess.DEVNULL)
-    log = process.stdout + process.stderr
+    # the run's own resource usage is read from wait4, because a thread pool's runs share one parent
+    with open(folder / "stdout.txt", "w") as stdout, open(folder / "stderr.txt", "w") as stderr:
+        process = subprocess.Popen([ngspice(), "-b", "deck.sp"], cwd=folder, stdout=stdout, stderr=stderr,
+                                   stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    output = (folder / "stdout.txt").read_text(errors="replace")
+    log = output + (folder / "stderr.txt").read_text(errors="replace")
     (folder / "run.txt").write_text(log)
     if process.returncode != 0:
         raise ToolError(f"{job.name}: ngspice exited with {process.returncode}, see {folder / 'run.txt'}")
     errors = [line for line in log.splitlines() if ERROR.search(line)]
     if errors:
         raise ToolError(f"{job.name}: ngspice reported {errors[0].strip()!r}, see {folder / 'run.txt'}")
-    return Result(job.name, folder, parse_figures(process.stdout, job.name), log)
+    return Result(job.name, folder, parse_figures(output, job.name), log, usage.ru_utime + usage.ru_stime)
 
 
 def run_all(jobs, executor=None, workers=None, progress=print):
