@@ -119,6 +119,24 @@ def parasitics(args):
     print(f"wrote {out}")
 
 
+def net_names(text):
+    return frozenset(word for word in text.split(",") if word)
+
+
+def what_if(args):
+    from . import parasitics as nets
+
+    pairs = set()
+    for word in args.drop_pair:
+        first, _, second = word.partition("-")
+        if not first or not second:
+            raise ToolError(f"give a net pair as A-B, not {word!r}")
+        pairs.add(frozenset((first, second)))
+    edits = nets.Edits(net_names(args.short), args.below, net_names(args.drop), frozenset(pairs))
+    shorted, removed = nets.what_if(args.extracted, args.schematic, edits, args.out)
+    print(f"wrote {args.out}: {shorted} resistors shorted, {removed} capacitors removed")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="neetrip", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -180,6 +198,19 @@ def main(argv=None):
     command.add_argument("--work", default="build/parasitics")
     command.add_argument("--out", default="build/parasitics.md")
     command.set_defaults(run=parasitics)
+
+    command = commands.add_parser("whatif", help="copy the extracted netlist with chosen resistors shorted and "
+                                  "capacitors removed, to see what each costs")
+    command.add_argument("out")
+    command.add_argument("--extracted", default=f"build/extracted/{circuit.CELL}.spice")
+    command.add_argument("--schematic", default=f"build/views/{circuit.CELL}.spice")
+    command.add_argument("--short", default="", metavar="NETS", help="nets whose resistors become 1 mohm, or all")
+    command.add_argument("--below", type=float, default=float("inf"), metavar="OHM",
+                         help="short only the resistors under this value")
+    command.add_argument("--drop", default="", metavar="NETS", help="nets whose capacitors are removed, or all")
+    command.add_argument("--drop-pair", action="append", default=[], metavar="A-B",
+                         help="remove the capacitors between two nets, repeated")
+    command.set_defaults(run=what_if)
 
     args = parser.parse_args(argv)
     args.words = list(argv if argv is not None else sys.argv[1:])

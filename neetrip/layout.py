@@ -30,7 +30,7 @@ SHORT_CONTACTS = {
     **dict.fromkeys(("sig", "ref", "inv", "follow", "feedback"), " diffcov 50 viasrc 40 viadrn 40"),
     **dict.fromkeys(("drv1", "drv2", "drv3", "drv4", "drv5"), " viasrc 50 viadrn 50"),
 }
-SHORT_CONTACT_WIDTH = 2.0
+SHORT_CONTACT_WIDTH = 4.0
 
 # lengths in nm, every one a multiple of the 5 nm grid
 GRID = 5

@@ -454,3 +454,58 @@ def run(spec, extracted_path, schematic_path, corner, work):
     bias = rest_bias(spec, corner)
     device = device_capacitance(schematic, schematic_path, corner, bias, Path(work) / corner.name)
     return report(rows, supplies, device, corner, bias, extracted_path, schematic_path)
+
+
+SHORT_OHMS = 1e-3
+
+
+@dataclass
+class Edits:
+    """What-if edits of an extracted netlist, each by net name."""
+    short: frozenset = frozenset()
+    below_ohms: float = math.inf
+    drop: frozenset = frozenset()
+    drop_pairs: frozenset = frozenset()
+
+
+def what_if(extracted_path, schematic_path, edits, out):
+    """Writes the extracted netlist with the resistors of the named nets shorted and chosen capacitors removed.
+
+    A resistor is replaced by 1 mohm rather than removed, so that no node is renamed or left floating.
+    Returns the counts of resistors shorted and capacitors removed; an edit that names a net the schematic
+    lacks, or that changes nothing, is refused.
+    """
+    extracted_path = Path(extracted_path)
+    schematic = read_netlist(schematic_path)
+    nets = set(schematic_nets(schematic))
+    check_extracted(read_netlist(extracted_path), schematic, sorted(nets))
+    named = set(edits.short) | set(edits.drop) | {net for pair in edits.drop_pairs for net in pair}
+    unknown = sorted(named - nets - {"all"})
+    if unknown:
+        raise ToolError(f"no net {unknown[0]} in {schematic_path}")
+
+    def chosen(net, names):
+        return net in names or "all" in names
+
+    shorted = removed = 0
+    lines = []
+    for number, line in _logical_lines(extracted_path):
+        words = line.split()
+        if words and words[0][0].lower() == "r" and len(words) == 4:
+            if chosen(net_of(words[1].lower()), edits.short) and spice_number(words[3]) < edits.below_ohms:
+                line = f"{words[0]} {words[1]} {words[2]} {SHORT_OHMS:g}"
+                shorted += 1
+        elif words and words[0][0].lower() == "c" and len(words) == 4:
+            pair = frozenset((net_of(words[1].lower()), net_of(words[2].lower())))
+            if any(chosen(net, edits.drop) for net in pair) or pair in edits.drop_pairs:
+                removed += 1
+                continue
+        lines.append(line)
+    if not shorted and not removed:
+        raise ToolError(f"the edits change nothing in {extracted_path}")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lines.insert(1, f"* what-if copy of {extracted_path}: {shorted} resistors shorted, {removed} capacitors "
+                    "removed, written by neetrip whatif")
+    out.write_text("\n".join(lines) + "\n")
+    return shorted, removed

@@ -1,6 +1,7 @@
 import dataclasses
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -237,6 +238,23 @@ def test_magic_draws_the_committed_sizes(tmp_path):
     assert width * height <= 5000
 
 
+@pytest.mark.parametrize("fault", ["half_input_pair", "long_feedback_inverter"])
+def test_magic_draws_the_sizes_of_each_sizing_fault(fault, tmp_path):
+    # a fault whose build fails is no catch, so every patched sizes file must still draw
+    require_magic()
+    tree = tmp_path / "tree"
+    (tree / SIZES.relative_to(ROOT)).parent.mkdir(parents=True)
+    shutil.copy(SIZES, tree / SIZES.relative_to(ROOT))
+    patch = ROOT / "tests" / "faults" / f"{fault}.patch"
+    subprocess.run(["patch", "-s", "-p1", "-d", str(tree), "-i", str(patch)], check=True)
+    _, devices = circuit.load_sizes(tree / SIZES.relative_to(ROOT))
+    script = tmp_path / "threshold_detector.tcl"
+    script.write_text(layout.layout_script(devices, "designs/threshold_detector/sizes.yaml"))
+    gds = tmp_path / "gds" / "threshold_detector.gds"
+    magic.run_script(script, gds, tmp_path / "threshold_detector.lef", tmp_path / "work")
+    assert gds.stat().st_size > 0
+
+
 # wiring rules of the committed sizes, on the stand-in generator
 
 def built_layout(path=SIZES):
@@ -300,7 +318,8 @@ def test_tails_sit_between_the_threshold_and_signal_branches():
 
 @pytest.mark.parametrize("name, expected", [
     ("mp_sig", " diffcov 50 viasrc 40 viadrn 40"), ("mn_inv", " diffcov 50 viasrc 40 viadrn 40"),
-    ("mp_drv5", " viasrc 50 viadrn 50"), ("mp_drv6", ""), ("mp_tail", ""), ("mn_feedback", "")])
+    ("mp_drv5", " viasrc 50 viadrn 50"), ("mp_drv6", ""), ("mp_tail", ""), ("mn_feedback", ""),
+    ("mn_follow", ""), ("mn_drv1", "")])
 def test_short_contacts_on_the_signal_and_inner_driver_devices(name, expected):
     _, devices = circuit.load_sizes(SIZES)
     device = next(device for device in devices if device.name == name)

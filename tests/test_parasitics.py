@@ -211,3 +211,62 @@ def test_command_fails_with_a_message(tmp_path, capsys):
                      "--out", str(tmp_path / "parasitics.md")]) == 1
     assert f"neetrip: no netlist {tmp_path / 'absent.spice'}" in capsys.readouterr().err
     assert not (tmp_path / "parasitics.md").exists()
+
+
+# what-if copies of the hand-made case
+
+def what_if(tmp_path, **edits):
+    out = tmp_path / "what_if.spice"
+    counts = parasitics.what_if(CASES / "extracted.spice", CASES / "schematic.spice", parasitics.Edits(**edits), out)
+    return counts, parasitics.read_netlist(out)
+
+
+def test_what_if_shorts_a_net_and_drops_a_pair(tmp_path):
+    counts, netlist = what_if(tmp_path, short=frozenset({"vin"}), drop_pairs=frozenset({frozenset({"vin", "out"})}))
+    assert counts == (5, 2)
+    values = {resistor.name: resistor.value for resistor in netlist.resistors}
+    assert [values[f"rw{index}"] for index in range(5)] == [1e-3] * 5
+    assert values["rw5"] == 100.0 and values["rw12"] == 1.0
+    names = {capacitor.name for capacitor in netlist.capacitors}
+    assert "cw3" not in names and "cw4" not in names and "cw0" in names
+    # the copy still reads as the same circuit
+    rows, _ = parasitics.net_rows(netlist, parasitics.read_netlist(CASES / "schematic.spice"))
+    assert {row.net: row.resistors for row in rows}["vin"] == 5
+
+
+def test_what_if_shorts_only_below_a_value(tmp_path):
+    (shorted, removed), _ = what_if(tmp_path, short=frozenset({"vin"}), below_ohms=20.0)
+    assert (shorted, removed) == (1, 0)
+    (shorted, _), _ = what_if(tmp_path, short=frozenset({"vin"}), below_ohms=20.001)
+    assert shorted == 3
+
+
+def test_what_if_drops_every_capacitor_of_a_net(tmp_path):
+    (shorted, removed), netlist = what_if(tmp_path, drop=frozenset({"vss"}))
+    assert (shorted, removed) == (0, 5)
+    assert all("vss" not in (capacitor.first.split("__")[0], capacitor.second.split("__")[0])
+               for capacitor in netlist.capacitors)
+
+
+@pytest.mark.parametrize("edits, words", [
+    ({"short": frozenset({"vx"})}, "no net vx"),
+    ({"drop_pairs": frozenset({frozenset({"vin", "vq"})})}, "no net vq"),
+    ({"short": frozenset({"vth"})}, "change nothing"),
+])
+def test_what_if_refuses_an_unknown_net_or_an_empty_edit(tmp_path, edits, words):
+    with pytest.raises(ToolError, match=words):
+        what_if(tmp_path, **edits)
+
+
+def test_what_if_refuses_a_missing_netlist(tmp_path):
+    with pytest.raises(ToolError, match="no netlist"):
+        parasitics.what_if(tmp_path / "none.spice", CASES / "schematic.spice",
+                           parasitics.Edits(short=frozenset({"vin"})), tmp_path / "out.spice")
+
+
+@pytest.mark.parametrize("word", ["vin", "vin-", "-out"])
+def test_command_refuses_a_pair_without_two_nets(word, tmp_path, capsys):
+    words = ["whatif", str(tmp_path / "out.spice"), "--extracted", str(CASES / "extracted.spice"),
+             "--schematic", str(CASES / "schematic.spice"), f"--drop-pair={word}"]
+    assert cli.main(words) == 1
+    assert "A-B" in capsys.readouterr().err

@@ -54,7 +54,7 @@ set cell(5) threshold_detector_device5
 set cell(6) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 1 guard 0 diffcov 50 viasrc 40 viadrn 40]
 cellname rename $cell(6) threshold_detector_device6
 set cell(6) threshold_detector_device6
-set cell(7) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 guard 0 diffcov 50 viasrc 40 viadrn 40]
+set cell(7) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 guard 0]
 cellname rename $cell(7) threshold_detector_device7
 set cell(7) threshold_detector_device7
 set cell(8) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4 l 0.15 nf 1 guard 0 diffcov 50 viasrc 40 viadrn 40]
@@ -69,39 +69,36 @@ set cell(10) threshold_detector_device10
 set cell(11) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4 l 0.15 nf 1 guard 0 viasrc 50 viadrn 50]
 cellname rename $cell(11) threshold_detector_device11
 set cell(11) threshold_detector_device11
-set cell(12) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 guard 0 viasrc 50 viadrn 50]
+set cell(12) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4.5 l 0.15 nf 2 guard 0 viasrc 50 viadrn 50]
 cellname rename $cell(12) threshold_detector_device12
 set cell(12) threshold_detector_device12
-set cell(13) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4.5 l 0.15 nf 2 guard 0 viasrc 50 viadrn 50]
+set cell(13) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 1 guard 0 viasrc 50 viadrn 50]
 cellname rename $cell(13) threshold_detector_device13
 set cell(13) threshold_detector_device13
-set cell(14) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 1 guard 0 viasrc 50 viadrn 50]
+set cell(14) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 5 l 0.15 nf 4 guard 0 viasrc 50 viadrn 50]
 cellname rename $cell(14) threshold_detector_device14
 set cell(14) threshold_detector_device14
-set cell(15) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 5 l 0.15 nf 4 guard 0 viasrc 50 viadrn 50]
+set cell(15) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4.5 l 0.15 nf 2 guard 0 viasrc 50 viadrn 50]
 cellname rename $cell(15) threshold_detector_device15
 set cell(15) threshold_detector_device15
-set cell(16) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4.5 l 0.15 nf 2 guard 0 viasrc 50 viadrn 50]
+set cell(16) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8 l 0.15 nf 5 guard 0 viasrc 50 viadrn 50]
 cellname rename $cell(16) threshold_detector_device16
 set cell(16) threshold_detector_device16
-set cell(17) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8 l 0.15 nf 5 guard 0 viasrc 50 viadrn 50]
+set cell(17) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 3 guard 0 viasrc 50 viadrn 50]
 cellname rename $cell(17) threshold_detector_device17
 set cell(17) threshold_detector_device17
-set cell(18) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 6 l 0.15 nf 3 guard 0 viasrc 50 viadrn 50]
+set cell(18) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8 l 0.15 nf 10 guard 0 viasrc 50 viadrn 50]
 cellname rename $cell(18) threshold_detector_device18
 set cell(18) threshold_detector_device18
-set cell(19) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8 l 0.15 nf 10 guard 0 viasrc 50 viadrn 50]
+set cell(19) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 7.2 l 0.15 nf 5 guard 0 viasrc 50 viadrn 50]
 cellname rename $cell(19) threshold_detector_device19
 set cell(19) threshold_detector_device19
-set cell(20) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 7.2 l 0.15 nf 5 guard 0 viasrc 50 viadrn 50]
+set cell(20) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8 l 0.15 nf 20 guard 0]
 cellname rename $cell(20) threshold_detector_device20
 set cell(20) threshold_detector_device20
-set cell(21) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8 l 0.15 nf 20 guard 0]
+set cell(21) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 8 l 0.15 nf 9 guard 0]
 cellname rename $cell(21) threshold_detector_device21
 set cell(21) threshold_detector_device21
-set cell(22) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 8 l 0.15 nf 9 guard 0]
-cellname rename $cell(22) threshold_detector_device22
-set cell(22) threshold_detector_device22
 place_device $cell(0) mp_tail 12.585 21.34 {8.42 16.84 16.75 25.84}
 place_device $cell(1) mn_tail 12.585 6.92 {8.6 2.48 16.57 11.36}
 place_device $cell(2) mp_ref 4.815 19.33 {1.61 16.83 8.02 21.83}
@@ -110,22 +107,22 @@ place_device $cell(4) mp_sig 20.595 19.33 {17.15 16.83 24.04 21.83}
 place_device $cell(3) mn_sig 20.595 8.975 {19.49 6.535 21.7 11.415}
 place_device $cell(5) mp_inv 25.37 19.33 {24.565 16.83 26.175 21.83}
 place_device $cell(6) mn_inv 25.37 8.975 {25.005 6.535 25.735 11.415}
-place_device $cell(7) mn_follow 29.21 9.975 {28.845 8.535 29.575 11.415}
+place_device $cell(7) mn_follow 29.21 9.92 {28.845 8.48 29.575 11.36}
 place_device $cell(8) mp_follow 29.21 19.33 {28.665 16.83 29.755 21.83}
 place_device $cell(9) mn_feedback 32.38 10.73 {31.94 10.08 32.82 11.38}
 place_device $cell(10) mp_feedback 32.38 17.84 {31.835 16.84 32.925 18.84}
 place_device $cell(11) mp_drv1 35.77 19.33 {35.225 16.83 36.315 21.83}
-place_device $cell(12) mn_drv1 35.77 9.975 {35.405 8.535 36.135 11.415}
-place_device $cell(13) mp_drv2 38.03 19.58 {37.225 16.83 38.835 22.33}
-place_device $cell(14) mn_drv2 38.03 8.975 {37.665 6.535 38.395 11.415}
-place_device $cell(15) mp_drv3 40.645 19.83 {39.36 16.83 41.93 22.83}
-place_device $cell(16) mn_drv3 40.645 8.725 {40.02 6.035 41.27 11.415}
-place_device $cell(17) mp_drv4 43.855 21.33 {42.33 16.83 45.38 25.83}
-place_device $cell(18) mn_drv4 43.855 7.975 {42.99 4.535 44.72 11.415}
-place_device $cell(19) mp_drv5 48.505 21.33 {45.78 16.83 51.23 25.83}
-place_device $cell(20) mn_drv5 48.505 7.375 {47.16 3.335 49.85 11.415}
-place_device $cell(21) mp_drv6 56.755 21.34 {51.63 16.84 61.88 25.84}
-place_device $cell(22) mn_drv6 56.755 6.92 {54.45 2.48 59.06 11.36}
+place_device $cell(7) mn_drv1 35.77 9.92 {35.405 8.48 36.135 11.36}
+place_device $cell(12) mp_drv2 38.03 19.58 {37.225 16.83 38.835 22.33}
+place_device $cell(13) mn_drv2 38.03 8.975 {37.665 6.535 38.395 11.415}
+place_device $cell(14) mp_drv3 40.645 19.83 {39.36 16.83 41.93 22.83}
+place_device $cell(15) mn_drv3 40.645 8.725 {40.02 6.035 41.27 11.415}
+place_device $cell(16) mp_drv4 43.855 21.33 {42.33 16.83 45.38 25.83}
+place_device $cell(17) mn_drv4 43.855 7.975 {42.99 4.535 44.72 11.415}
+place_device $cell(18) mp_drv5 48.505 21.33 {45.78 16.83 51.23 25.83}
+place_device $cell(19) mn_drv5 48.505 7.375 {47.16 3.335 49.85 11.415}
+place_device $cell(20) mp_drv6 56.755 21.34 {51.63 16.84 61.88 25.84}
+place_device $cell(21) mn_drv6 56.755 6.92 {54.45 2.48 59.06 11.36}
 
 # p-tap ring around the cell, n-tap ring around the n-well
 box values 0.18um 0.18um 63.31um 27.2um
@@ -390,12 +387,12 @@ paint_rect metal1 25.46 9.045 25.72 9.81
 paint_rect via1 25.46 9.095 25.72 9.76
 paint_rect metal1 25.17 11.135 25.57 11.365
 paint_rect metal1 25.17 6.585 25.57 6.815
-paint_rect metal1 28.86 9.785 29.12 10.165
-paint_rect via1 28.86 9.835 29.12 10.115
-paint_rect metal1 29.3 9.785 29.56 10.165
-paint_rect via1 29.3 9.835 29.56 10.115
-paint_rect metal1 29.01 11.135 29.41 11.365
-paint_rect metal1 29.01 8.585 29.41 8.815
+paint_rect metal1 28.86 8.92 29.12 9.85
+paint_rect via1 28.86 8.97 29.12 9.8
+paint_rect metal1 29.3 9.99 29.56 10.92
+paint_rect via1 29.3 10.04 29.56 10.87
+paint_rect metal1 29.01 11.08 29.41 11.31
+paint_rect metal1 29.01 8.53 29.41 8.76
 paint_rect metal1 28.86 19.4 29.12 20.165
 paint_rect via1 28.86 19.45 29.12 20.115
 paint_rect metal1 29.3 18.495 29.56 19.26
@@ -420,12 +417,12 @@ paint_rect metal1 35.86 18.3 36.12 19.26
 paint_rect via1 35.86 18.35 36.12 19.21
 paint_rect metal1 35.57 21.535 35.97 21.765
 paint_rect metal1 35.57 16.895 35.97 17.125
-paint_rect metal1 35.42 9.445 35.68 9.905
-paint_rect via1 35.42 9.495 35.68 9.855
-paint_rect metal1 35.86 10.045 36.12 10.505
-paint_rect via1 35.86 10.095 36.12 10.455
-paint_rect metal1 35.57 11.135 35.97 11.365
-paint_rect metal1 35.57 8.585 35.97 8.815
+paint_rect metal1 35.42 8.92 35.68 9.85
+paint_rect via1 35.42 8.97 35.68 9.8
+paint_rect metal1 35.86 9.99 36.12 10.92
+paint_rect via1 35.86 10.04 36.12 10.87
+paint_rect metal1 35.57 11.08 35.97 11.31
+paint_rect metal1 35.57 8.53 35.97 8.76
 paint_rect metal1 37.42 19.65 37.68 20.735
 paint_rect via1 37.42 19.7 37.68 20.685
 paint_rect metal1 38.38 19.65 38.64 20.735
@@ -701,12 +698,12 @@ paint_rect via2 26.02 18.545 26.3 19.21
 paint_rect via2 26.02 9.095 26.3 9.76
 paint_rect via2 26.02 13.37 26.3 13.65
 paint_rect metal3 25.97 9.045 26.35 19.26
-paint_rect via2 27.6 9.835 27.88 10.115
+paint_rect via2 27.6 8.97 27.88 9.8
 paint_rect via2 27.6 19.45 27.88 20.115
 paint_rect via2 27.6 11.79 27.88 12.07
-paint_rect metal3 27.55 9.785 27.93 20.165
-paint_rect metal1 29.065 11.135 29.5 11.365
-paint_rect metal1 29.14 11.12 29.5 11.38
+paint_rect metal3 27.55 8.92 27.93 20.165
+paint_rect metal1 29.065 11.08 29.5 11.31
+paint_rect metal1 29.14 11.08 29.5 11.38
 paint_rect via1 29.19 11.12 29.45 11.38
 paint_rect metal2 29.18 11.06 29.46 11.44
 paint_rect via2 29.18 11.11 29.46 11.39
@@ -717,9 +714,9 @@ paint_rect metal2 29.18 16.82 29.46 17.2
 paint_rect via2 29.18 16.87 29.46 17.15
 paint_rect via2 29.18 13.37 29.46 13.65
 paint_rect metal3 29.13 11.06 29.51 17.2
-paint_rect via2 29.86 9.835 30.14 10.115
+paint_rect via2 29.86 10.04 30.14 10.87
 paint_rect via2 29.86 16.09 30.14 16.37
-paint_rect metal3 29.81 9.785 30.19 16.42
+paint_rect metal3 29.81 9.99 30.19 16.42
 paint_rect via2 30.54 18.545 30.82 19.21
 paint_rect metal3 30.49 1.57 30.87 19.26
 paint_rect via2 31.22 10.59 31.5 10.87
@@ -748,17 +745,17 @@ paint_rect metal1 34.8 16.88 35.16 17.14
 paint_rect via1 34.85 16.88 35.11 17.14
 paint_rect metal2 34.84 16.82 35.12 17.2
 paint_rect via2 34.84 16.87 35.12 17.15
-paint_rect metal1 34.8 11.135 35.915 11.365
-paint_rect metal1 34.8 11.12 35.16 11.38
+paint_rect metal1 34.8 11.08 35.915 11.31
+paint_rect metal1 34.8 11.08 35.16 11.38
 paint_rect via1 34.85 11.12 35.11 11.38
 paint_rect metal2 34.84 11.06 35.12 11.44
 paint_rect via2 34.84 11.11 35.12 11.39
 paint_rect via2 34.84 13.37 35.12 13.65
 paint_rect metal3 34.79 11.06 35.17 17.2
 paint_rect via2 36.42 18.35 36.7 19.21
-paint_rect via2 36.42 10.095 36.7 10.455
+paint_rect via2 36.42 10.04 36.7 10.87
 paint_rect via2 36.42 11.79 36.7 12.07
-paint_rect metal3 36.37 10.045 36.75 19.26
+paint_rect metal3 36.37 9.99 36.75 19.26
 paint_rect metal1 37.06 22.035 38.415 22.265
 paint_rect metal1 37.06 22.02 37.42 22.28
 paint_rect via1 37.11 22.02 37.37 22.28
@@ -908,8 +905,8 @@ paint_rect metal2 24.76 19.4 25.98 20.165
 paint_rect metal2 25.24 18.495 26.3 19.26
 paint_rect metal2 25.02 8.14 25.28 8.905
 paint_rect metal2 25.46 9.045 26.3 9.81
-paint_rect metal2 27.6 9.785 29.12 10.165
-paint_rect metal2 29.3 9.785 30.14 10.165
+paint_rect metal2 27.6 8.92 29.12 9.85
+paint_rect metal2 29.3 9.99 30.14 10.92
 paint_rect metal2 27.6 19.4 29.12 20.165
 paint_rect metal2 29.3 18.495 30.82 19.26
 paint_rect metal2 31.22 10.54 32.215 10.92
@@ -918,8 +915,8 @@ paint_rect metal2 31.22 17.91 32.29 18.34
 paint_rect metal2 32.47 17.34 33.54 17.77
 paint_rect metal2 35.42 19.4 35.68 20.36
 paint_rect metal2 35.86 18.3 36.7 19.26
-paint_rect metal2 35.42 9.445 35.68 9.905
-paint_rect metal2 35.86 10.045 36.7 10.505
+paint_rect metal2 35.42 8.92 35.68 9.85
+paint_rect metal2 35.86 9.99 36.7 10.92
 paint_rect metal2 37.42 19.65 38.64 20.735
 paint_rect metal2 37.9 18.425 38.96 19.51
 paint_rect metal2 37.68 7.945 37.94 8.905
@@ -975,7 +972,7 @@ paint_rect metal2 16.125 1.9 16.555 5.82
 paint_rect metal2 25.55 19.4 25.98 26.36
 paint_rect metal2 25.02 1.9 25.28 8.905
 paint_rect metal2 35.42 19.4 35.68 26.36
-paint_rect metal2 35.42 1.9 35.68 9.905
+paint_rect metal2 35.42 1.9 35.68 9.85
 paint_rect metal2 38.21 19.65 38.64 26.36
 paint_rect metal2 37.68 1.9 37.94 8.905
 paint_rect metal2 40.345 19.9 40.945 26.36

@@ -88,7 +88,17 @@ The whole pass over 15 corners meets its goal of two minutes on eight cores. Two
 
 ## Layout
 
-The layout writer (neetrip/layout.py) emits designs/threshold_detector/threshold_detector.tcl, which Magic runs to write the GDS and the LEF. A first Magic pass draws each distinct device with the PDK's generator and the writer reads the drawn rectangles, so every wire is computed from generated geometry, and the script stops if a generator later draws a different outline. The PMOS row sits in one n-well above the NMOS row, the columns run from the V-I tails to the last driver stage, and the driver is nearest the out pin. Source and drain fingers are joined on metal2, gates on metal1, and each net has one metal3 vertical per column. A p-tap ring around the cell and an n-tap ring around the n-well are strapped on li1 and metal1 and tied to vss and vdd. The ports are labelled on metal3 at the cell edge.
+The layout writer (neetrip/layout.py) emits designs/threshold_detector/threshold_detector.tcl, which Magic runs to write the GDS and the LEF. A first Magic pass draws each distinct device with the PDK's generator and the writer reads the drawn rectangles, so every wire is computed from generated geometry, and the script stops if a generator later draws a different outline. The PMOS row sits in one n-well above the NMOS row. The columns run from the threshold branch through the tails and the signal branch to the comparator core (feedback inverter, followers, feedback pair and first driver stage) and on to the driver, whose last stage is nearest the out pin. Source and drain fingers are joined on metal2, gates on metal1, and each net has one metal3 vertical per column. Nets that join columns run on metal2 tracks in the channel between the rows, and each track takes the lowest free level over its own span, so the channel is as tall as its busiest stretch (the converter's five nets) rather than the sum of all tracks. A p-tap ring around the cell and an n-tap ring around the n-well are strapped on li1 and metal1 and tied to vss and vdd. The ports are labelled on metal3 at the cell edge.
+
+The wiring follows three rules that cut the delay that extraction adds.
+
+| Rule | Reason |
+|---|---|
+| The contacts and metal1 of the V-I and comparator devices cover half of each finger (`diffcov 50 viasrc 40 viadrn 40`), and the metal1 of driver stages 1 to 5 covers half (`viasrc 50 viadrn 50`). The last stage keeps full contacts. | Neighbouring source and drain columns couple along their whole length, about 0.15 fF per um of finger with full contacts (doc/layout_parasitics.md, device extraction). |
+| The gate wire and the drain wire of each inverting stage (cin and fb, fb and d1, and so on to d5 and out) keep 1.2 um apart on metal3, also across the boundary of two columns, and their tracks are never placed side by side. | Their coupling is multiplied by the stage's gain. |
+| The tails sit between the threshold and the signal branch, and the signal branch beside the comparator core. | It halves the distance from the tails to either branch and keeps cin short. |
+
+Before the rework the extracted delay at 20 mV and 100 MHz was 1.85 times the schematic's at tt_27c, and it is 1.64 times now. At ss_n40c and sf_n40c the 1 GHz case still gives no output edge. The figures, the commands that made them and the analysis of what limits them are in doc/layout_parasitics.md.
 
 The common-centroid input pair with dummies and the guard-ring check are not built yet and stand in signoff/pending.
 
