@@ -47,7 +47,7 @@ The table lists the findings DR-1 to DR-17 of the design review of the threshold
      - high
      - The optimiser confirmed candidates at tt and at the ss and ff extremes only, while the starting design fails at sf_n40c (0.73 ns at 100 MHz and no output at 1 GHz).
      - Every candidate is simulated on the schematic at all 15 corners, with a 20 % margin held for extraction.
-     - build/size/candidates.csv, which lists all 15 corners for every candidate, and a test on a small stand-in problem. The optimiser and its test are not built yet.
+     - build/size/candidates.csv, which lists all 15 corners for every candidate, and a test on a small stand-in problem. The optimiser and its test are not built yet. The 20 % margin does not cover extraction on the present layout: after the layout rework the extracted delay at 20 mV and 100 MHz is 1.65, 1.48 and 1.58 times the schematic's at tt_27c, ss_n40c and sf_n40c, and the 1 GHz case gives no edge at ss_n40c and sf_n40c (doc/layout_parasitics.md).
      - open
    * - DR-7
      - high

@@ -98,9 +98,21 @@ The wiring follows three rules that cut the delay that extraction adds.
 | The gate wire and the drain wire of each inverting stage (cin and fb, fb and d1, and so on to d5 and out) keep 1.2 um apart on metal3, also across the boundary of two columns, and their tracks are never placed side by side. | Their coupling is multiplied by the stage's gain. |
 | The tails sit between the threshold and the signal branch, and the signal branch beside the comparator core. | It halves the distance from the tails to either branch and keeps cin short. |
 
-Before the rework the extracted delay at 20 mV and 100 MHz was 1.85 times the schematic's at tt_27c, and it is 1.64 times now. At ss_n40c and sf_n40c the 1 GHz case still gives no output edge. The figures, the commands that made them and the analysis of what limits them are in doc/layout_parasitics.md.
+Before the rework the extracted delay at 20 mV and 100 MHz was 1.85 times the schematic's at tt_27c, and it is 1.65 times now (1.48 at ss_n40c and 1.58 at sf_n40c). At ss_n40c and sf_n40c the 1 GHz case still gives no output edge. The figures, the commands that made them and the analysis of what limits them are in doc/layout_parasitics.md.
 
 The common-centroid input pair with dummies and the guard-ring check are not built yet and stand in signoff/pending.
+
+### Parasitics and delay
+
+Three commands look at what extraction adds. They read the netlist that `signoff extract signoff/threshold_detector.toml threshold_detector` writes to build/extracted after `make views`.
+
+| Command | Result |
+|---|---|
+| `neetrip parasitics SPEC` | One row per signal net of the extracted netlist (`--extracted`, build/extracted/threshold_detector.spice by default) with its capacitance to vss, to vdd and to the other signal nets, the resistor count, the largest effective resistance between two nodes that a transistor terminal or a port touches, and the device capacitance from an operating point of the schematic (`--schematic`) at `--corner` (tt_27c by default, vin at rest 20 mV below vth, out unloaded). Written to build/parasitics.md. |
+| `neetrip delays SPEC --netlist NAME=PATH ...` | The detector testbench's delay transients at `--overdrive` (20 mV) and `--frequencies` (100 and 1000 MHz) at `--corners` (tt_27c, ss_n40c and sf_n40c), one ngspice run per netlist, corner and case, with the delays, the ratio to the first netlist and the CPU seconds of each run. Written to build/delays.md. |
+| `neetrip whatif OUT` | A copy of the extracted netlist with the resistors of the nets in `--short` replaced by 1 mohm (only those under `--below` ohms if given) and the capacitors of the nets in `--drop`, or between the nets of each `--drop-pair A-B`, removed, to see what each part costs when run by `neetrip delays`. |
+
+A node of an unknown net, a resistor between two nets, a fragment that no resistor joins to its net, a line that cannot be read and an edit that changes nothing fail the command. tests/test_parasitics.py checks the sums and the largest resistance against a hand-made netlist, picks the largest in both orders and compares the device capacitance of a small circuit with a 10 MHz AC analysis within 2 %. tests/test_delays.py checks that the transients are the testbench's own, the ratio against the first netlist in both orders, and the CPU seconds of one run against the parent's resource usage. The delay itself is measured by neetrip/edges.py, and tests/test_post.py compares that measure with ngspice's own.
 
 The Python packages (numpy, scipy, jinja2, pyyaml, matplotlib and pytest) come from PyPI. Everything else is the machine's: ngspice, Magic, Netgen, KLayout, OpenVAF, the sky130A PDK under PDK_ROOT and `signoff`.
 
@@ -141,59 +153,59 @@ and its report is written to build/signoff/threshold_detector/report.json. The s
 
 The rows, bounds and corners are locked in signoff/threshold_detector.limits.toml. Every binding row must hold on the extracted netlist at all 15 corners (tt, ss, ff, sf and fs at -40, 27 and 85 C). The offset row is judged on 40 fixed-seed mismatch samples at tt_27c, ss_n40c, sf_n40c and ff_85c. The stretch rows are printed and gate nothing.
 
-Every figure below comes from the CI run of commit b40b210 (`.ci/run` with CI=true on a clean clone, 8 cores), from its report.json and its run folders. The verdict was SIGNOFF OPEN.
+Every figure below comes from the whole sign-off run of commit 2c9a241 (`make views`, then `signoff run signoff/threshold_detector.toml` on this machine's 8 cores), from its report.json and its run folders. The layout and the testbenches have not changed since. The verdict was SIGNOFF OPEN.
 
 | Row | Bound | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| delay_20mv | at most 1.5 ns | 3 ns (no output edge) | ss_n40c, sf_n40c, fs_85c | fails, pending |
-| dispersion | at most 400 ps | 2395.5 ps | fs_85c | fails, pending |
-| offset_sigma | at most 5 mV | 3.466 mV | sf_n40c | met |
-| supply_current | at most 2 mA | 1.522 mA | ff_85c, 100 mV above vth | met |
+| delay_20mv | at most 1.5 ns | 3 ns (no output edge) | ss_n40c, sf_n40c | fails, pending |
+| dispersion | at most 400 ps | 2278.4 ps | sf_n40c | fails, pending |
+| offset_sigma | at most 5 mV | 3.582 mV | sf_n40c | met |
+| supply_current | at most 2 mA | 1.482 mA | ff_85c, 100 mV above vth | met |
 | toggle_500mhz | 1 | 1 at every corner | | met |
-| area | at most 5000 um2 | 1768.9 um2 | | met |
-| dispersion_233ps (stretch) | at most 233 ps | 2395.5 ps | fs_85c | missed at 5 corners |
-| range_error (stretch) | at most 7.0 cm | 71.8 cm | fs_85c | missed at 5 corners |
-| toggle_1ghz (stretch) | 1 | 0 | ss_n40c, ss_27c, ss_85c, sf_n40c | missed at 4 corners |
-| energy_per_decision (stretch) | at most 2.8 pJ | 6.26 pJ | fs_85c | missed at 1 corner |
-| systematic_offset (stretch) | -3 mV to 3 mV | -9.90 mV | sf_n40c | missed at 13 corners |
+| area | at most 5000 um2 | 1797.8 um2 | | met |
+| dispersion_233ps (stretch) | at most 233 ps | 2278.4 ps | sf_n40c | missed at 3 corners |
+| range_error (stretch) | at most 7.0 cm | 68.3 cm | sf_n40c | missed at 3 corners |
+| toggle_1ghz (stretch) | 1 | 0 | ss_n40c, ss_27c | missed at 2 corners |
+| energy_per_decision (stretch) | at most 2.8 pJ | 2.11 pJ | fs_85c | met |
+| systematic_offset (stretch) | -3 mV to 3 mV | -10.26 mV | sf_n40c | missed at 14 corners |
 
-A delay that reads 3 ns is a missing output edge in its 3 ns window, and it also sets the dispersion of its corner. The missing edges are the 20 mV cases at 600 MHz and 1 GHz and the 50 mV case at 1 GHz at ss_n40c, and the 20 mV case at 1 GHz at sf_n40c and fs_85c. The schematic answers all of them (study/common_mode.md), so the wiring of the first-cut layout is what loses them.
+A delay that reads 3 ns is a missing output edge in its 3 ns window, and it also sets the dispersion of its corner. The missing edges are the 20 mV cases at 1 GHz at ss_n40c and sf_n40c. The schematic answers both (study/common_mode.md). Against the first-cut layout (the CI run of commit b40b210) the reworked layout gained the 20 mV case at 600 MHz and the 50 mV case at 1 GHz at ss_n40c and every case at fs_85c, where the dispersion of 451.8 ps (1037 ps at 20 mV and 100 MHz against 585 ps at 200 mV and 1 GHz) still fails the row.
 
 | Corner | Largest delay at 20 mV (ns) | Dispersion (ps) | Largest static current (mA) | Toggle 500 MHz / 1 GHz | Systematic offset (mV) | Energy (pJ) |
 |---|---|---|---|---|---|---|
-| tt_n40c | 0.925 | 244.6 | 0.315 | 1 / 1 | -6.15 | 0.52 |
-| tt_27c | 0.735 | 115.2 | 0.772 | 1 / 1 | -5.65 | 1.02 |
-| tt_85c | 0.714 | 111.1 | 1.154 | 1 / 1 | -4.04 | 1.48 |
-| ss_n40c | 3 | 2150.8 | 0.149 | 1 / 0 | -4.98 | 0.81 |
-| ss_27c | 0.948 | 230.8 | 0.503 | 1 / 0 | -4.04 | 0.86 |
-| ss_85c | 0.867 | 182.9 | 0.842 | 1 / 0 | -2.90 | 1.32 |
-| ff_n40c | 0.647 | 101.3 | 0.617 | 1 / 1 | -6.62 | 0.72 |
-| ff_27c | 0.611 | 121.2 | 1.135 | 1 / 1 | -6.72 | 1.25 |
-| ff_85c | 0.637 | 97.5 | 1.522 | 1 / 1 | -3.55 | 1.75 |
-| sf_n40c | 3 | 2241.4 | 0.159 | 1 / 0 | -9.90 | 0.86 |
-| sf_27c | 0.764 | 160.2 | 0.567 | 1 / 1 | -8.72 | 0.78 |
-| sf_85c | 0.707 | 178.2 | 0.978 | 1 / 1 | -8.36 | 1.24 |
-| fs_n40c | 0.852 | 220.5 | 0.491 | 1 / 1 | -3.42 | 0.75 |
-| fs_27c | 0.844 | 238.7 | 0.913 | 1 / 1 | -1.25 | 1.39 |
-| fs_85c | 3 | 2395.5 | 1.159 | 1 / 1 | +4.88 | 6.26 |
+| tt_n40c | 0.823 | 170.3 | 0.308 | 1 / 1 | -6.44 | 0.46 |
+| tt_27c | 0.689 | 93.5 | 0.753 | 1 / 1 | -6.27 | 0.93 |
+| tt_85c | 0.672 | 87.1 | 1.125 | 1 / 1 | -4.91 | 1.36 |
+| ss_n40c | 3 | 2197.0 | 0.146 | 1 / 0 | -5.12 | 0.79 |
+| ss_27c | 0.857 | 166.8 | 0.491 | 1 / 0 | -4.34 | 0.76 |
+| ss_85c | 0.791 | 134.7 | 0.823 | 1 / 1 | -3.42 | 1.17 |
+| ff_n40c | 0.609 | 135.8 | 0.600 | 1 / 1 | -7.38 | 0.66 |
+| ff_27c | 0.575 | 176.5 | 1.106 | 1 / 1 | -8.07 | 1.15 |
+| ff_85c | 0.598 | 81.8 | 1.482 | 1 / 1 | -5.17 | 1.59 |
+| sf_n40c | 3 | 2278.4 | 0.155 | 1 / 1 | -10.26 | 0.84 |
+| sf_27c | 0.717 | 183.5 | 0.553 | 1 / 1 | -9.27 | 0.71 |
+| sf_85c | 0.667 | 216.9 | 0.954 | 1 / 1 | -9.22 | 1.15 |
+| fs_n40c | 0.778 | 169.6 | 0.479 | 1 / 1 | -3.72 | 0.67 |
+| fs_27c | 0.770 | 185.0 | 0.891 | 1 / 1 | -1.85 | 1.23 |
+| fs_85c | 1.037 | 451.8 | 1.129 | 1 / 1 | +4.23 | 2.11 |
 
-| Offset corner | Sigma of 40 samples (mV) | Mean (mV) |
-|---|---|---|
-| tt_27c | 2.931 | -6.24 |
-| ss_n40c | 3.124 | -5.55 |
-| sf_n40c | 3.466 | -10.36 |
-| ff_85c | 2.788 | -4.05 |
+| Offset corner | Sigma of 40 samples (mV) |
+|---|---|
+| tt_27c | 3.029 |
+| ss_n40c | 3.104 |
+| sf_n40c | 3.582 |
+| ff_85c | 2.949 |
 
-The extracted netlist that the testbenches include holds 135 transistors (one per finger), 8,100 resistors and 220 capacitors.
+The extracted netlist that the testbenches include holds 135 transistors (one per finger), 8,203 resistors and 228 capacitors.
 
-| Fault | Patch | Must fail | Result in the CI run |
+| Fault | Patch | Must fail | Result in the sign-off run of commit 2c9a241 |
 |---|---|---|---|
-| input_output_short | a metal3 strap joins cin to fb in the layout writer | lvs | caught by LVS (cin and fb one net at (17.79, 18.74)) |
-| poly_spacing | a poly piece 0.10 um from a gate contact in the layout writer | drc | caught by KLayout poly.2 at (2.655, 27.275) |
+| input_output_short | a metal3 strap joins cin to fb in the layout writer | lvs | caught by LVS (cin and fb one net at (17.79, 17.33)) |
+| poly_spacing | a poly piece 0.10 um from a gate contact in the layout writer | drc | caught by KLayout poly.2 at (9.465, 25.875) |
 | long_feedback_inverter | mp_inv and mn_inv at 0.6 um instead of 0.15 um in sizes.yaml | spec:delay_20mv | not caught, because delay_20mv already fails without the fault (the sign-off's own reason), pending |
-| half_input_pair | mp_ref, mn_ref, mp_sig and mn_sig at half width in sizes.yaml | spec:offset_sigma | not caught, sigma 4.04, 3.97, 4.38 and 3.82 mV (tt_27c, ss_n40c, sf_n40c, ff_85c) against 2.93, 3.12, 3.47 and 2.79 mV without it, pending |
+| half_input_pair | mp_ref, mn_ref, mp_sig and mn_sig at half width in sizes.yaml | spec:offset_sigma | not caught, sigma 3.995 to 4.154 mV over the four sampled corners (sf_n40c the largest) against 2.949 to 3.582 mV without it, pending |
 
-The fault runs of the CI run were not read deck by deck. In the second whole sign-off run described under CI budget (the working tree of commit fd665de, with the same sizes and patches) the long feedback inverter gave no 20 mV edge at all at the seven corners whose decks ran to the end (tt_27c, tt_85c, ss_27c, ss_85c, sf_27c, sf_85c and fs_27c), so the patch works, but the sign-off cannot count a catch while the clean cell fails the same row. The half-width input pair raises the sigma 1.26 to 1.38 times, a little less than the square root of two, and stays under the bound, so the fault is kept as written and the design is not shrunk to catch it.
+The fault runs were not read deck by deck. In the second whole sign-off run described under CI budget (the working tree of commit fd665de, with the first-cut layout and the same patches) the long feedback inverter gave no 20 mV edge at all at the seven corners whose decks ran to the end (tt_27c, tt_85c, ss_27c, ss_85c, sf_27c, sf_85c and fs_27c), so the patch works, but the sign-off cannot count a catch while the clean cell fails the same row. The half-width input pair raises the largest sigma from 3.582 to 4.154 mV (sf_n40c), less than the square root of two, and stays under the bound, so the fault is kept as written and the design is not shrunk to catch it. Its 2 um fingers are too short for the reworked layout's shortened contacts, so the layout writer draws them with full contacts, and tests/test_layout.py draws the sizes of both sizing faults with Magic so that a fault whose build fails is seen before the sign-off.
 
 The same rows were simulated on the schematic (not the extracted cell) with `neetrip study` at 0.9 V of common mode, in study/common_mode.md. There the worst delay at 20 mV is 0.867 ns (ss_n40c), the worst dispersion 324 ps (fs_85c), the largest static current 1.710 mA (ff_85c, 100 mV above vth), and both toggle figures are 1 at every corner. These are no sign-off figures, and the same report shows the failures at 0.6 V and 1.0 V that signoff/pending lists.
 
