@@ -58,6 +58,11 @@ def transients(spec):
     return cases
 
 
+def stop_text(case):
+    """The stop time rounded up to a whole picosecond."""
+    return f"{math.ceil(round(case.stop / 1e-12, 6)) * 1e-12:.12g}"
+
+
 def threshold(spec):
     conditions = spec.conditions
     vcm = conditions.input.common_mode_v
@@ -121,7 +126,7 @@ def render(spec, name):
         **common, step=f"{STEP:g}", transient_max=f"{TRANSIENT_MAX:g}", static=static_points(spec), first_amplitude=f"{cases[0].amplitude:.4f}",
         load=load.spice_lines(load.ladder(spec.load)),
         transients=[{"name": case.name, "amplitude": f"{case.amplitude:.4f}", "frequency": f"{case.frequency:g}",
-                     "stop": f"{math.ceil(round(case.stop / 1e-12, 6)) * 1e-12:.12g}"} for case in cases])
+                     "stop": stop_text(case)} for case in cases])
 
 
 def write(spec, folder):

@@ -1,7 +1,6 @@
 """Delay transients of the detector bench, one per run, on any netlist of the cell."""
 
 from dataclasses import dataclass
-import math
 from pathlib import Path
 
 from . import benches, circuit, edges, load, simulate
@@ -43,7 +42,7 @@ def render(spec, corner, netlist, case, title):
         amplitude=f"{case.amplitude:.4f}", frequency=f"{case.frequency:g}", start=f"{benches.START:g}",
         load=load.spice_lines(load.ladder(spec.load)), step=f"{benches.STEP:g}",
         transient_max=f"{benches.TRANSIENT_MAX:g}", case=case.name,
-        stop=f"{math.ceil(round(case.stop / 1e-12, 6)) * 1e-12:.12g}")
+        stop=benches.stop_text(case))
 
 
 def measure(spec, corner, result, case, netlist_name):
@@ -51,8 +50,8 @@ def measure(spec, corner, result, case, netlist_name):
     wave = edges.read_wrdata(result.folder / f"{case.name}.txt", ["v(vin)", "v(load)"])
     found = edges.transient_delays(wave["time"], wave["v(vin)"], wave["v(load)"], vth, corner.vdd, case.cycles,
                                    window=spec.conditions.delay.window_ns * 1e-9)
-    judged = [found.delays[0], found.delays[-1]] if case.cycles > 1 else found.delays[:1]
-    return Measurement(netlist_name, corner.name, case.name, judged, found.flag, result.cpu_seconds)
+    return Measurement(netlist_name, corner.name, case.name, found.judged(case.cycles), found.flag,
+                       result.cpu_seconds)
 
 
 def run(spec, netlists, corners, chosen, folder, executor=None, workers=None):

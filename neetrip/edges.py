@@ -25,6 +25,10 @@ class Delays:
     flag: bool = False
     reason: str = ""
 
+    def judged(self, cycles):
+        """The first crossing, and the last where the transient runs more than one cycle."""
+        return [self.delays[0], self.delays[-1]] if cycles > 1 else self.delays[:1]
+
 
 def read_wrdata(path, names):
     path = Path(path)

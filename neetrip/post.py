@@ -72,10 +72,7 @@ def figures(spec, folder, vdd):
         flagged += result.flag
 
         # first crossing, and the third cycle where the conditions name it
-        judged = [("first", result.delays[0])]
-        if case.cycles > 1:
-            judged.append(("third", result.delays[-1]))
-        for crossing, delay in judged:
+        for crossing, delay in zip(("first", "third"), result.judged(case.cycles)):
             lines.append((f"{case.name}_{crossing}_ns", delay * 1e9))
             every.append(delay)
             if case.name.startswith("delay_20mv_"):

@@ -85,10 +85,7 @@ def measure(spec, corner, point, result, cases):
             continue
         delays = edges.transient_delays(wave["time"], wave["v(vin)"], wave["v(load)"], vth, vdd, case.cycles,
                                         window=spec.conditions.delay.window_ns * 1e-9)
-        if case.cycles > 1:
-            judged = [delays.delays[0], delays.delays[-1]]
-        else:
-            judged = delays.delays[:1]
+        judged = delays.judged(case.cycles)
         figures[case.name + "_ns"] = max(judged) * 1e9
         every_delay += judged
         flags.append(delays.flag)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from neetrip.edges import (
+    Delays,
     crossings,
     dispersion,
     energy_pj,
@@ -254,3 +255,9 @@ def test_read_wrdata_refuses(tmp_path, text, names):
         path.write_text(text)
     with pytest.raises(MeasureError, match="tran.data"):
         read_wrdata(path, names)
+
+
+def test_judged_crossings_are_the_first_and_the_last():
+    found = Delays([1e-9, 2e-9, 3e-9])
+    assert found.judged(3) == [1e-9, 3e-9]
+    assert found.judged(1) == [1e-9]
