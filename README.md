@@ -215,21 +215,22 @@ CI runs `bash .ci/run` in a fresh clone and must end within 60 minutes. The scri
 
 The checks run side by side, so report.json records wall seconds for each check and CI measures CPU seconds for the whole sign-off only. The sign-off runs the testbenches of the clean cell with as many ngspice jobs as there are cores, and each fault's own sign-off with two, so the faults check takes longest.
 
-The table comes from the CI run of commit c8d351b on a clean clone with 8 cores.
+The table comes from two CI runs on clean clones: commit 922275f with all 8 cores, and commit 8e4a317 (the same design and testbenches) held to two cores with `taskset -c 0,1`. Under taskset the sign-off still saw eight cores and started as many ngspice jobs on the two.
 
-| Check | Wall seconds |
-|---|---|
-| lock | 0.1 |
-| drc | 6.7 |
-| lvs | 2.6 |
-| pex | 7.0 |
-| lef | 0.2 |
-| spec | 787.8 |
-| rebuilt | 0.3 |
-| goals | 0.0 (no goal) |
-| faults | 1212.0 |
-| whole sign-off | 2001 (10481 CPU seconds) |
+| Check | Wall seconds, 8 cores | Wall seconds, 2 cores |
+|---|---|---|
+| lock | 0.0 | 0.0 |
+| drc | 3.0 | 3.2 |
+| lvs | 1.3 | 1.4 |
+| pex | 3.6 | 5.2 |
+| lef | 0.1 | 0.1 |
+| spec | 345.7 | 1009.1 |
+| rebuilt | 0.1 | 0.1 |
+| goals | 0.0 (no goal) | 0.0 (no goal) |
+| faults | 450.5 | 810.6 |
+| whole sign-off | 797 (4,361 CPU seconds) | 1,820 (3,584 CPU seconds) |
+| whole CI run | 870 | 1,897 |
 
-The whole CI run took 2111 s: 28 s to install, 79 s of tests (223 passed and the one expected failure), 3 s to build the views and 2001 s of sign-off. The CI run of commit b40b210 had taken 1855 s with 9294 CPU seconds of sign-off on the same design and testbenches, and in it one detector deck took 170 to 381 s and one offset sample 7 to 9 s on average at tt_27c, ss_n40c and ff_85c and 29 s at sf_n40c, each with the other runs beside it. On two cores the sign-off's 175 CPU minutes would take about 87 minutes, so the two-core budget is not met. neetrip:ci:two_core_budget lists it in signoff/pending. The extracted cell's resistor network and its one transistor per finger set the cost of every run, and the layout is where it can be cut.
+On 8 cores the CI run took 16 s to install, 55 s of tests (288 passed and the one expected failure), 2 s to build the views and 796 s of sign-off. On two cores it took 31.6 minutes, within the 55 minutes that the two-core budget allows. The CI runs of commits b40b210 and c8d351b on the machine of that time had spent 9,294 and 10,481 CPU seconds in the sign-off, with one detector deck taking 170 to 381 s. Run alone on one core today, the first-cut detector deck takes 55.6 s at tt_27c and the reworked one 58.2 s (doc/layout_parasitics.md), so the machine and not the layout rework made the difference.
 
 Two earlier whole sign-off runs on this machine set the cuts. With DC sweeps for the trip search the first was stopped after 20 minutes, with its -40 C detector decks still in their sweeps. With a PWL staircase and a 5 ps internal step the second (the working tree of commit fd665de) took 68 minutes of wall time and 352 CPU minutes.

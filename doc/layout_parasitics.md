@@ -25,7 +25,7 @@ neetrip delays specs/threshold_detector.yaml --netlist schematic=build/first_cut
 
 with each netlist copied to the named file after its extraction. The schematic is the same netlist at both commits.
 
-An extracted transient takes about 8 CPU seconds against 3 s on the schematic. The deck runs with KLU and a 15 ps internal step, and shorting every resistor of the extracted netlist did not shorten it (below), so the resistor network does not set the run time here. The sf_n40c runs of the reworked cell took about 10 s, and the cause was not looked into.
+An extracted transient takes about 8 CPU seconds against 3 s on the schematic. The deck runs with KLU and a 15 ps internal step, and shorting every resistor of the extracted netlist did not shorten it (below), so the resistor network does not set the run time here. The sf_n40c runs of the reworked cell took about 10 s, and the cause was not looked into. The whole detector testbench, as the sign-off runs it, costs about the same on both layouts: its tt_27c and sf_n40c decks (the sign-off's run.sp of each corner with the cells.spice that it includes replaced by the first-cut or the reworked netlist, each run alone on one core under `taskset`) took 55.6 and 61.0 CPU seconds on the first cut and 58.2 and 88.5 s on the reworked cell, so the rework does not shorten CI.
 
 ## Net report
 
