@@ -137,6 +137,11 @@ def what_if(args):
     print(f"wrote {args.out}: {shorted} resistors shorted, {removed} capacitors removed")
 
 
+def netlist_arguments(command):
+    command.add_argument("--extracted", default=f"build/extracted/{circuit.CELL}.spice")
+    command.add_argument("--schematic", default=f"build/views/{circuit.CELL}.spice")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="neetrip", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -192,8 +197,7 @@ def main(argv=None):
     command = commands.add_parser("parasitics", help="report the wiring, resistance and device capacitance of each "
                                   "net of the extracted netlist")
     command.add_argument("spec")
-    command.add_argument("--extracted", default=f"build/extracted/{circuit.CELL}.spice")
-    command.add_argument("--schematic", default=f"build/views/{circuit.CELL}.spice")
+    netlist_arguments(command)
     command.add_argument("--corner", default="tt_27c")
     command.add_argument("--work", default="build/parasitics")
     command.add_argument("--out", default="build/parasitics.md")
@@ -202,8 +206,7 @@ def main(argv=None):
     command = commands.add_parser("whatif", help="copy the extracted netlist with chosen resistors shorted and "
                                   "capacitors removed, to see what each costs")
     command.add_argument("out")
-    command.add_argument("--extracted", default=f"build/extracted/{circuit.CELL}.spice")
-    command.add_argument("--schematic", default=f"build/views/{circuit.CELL}.spice")
+    netlist_arguments(command)
     command.add_argument("--short", default="", metavar="NETS", help="nets whose resistors become 1 mohm, or all")
     command.add_argument("--below", type=float, default=float("inf"), metavar="OHM",
                          help="short only the resistors under this value")
