@@ -4,7 +4,7 @@ The extracted netlist that the sign-off simulates adds to the schematic's delay 
 
 ## Delay before and after the rework
 
-The delay is that of the detector testbench's 20 mV transients (a 40 mV sine about 0.9 V with vth at 0.92 V, the 1 nH and 2.5 pF load ladder, 5 ps print step and 15 ps internal step), from the input's rising crossing of vth to the load's rising crossing of vdd/2. At 100 MHz the first crossing is judged, and at 1 GHz the first and the third. A transient whose output misses an edge reads 3 ns and is flagged. CPU seconds are those of the one ngspice run of each case, model load included, on an otherwise idle 8-core machine.
+The delay is that of the detector testbench's 20 mV transients (a 40 mV sine about 0.9 V with vth at 0.92 V, the 1 nH and 2.5 pF load ladder, 5 ps print step and 15 ps internal step), from the input's rising crossing of vth to the load's rising crossing of vdd/2. At 100 MHz the first crossing is judged, and at 1 GHz the first and the third. A transient whose output misses an edge reads 3 ns and is flagged. CPU seconds are those of the one ngspice run of each case, model load included, with six runs side by side on the 8-core machine and nothing else running.
 
 | Corner | Case | Schematic (ps) | First cut (ps) | Reworked (ps) | First cut / schematic | Reworked / schematic | CPU s schematic / first cut / reworked |
 |---|---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ The cin to fb coupling fell from 5.5 fF to 2.9 fF. vdd holds 5,627 resistors ove
 
 ## Attempts
 
-Each step was a working-tree change between commits 6e7145d and c3a3ab5, built with `make views`, extracted with `signoff extract` and measured with `neetrip delays specs/threshold_detector.yaml --corners tt_27c` against the schematic. The figures are the 100 MHz delay and the later of the two 1 GHz delays at tt_27c.
+Each step was a working-tree change between commits 6e7145d and 2c9a241, built with `make views`, extracted with `signoff extract` and measured with `neetrip delays specs/threshold_detector.yaml --corners tt_27c` against the schematic. The figures are the 100 MHz delay and the later of the two 1 GHz delays at tt_27c.
 
 | Step | Change | 100 MHz (ps) | 1 GHz (ps) | Kept |
 |---|---|---|---|---|
@@ -93,7 +93,7 @@ The schematic gives 362 ps at tt_27c and 100 MHz, and the goal of 1.25 times is 
 Most of what remains lies inside the generated devices, where the writer has no wire to move.
 
 - Gate terminals. The extraction joins each finger's gate terminal to its contacts through one resistor, 1.77 kohm for a 4 um finger and 3.06 kohm for an 8 um finger (the largest terminal-to-terminal resistance of vin, cin and of d3 to d5 in the net report). The difference, 1.29 kohm for 4 um, is the whole finger's length of poly at about 48 ohm per square and 0.15 um, so the gate is modelled as driven from one end rather than distributed. Shorting the resistors of d1 to d5 and out, these links among them, saves 56 ps at tt_27c. Narrower driver fingers shorten them but add devices and CPU time (step 2 of the attempts table), and the finger count is a sizing choice.
-- Supply resistance. Shorting the supply resistors under 10 ohm, which include every metal strap and rail segment, changes nothing (594 ps), while shorting all of them saves 38 ps. What costs delay is the resistance that the extraction places between the device terminals and the metal, so wider rails would not help.
+- Supply resistance. Shorting the supply resistors under 10 ohm, most of them metal straps and rail segments, changes nothing (594 ps), while shorting all of them saves 38 ps. What costs delay is the resistance that the extraction places between the device terminals and the metal, so wider rails would not help.
 - Finger-to-finger coupling. In a Magic extraction of a single 2-finger nfet of 4 um fingers drawn by the kit's generator with full contacts, adjacent source and drain columns couple by 0.61 fF, about 0.15 fF per um of finger. On a stage's output that capacitance is charged on every edge. The rework shortened the contacts and metal of the devices whose drains drive a fast node (cin's coupling to vh fell from 10.8 to 5.3 fF). The rest follows the device widths.
 
 The single-device figure came from this Magic script, run in a scratch folder with `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`:
