@@ -5,7 +5,7 @@ SPEC ?= specs/threshold_detector.yaml
 CELL = threshold_detector
 NEETRIP = $(VENV)/bin/neetrip
 
-.PHONY: all views update-views tables test signoff clean
+.PHONY: all views update-views tables equations test signoff clean
 
 all: views
 
@@ -24,8 +24,12 @@ update-views: views
 	cp build/views/$(CELL).spice build/views/$(CELL).tcl build/views/$(CELL).lef designs/$(CELL)/
 	cp build/benches/detector.sp build/benches/offset.sp benches/
 
+# the V-I tails use 8 um fingers and every other V-I and comparator device 4 um
 tables: $(NEETRIP)
-	$(NEETRIP) characterise $(SPEC)
+	$(NEETRIP) characterise $(SPEC) --finger-width 4,8
+
+equations: tables
+	$(NEETRIP) equations vi $(SPEC) --sizes $(SIZES)
 
 test: $(NEETRIP)
 	$(VENV)/bin/python -m pytest -q

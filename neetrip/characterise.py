@@ -19,14 +19,14 @@ KINDS = ("nfet", "pfet")
 FINGER_WIDTH = 4.0
 
 # operating-point values read from the kit's BSIM4 instance at each sweep point
-OPERATING = ("gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "cdb", "csb",
+OPERATING = ("gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdg", "cdd", "cdb", "csb",
              "cgso", "cgdo", "cgbo", "capbd", "capbs")
 
-QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "cdb", "csb",
+QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdg", "cdd", "cdb", "csb", "cjd", "cjs",
               "gm_id", "id_w", "gain", "ft")
 
 UNITS = {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "vth": "V", "vdsat": "V",
-         "cgg": "F", "cgs": "F", "cgd": "F", "cdd": "F", "cdb": "F", "csb": "F",
+         "cgg": "F", "cgs": "F", "cgd": "F", "cdg": "F", "cdd": "F", "cdb": "F", "csb": "F", "cjd": "F", "cjs": "F",
          "gm_id": "1/V", "id_w": "A/um", "gain": "V/V", "ft": "Hz", "vgs": "V"}
 
 
@@ -66,6 +66,14 @@ def columns(kind, length):
 
 # the drain and body sources, written beside the devices so that each file shows the bias it was taken at
 BIAS = ["v(ds)", "v(sb)"]
+
+
+def table_path(root, corner, finger_width=FINGER_WIDTH):
+    """Tables of the default finger width lie in root, and those of another width in a folder of their own."""
+    root = Path(root)
+    if abs(finger_width - FINGER_WIDTH) < 1e-9:
+        return root / f"{corner}.npz"
+    return root / f"w{finger_width:g}um" / f"{corner}.npz"
 
 
 def sweep_file(vds_index, vsb_index):
@@ -130,6 +138,9 @@ def derive(raw, kind, finger_width):
 
     The kit's BSIM4 operating point gives the intrinsic capacitances as charge derivatives without the
     overlap and junction parts, so these are added here to give the capacitances seen at the terminals.
+    cgd is the gate charge's response to the drain and cdg the drain charge's response to the gate,
+    which differ in saturation. The junction parts are also kept on their own (cjd, cjs), because a multi-finger device shares its
+    inner diffusions and so has fewer junctions per finger than the single-finger table device.
     """
     current = raw["i"] if kind == "nfet" else -raw["i"]
     values = {
@@ -139,9 +150,12 @@ def derive(raw, kind, finger_width):
         "cgg": raw["cgg"] + raw["cgso"] + raw["cgdo"] + raw["cgbo"],
         "cgs": raw["cgso"] - raw["cgs"],
         "cgd": raw["cgdo"] - raw["cgd"],
+        "cdg": raw["cgdo"] - raw["cdg"],
         "cdd": raw["cdd"] + raw["cgdo"] + raw["capbd"],
         "cdb": raw["capbd"] - raw["cdb"],
         "csb": raw["capbs"] - raw["csb"],
+        "cjd": raw["capbd"],
+        "cjs": raw["capbs"],
     }
     with np.errstate(divide="ignore", invalid="ignore"):
         # leakage can leave id at or below zero at vgs = 0, where gm/ID means nothing
@@ -229,6 +243,61 @@ class Table:
         index = int(np.clip(np.searchsorted(values, value, side="right") - 1, 0, len(values) - 2))
         weight = (value - values[index]) / (values[index + 1] - values[index])
         return index, float(np.clip(weight, 0.0, 1.0))
+
+    def along_vds(self, kind, quantity, length, vsb, vgs, clamp=False):
+        """One quantity at every vds of the grid, interpolated linearly in length, vsb and vgs.
+
+        With clamp, a vsb or vgs beyond the grid reads the grid's edge instead of being refused.
+        """
+        if kind not in KINDS:
+            raise GridError(f"no device type {kind!r}; the tables hold {', '.join(KINDS)}")
+        if quantity not in QUANTITIES:
+            raise GridError(f"no quantity {quantity!r}; the tables hold {', '.join(QUANTITIES)}")
+        if clamp:
+            vsb = min(max(vsb, self.grid.vsb[0]), self.grid.vsb[-1])
+            vgs = min(max(vgs, 0.0), self.grid.vgs_stop)
+        k, fk = self._axis("length", self.grid.lengths, length)
+        j, fj = self._axis("vsb", self.grid.vsb, vsb)
+        v, fv = self._axis("vgs", self.grid.vgs, vgs)
+        array = self.arrays[f"{kind}.{quantity}"]
+        total = np.zeros(len(self.grid.vds))
+        for dk, wk in ((0, 1.0 - fk), (1, fk)):
+            for dj, wj in ((0, 1.0 - fj), (1, fj)):
+                for dv, wv in ((0, 1.0 - fv), (1, fv)):
+                    weight = wk * wj * wv
+                    if weight:
+                        total += weight * array[k + dk, :, j + dj, v + dv]
+        return total
+
+    def current(self, kind, length, vgs, vds, vsb=0.0, clamp=False):
+        """Drain current and its slope in vds, for vds from zero to the top of the grid.
+
+        Between grid points in vds the current is a cubic Hermite curve through the table's current and
+        gds, because the 0.1 to 0.45 V step is too coarse for a straight line in triode. Below the first
+        point it is the parabola through the origin with the same current and slope there.
+        """
+        vds_grid = np.asarray(self.grid.vds)
+        if clamp:
+            vds = min(max(vds, 0.0), vds_grid[-1])
+        if not -1e-12 <= vds <= vds_grid[-1] + 1e-9:
+            raise GridError(f"vds = {vds:g} lies outside 0 to {vds_grid[-1]:g}")
+        currents = self.along_vds(kind, "id", length, vsb, vgs, clamp)
+        slopes = self.along_vds(kind, "gds", length, vsb, vgs, clamp)
+        if vds <= vds_grid[0]:
+            first, current, slope = vds_grid[0], currents[0], slopes[0]
+            square = (slope * first - current) / first ** 2
+            linear = slope - 2 * square * first
+            return linear * vds + square * vds ** 2, linear + 2 * square * vds
+        index = int(np.clip(np.searchsorted(vds_grid, vds, side="right") - 1, 0, len(vds_grid) - 2))
+        span = vds_grid[index + 1] - vds_grid[index]
+        t = (vds - vds_grid[index]) / span
+        low, high = currents[index], currents[index + 1]
+        low_slope, high_slope = slopes[index] * span, slopes[index + 1] * span
+        value = ((2 * t ** 3 - 3 * t ** 2 + 1) * low + (t ** 3 - 2 * t ** 2 + t) * low_slope
+                 + (-2 * t ** 3 + 3 * t ** 2) * high + (t ** 3 - t ** 2) * high_slope)
+        slope = ((6 * t ** 2 - 6 * t) * low + (3 * t ** 2 - 4 * t + 1) * low_slope
+                 + (-6 * t ** 2 + 6 * t) * high + (3 * t ** 2 - 2 * t) * high_slope) / span
+        return float(value), float(slope)
 
     def _curve(self, kind, quantity, k, i, j):
         if quantity == "vgs":

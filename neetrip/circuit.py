@@ -181,3 +181,11 @@ def write_netlist(sizes_path, devices, generator="neetrip views"):
         lines.append(device_line(device))
     lines.append(".ends")
     return "\n".join(lines) + "\n"
+
+
+def stage_subcircuit(devices, stage, name, ports):
+    """One stage of the cell as a subcircuit of its own, for the tool's benches that drive or hold its nets."""
+    chosen = [device for device in devices if device.stage == stage]
+    if not chosen:
+        raise SizesError(f"no device of stage {stage}")
+    return "\n".join([f".subckt {name} {' '.join(ports)}"] + [device_line(device) for device in chosen] + [".ends"])

@@ -93,18 +93,46 @@ def characterise(args):
 
     spec = specification.load_spec(args.spec)
     corners = chosen_corners(spec, args.corners)
-    grid = tables.Grid() if args.finger_width is None else tables.Grid(finger_width=args.finger_width)
-    print(f"characterising nfet_01v8 and pfet_01v8 at {len(corners)} corners, {grid.finger_width:g} um fingers")
-    paths, wall, cpu = tables.timed_run(corners, args.work, args.out, grid, workers=args.jobs or os.cpu_count())
-    for path in paths:
-        print(f"wrote {path}")
-    if any(corner.name == args.plot_corner for corner in corners):
-        table = tables.Table.load(Path(args.out) / f"{args.plot_corner}.npz")
-        for path in tables.plot(table, args.plots):
+    widths = [tables.FINGER_WIDTH] if args.finger_width is None else [float(word) for word in args.finger_width.split(",")]
+    for width in widths:
+        grid = tables.Grid(finger_width=width)
+        out = tables.table_path(args.out, "corner", width).parent
+        work = Path(args.work) / f"w{width:g}um"
+        print(f"characterising nfet_01v8 and pfet_01v8 at {len(corners)} corners, {width:g} um fingers")
+        paths, wall, cpu = tables.timed_run(corners, work, out, grid, workers=args.jobs or os.cpu_count())
+        for path in paths:
             print(f"wrote {path}")
-    else:
-        print(f"no plots: {args.plot_corner} was not characterised")
-    print(f"characterised {len(corners)} corners in {wall:.1f} s wall, {cpu:.1f} s CPU")
+        # plots of the first width only, so that a second width does not overwrite them
+        if width == widths[0]:
+            if any(corner.name == args.plot_corner for corner in corners):
+                table = tables.Table.load(out / f"{args.plot_corner}.npz")
+                for path in tables.plot(table, args.plots):
+                    print(f"wrote {path}")
+            else:
+                print(f"no plots: {args.plot_corner} was not characterised")
+        print(f"characterised {len(corners)} corners at {width:g} um in {wall:.1f} s wall, {cpu:.1f} s CPU")
+
+
+def equations(args):
+    from . import spec as specification, vi_converter
+
+    spec = specification.load_spec(args.spec)
+    corners = chosen_corners(spec, args.corners)
+    bench_corners = chosen_corners(spec, args.bench_corners)
+    vcms = [float(word) for word in args.vcm.split(",")]
+    predicted, points, comparisons = vi_converter.run(spec, args.sizes, args.tables, corners, bench_corners, vcms,
+                                                      args.work, workers=args.jobs)
+    text = vi_converter.report(predicted, points, comparisons, "neetrip " + " ".join(args.words), args.tables)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(text)
+    print(f"wrote {out}")
+    # the misses are listed, not fatal, because tests/test_vi_converter.py holds each one by name
+    missed = [item for item in comparisons if not item.within]
+    for item in missed:
+        print(f"beyond {vi_converter.TOLERANCE:g} times: {item.corner} {item.vcm:g} V {item.state} {item.name}, "
+              f"equation {item.predicted:.4g}, simulation {item.simulated:.4g}", file=sys.stderr)
 
 
 def parasitics(args):
@@ -162,12 +190,27 @@ def main(argv=None):
     command.add_argument("spec")
     command.add_argument("--corners", default="all")
     command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one per core)")
-    command.add_argument("--finger-width", type=float, default=None, metavar="UM")
+    command.add_argument("--finger-width", default=None, metavar="UM",
+                         help="finger widths, comma separated; other widths than 4 um go to a folder of their own")
     command.add_argument("--work", default="build/characterise")
     command.add_argument("--out", default="build/tables")
     command.add_argument("--plots", default="build/plots")
     command.add_argument("--plot-corner", default="tt_27c")
     command.set_defaults(run=characterise)
+
+    command = commands.add_parser("equations", help="solve a sub-block's equations on the tables and simulate "
+                                  "its bench beside them")
+    command.add_argument("block", choices=["vi"])
+    command.add_argument("spec")
+    command.add_argument("--sizes", default="designs/threshold_detector/sizes.yaml")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--corners", default="all", help="corners of the equations")
+    command.add_argument("--bench-corners", default=",".join(("tt_27c", "ss_n40c", "ff_85c")))
+    command.add_argument("--vcm", default="0.6,0.9,1.0")
+    command.add_argument("--jobs", type=int, default=None)
+    command.add_argument("--work", default="build/equations/vi")
+    command.add_argument("--out", default="build/equations/vi.md")
+    command.set_defaults(run=equations)
 
     command = commands.add_parser("delays", help="run the detector bench's delay transients on schematic and extracted netlists")
     command.add_argument("spec")
@@ -218,11 +261,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     args.words = list(argv if argv is not None else sys.argv[1:])
     try:
-        args.run(args)
+        status = args.run(args)
     except (circuit.SizesError, ToolError, OSError, ValueError, KeyError) as error:
         print(f"neetrip: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

@@ -61,7 +61,7 @@ def reference_deck(corner):
         lines += [f"let {key}_{name} = {inner}[{key}]" for key in ("gm", "gds", "gmbs", "vth")]
         lines.append(f"print id_{name} gm_{name} gds_{name} gmbs_{name} vth_{name}")
     # one terminal at a time carries the AC drive
-    for terminal, measured in (("g", {"cgg": ("g", -1)}), ("d", {"cgd": ("g", 1), "cdd": ("d", -1)}),
+    for terminal, measured in (("g", {"cgg": ("g", -1), "cdg": ("d", 1)}), ("d", {"cgd": ("g", 1), "cdd": ("d", -1)}),
                                ("s", {"cgs": ("g", 1)}), ("b", {"cdb": ("d", 1), "csb": ("s", 1)})):
         lines += [f"alter v{terminal}{name} ac=1" for name in ac_devices]
         lines.append("ac lin 1 1e7 1e7")
@@ -101,7 +101,7 @@ def test_body_bias_of_085_volts_against_a_direct_simulation(table, reference):
 
 AC_POINTS = [("na", "nfet", 0.15, 0.9, 0.9), ("pa", "pfet", 0.15, 0.9, 0.9),
              ("nt", "nfet", 0.5, 1.8, 0.45), ("pt", "pfet", 0.5, 1.8, 0.45)]
-CAPACITANCES = ("cgg", "cgd", "cdd", "cgs", "cdb", "csb")
+CAPACITANCES = ("cgg", "cgd", "cdg", "cdd", "cgs", "cdb", "csb")
 
 # The saturated pfet's gate-drain capacitance is the small difference of its overlap part (0.29 fF) and
 # the intrinsic part (0.24 fF) that the model reports, and the table reads it 9.3 % under the AC value.
@@ -122,7 +122,7 @@ def test_capacitances_against_an_ac_simulation(table, reference, name, kind, len
 def test_derived_quantities_against_a_hand_calculation():
     raw = {"i": np.array([-2e-4]), "gm": np.array([1.6e-3]), "gds": np.array([8e-5]), "gmbs": np.array([2e-4]),
            "vth": np.array([-0.7]), "vdsat": np.array([-0.15]), "cgg": np.array([3e-15]), "cgs": np.array([-2e-15]),
-           "cgd": np.array([1e-17]), "cdd": np.array([-1e-18]), "cdb": np.array([-2e-16]), "csb": np.array([-3e-16]),
+           "cgd": np.array([1e-17]), "cdg": np.array([-9.6e-16]), "cdd": np.array([-1e-18]), "cdb": np.array([-2e-16]), "csb": np.array([-3e-16]),
            "cgso": np.array([1e-15]), "cgdo": np.array([0.9e-15]), "cgbo": np.array([0.0]),
            "capbd": np.array([1.8e-15]), "capbs": np.array([2.6e-15])}
     values = characterise.derive(raw, "pfet", 4.0)
@@ -133,6 +133,9 @@ def test_derived_quantities_against_a_hand_calculation():
     assert values["cgg"][0] == pytest.approx(4.9e-15, rel=1e-9, abs=0)
     assert values["cgs"][0] == pytest.approx(3e-15, rel=1e-9, abs=0)
     assert values["cgd"][0] == pytest.approx(0.89e-15, rel=1e-9, abs=0)
+    assert values["cdg"][0] == pytest.approx(1.86e-15, rel=1e-9, abs=0)
+    assert values["cjd"][0] == pytest.approx(1.8e-15, rel=1e-9, abs=0)
+    assert values["cjs"][0] == pytest.approx(2.6e-15, rel=1e-9, abs=0)
     assert values["cdd"][0] == pytest.approx(2.699e-15, rel=1e-9, abs=0)
     assert values["cdb"][0] == pytest.approx(2.0e-15, rel=1e-9, abs=0)
     assert values["csb"][0] == pytest.approx(2.9e-15, rel=1e-9, abs=0)

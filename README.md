@@ -36,7 +36,8 @@ make test
 | Target | Action |
 |---|---|
 | `make`, `make views` | Creates .venv with `python3 -m venv`, installs the package with its test extra and writes the views of designs/threshold_detector/sizes.yaml and the testbenches of specs/threshold_detector.yaml. The netlist, the Magic script and the LEF go to build/views, Magic writes the GDS to build/gds, and the testbenches go to build/benches. |
-| `make tables` | Runs `neetrip characterise` on the specification's 15 corners and writes the gm/ID tables to build/tables and the tt_27c plots to build/plots. |
+| `make tables` | Runs `neetrip characterise` on the specification's 15 corners at 4 um and 8 um fingers and writes the gm/ID tables to build/tables and build/tables/w8um, and the tt_27c plots of the 4 um tables to build/plots. |
+| `make equations` | Makes the tables and runs `neetrip equations vi` on the committed sizes (see V-I converter equations). |
 | `make test` | Runs pytest in the virtual environment. |
 | `make update-views` | Builds the views and copies the netlist, the Magic script and the LEF into designs/threshold_detector/ and the testbenches into benches/, where the sign-off compares them with the built ones. |
 | `make signoff` | Builds the views and runs the whole sign-off. |
@@ -48,7 +49,7 @@ SIZES selects another sizes file, SPEC another specification, and PYTHON selects
 
 ## Characterisation
 
-The sizing equations read the unit devices from tables rather than from square-law formulas. `neetrip characterise specs/threshold_detector.yaml` renders one deck per corner from neetrip/templates/characterise.sp.j2 and runs the 15 decks side by side, one ngspice process and one thread each, so the kit's combined models are loaded once per corner. Each deck holds one nfet_01v8 and one pfet_01v8 of a single 4 um finger for each length, each behind its own drain ammeter, because the models are binned in length and `alter` does not re-bin. ngspice picks the bin from the finger width (in a probe, w = 16 um with nf = 4 took the same bin as the 4 um device and w = 16 um with nf = 1 the bin for 7 um and wider), so a wider device built from whole 4 um fingers stays in the 3 to 5 um bin of the table devices, and `--finger-width` writes tables at another width.
+The sizing equations read the unit devices from tables rather than from square-law formulas. `neetrip characterise specs/threshold_detector.yaml` renders one deck per corner from neetrip/templates/characterise.sp.j2 and runs the 15 decks side by side, one ngspice process and one thread each, so the kit's combined models are loaded once per corner. Each deck holds one nfet_01v8 and one pfet_01v8 of a single 4 um finger for each length, each behind its own drain ammeter, because the models are binned in length and `alter` does not re-bin. ngspice picks the bin from the finger width (in a probe, w = 16 um with nf = 4 took the same bin as the 4 um device and w = 16 um with nf = 1 the bin for 7 um and wider), so a wider device built from whole 4 um fingers stays in the 3 to 5 um bin of the table devices. `--finger-width 4,8` writes tables at each width named, those of another width than 4 um to a folder of their own (build/tables/w8um for the 8 um fingers of the V-I tails).
 
 | Axis | Points |
 |---|---|
@@ -66,9 +67,11 @@ Each corner's table is build/tables/CORNER.npz, with the grid, the finger width 
 | id, gm, gds, gmb | drain current and conductances of one finger |
 | vth, vdsat | threshold and saturation voltage from the model |
 | cgg, cgs, cgd, cdd, cdb, csb | capacitances seen at the terminals |
+| cdg | the drain charge's response to the gate, which in saturation is about twice cgd |
+| cjd, cjs | the drain and source junction parts alone, so that a device whose inner diffusions are shared can be scaled |
 | gm_id, id_w, gain, ft | gm/ID, current density (A/um), gm/gds and gm/(2 pi cgg) |
 
-The kit's BSIM4 instance reports its intrinsic capacitances as charge derivatives without the overlap and junction parts. The tables therefore add them, so that cgg = cgg + cgso + cgdo + cgbo, cgd = cgdo - cgd, cgs = cgso - cgs, cdd = cdd + cgdo + capbd, cdb = capbd - cdb and csb = capbs - csb, with the model's own names on the right.
+The kit's BSIM4 instance reports its intrinsic capacitances as charge derivatives without the overlap and junction parts. The tables therefore add them, so that cgg = cgg + cgso + cgdo + cgbo, cgd = cgdo - cgd, cdg = cgdo - cdg, cgs = cgso - cgs, cdd = cdd + cgdo + capbd, cdb = capbd - cdb and csb = capbs - csb, with the model's own names on the right.
 
 `Table.load(path).lookup(kind, quantity, length, vds, vsb, vgs=...)` interpolates linearly in length, vds, vsb and vgs, and `gm_id=...` in place of vgs reads each curve at that gm/ID (`quantity="vgs"` gives the gate voltage). A point outside the grid, an unknown device type or quantity, and a gm/ID off the curve are refused with the valid range. A gm/ID is read only on the strong-inversion side, between the top of the vgs sweep and the first gm/ID maximum below it, because the kit's pfet has a second hump in gm/ID below its weak-inversion peak, so a gm/ID there names two gate voltages. In a run of `neetrip characterise specs/threshold_detector.yaml --corners tt_27c` at commit 19cd06c, at vds 0.9 V and no body bias, that side reaches 15.2 /V at L = 0.15 um and 28.7 /V at L = 1.0 um for the pfet, and 24.5 to 27.4 /V for the nfet. Beyond it a lookup is made by vgs.
 
@@ -80,9 +83,9 @@ tests/test_characterise.py characterises tt_27c on a reduced grid (lengths 0.15 
 |---|---|---|
 | id, gm, gds and gmb of a 12/0.15 um nfet in 3 fingers and a 20/0.5 um pfet in 5 fingers | operating point | 3 % |
 | id, gm and vth at 0.85 V of body bias, read between the 0.75 and 1.0 V points | operating point of a 4/0.15 um device | 3 %, vth 1 % |
-| cgg, cgd, cdd, cgs, cdb and csb, in saturation (L = 0.15 um, vgs and vds 0.9 V) and in triode (L = 0.5 um, vgs 1.8 V, vds 0.45 V) | imaginary part of the terminal currents of a 10 MHz AC analysis, one terminal driven at a time | 6 % |
+| cgg, cgd, cdg, cdd, cgs, cdb and csb, in saturation (L = 0.15 um, vgs and vds 0.9 V) and in triode (L = 0.5 um, vgs 1.8 V, vds 0.45 V) | imaginary part of the terminal currents of a 10 MHz AC analysis, one terminal driven at a time | 6 % |
 
-The figures below come from the tt_27c table of that run read against the tests' reference deck, run once beside it. Of the 24 capacitance comparisons, 23 lie within 4.9 % (the largest is the saturated nfet's cdb, 4.8 %). The saturated pfet's cgd reads 0.0551 fF against 0.0607 fF, 9.3 % low, because it is the small difference of the overlap part (0.291 fF) and the intrinsic part (0.236 fF). That case stays in the tests as an expected failure and in signoff/pending as neetrip:characterise:saturated_pfet_cgd. The other tests cover the derived quantities against a hand calculation, linear interpolation on a synthetic table, the strong-inversion side with its two humps in either order, and the failures: a missing ngspice, a deck naming the kit section nokit, a garbled or short sweep line, a missing sweep file or vector, a missing or garbled table and every out-of-grid lookup.
+The figures below come from the tt_27c table of that run read against the tests' reference deck, run once beside it. Of the 24 capacitance comparisons, 23 lie within 4.9 % (the largest is the saturated nfet's cdb, 4.8 %). The four cdg comparisons, added later, were run the same way on the working tree of the V-I equations (the tests' reduced grid at tt_27c and their reference deck) and lie within 4.5 % (the saturated nfet, 1.948 fF against 2.041 fF). The saturated pfet's cgd reads 0.0551 fF against 0.0607 fF, 9.3 % low, because it is the small difference of the overlap part (0.291 fF) and the intrinsic part (0.236 fF). That case stays in the tests as an expected failure and in signoff/pending as neetrip:characterise:saturated_pfet_cgd. The other tests cover the derived quantities against a hand calculation, linear interpolation on a synthetic table, the strong-inversion side with its two humps in either order, and the failures: a missing ngspice, a deck naming the kit section nokit, a garbled or short sweep line, a missing sweep file or vector, a missing or garbled table and every out-of-grid lookup.
 
 The whole pass over 15 corners meets its goal of two minutes on eight cores. Two runs of `neetrip characterise specs/threshold_detector.yaml` at commit ec9246b on this machine's 8 cores, with nothing else running, took 37.9 s and 41.0 s of wall time, of which the ngspice runs took 34.0 s and 36.5 s, and 176 s and 179 s of CPU time in the worker processes and their ngspice runs (about 12 s a corner, most of it the model load and the 25 sweeps).
 
