@@ -390,6 +390,25 @@ class Case:
     figures: dict
 
 
+def add_zero_current(cases):
+    """The input at which the held output carries no current, less vth, on the trip state's figures.
+
+    It is found on the straight line through the output currents at rest and at the trip point, and it is
+    the converter's share of the detector's systematic offset.
+    """
+    by_key = {(case.corner, case.vcm, case.state): case for case in cases}
+    below = STATES["rest"] - STATES["trip"]
+    for case in cases:
+        if case.state != "trip":
+            continue
+        rest = by_key[(case.corner, case.vcm, "rest")].figures["output_ua"]
+        trip = case.figures["output_ua"]
+        if rest == trip:
+            raise ToolError(f"{case.corner}, {case.vcm:g} V: the output current does not move with vin")
+        case.figures["zero_current_mv"] = -below * trip / (rest - trip) * 1e3
+    return cases
+
+
 def predict(spec, devices, tables_root, corners, vcms):
     """Equation figures at every corner, common mode and state."""
     widths = [device.finger_width for device in devices if device.stage == "vi" or device.name in ("mp_inv", "mn_inv")]
@@ -407,7 +426,7 @@ def predict(spec, devices, tables_root, corners, vcms):
                 figures = bias_figures(point, rest)
                 figures.update(small_signal(response(*matrices(point, devices, tables), sweep)))
                 cases.append(Case(corner.name, vcm, state, "equation", figures))
-    return cases, points
+    return add_zero_current(cases), points
 
 
 DEVICE_KEYS = ("id", "gm", "vdsat", "vth")
@@ -517,7 +536,7 @@ def simulate_benches(spec, devices, corners, vcms, folder, executor=None, worker
     cases = []
     for (corner, vcm), result in zip(keys, results):
         cases += measure(spec, corner, devices, vcm, result)
-    return cases
+    return add_zero_current(cases)
 
 
 @dataclass
@@ -608,8 +627,8 @@ def report(predicted, points, comparisons, command, tables_root):
               "| corner | common mode (V) | state | rest (V) | vbias (V) | vh (V) | vl (V) | PMOS tail (uA) | "
               "NMOS tail (uA) | threshold branch (uA) | signal PMOS (uA) | signal NMOS (uA) | output (uA) | "
               "gm (uS) | gm at 1 GHz (uS) | gm bandwidth (GHz) | rout (kohm) | zout at 1 GHz (kohm) | "
-              "cout at 100 MHz (fF) | cout at 1 GHz (fF) | cin at 100 MHz (fF) |",
-              "|" + "---|" * 21]
+              "cout at 100 MHz (fF) | cout at 1 GHz (fF) | cin at 100 MHz (fF) | zero-current input less vth (mV) |",
+              "|" + "---|" * 22]
     for case in predicted:
         figures = case.figures
         cells = [case.corner, f"{case.vcm:.2f}", case.state] + [
@@ -618,6 +637,7 @@ def report(predicted, points, comparisons, command, tables_root):
                                                  "mn_sig.id_ua", "output_ua")] + [
             _format(figures[name]) for name in ("gm_us", "gm_1ghz_us", "gm_bandwidth_ghz", "rout_kohm",
                                                  "zout_1ghz_kohm", "cout_100mhz_ff", "cout_1ghz_ff", "cin_100mhz_ff")]
+        cells.append(f"{figures['zero_current_mv']:+.2f}" if "zero_current_mv" in figures else "")
         lines.append("| " + " | ".join(cells) + " |")
     lines += ["", "## Headroom (equation)", "",
               f"VDS less VDSAT of each device in volts, and for the signal inputs gm/ID in 1/V, VGS less VTH in "

@@ -77,6 +77,8 @@ def test_square_law_point_against_a_hand_calculation(square):
     assert biases["mn_ref"].overdrive == pytest.approx(0.25, abs=2e-3)
 
     # with vh and vl held still by the loop, gm is both inputs' gm, 2 K vov per finger, in inverting sense
+    # the output sits at vbias, so the converter carries no current at vth
+    assert biases["mp_sig"].current == pytest.approx(biases["mn_sig"].current, rel=1e-6)
     point = vi.BiasPoint("tt_27c", 0.88, "trip", voltages, biases)
     response = vi.response(*vi.matrices(point, devices, square), [vi.GM_FREQUENCY])
     assert response["gm"][0].real == pytest.approx(-2 * (2 * 2 * K * 0.25), rel=0.01)
@@ -167,6 +169,19 @@ def test_headroom_needs_the_nominal_point():
 ])
 def test_comparison_holds_the_factor_and_the_sign(predicted, simulated, within):
     assert vi.Comparison("tt_27c", 0.9, "rest", "x", predicted, simulated).within is within
+
+
+def test_zero_current_input_against_a_hand_calculation():
+    # 10 uA at 20 mV below vth and -5 uA at vth cross zero two thirds of the way, 6.67 mV below vth
+    cases = [vi.Case("tt_27c", 0.9, "rest", "equation", {"output_ua": 10.0}),
+             vi.Case("tt_27c", 0.9, "trip", "equation", {"output_ua": -5.0})]
+    vi.add_zero_current(cases)
+    assert cases[1].figures["zero_current_mv"] == pytest.approx(-20 / 3, rel=1e-9)
+    assert "zero_current_mv" not in cases[0].figures
+    flat = [vi.Case("tt_27c", 0.9, "rest", "equation", {"output_ua": 1.0}),
+            vi.Case("tt_27c", 0.9, "trip", "equation", {"output_ua": 1.0})]
+    with pytest.raises(ToolError, match="does not move"):
+        vi.add_zero_current(flat)
 
 
 def test_comparison_needs_the_same_figures_in_both():
@@ -268,7 +283,8 @@ def comparisons(tmp_path_factory):
 @pytest.mark.parametrize("vcm", vi.COMMON_MODES)
 def test_equations_lie_within_their_factor_of_the_bench(comparisons, corner, vcm):
     chosen = [item for item in comparisons if (item.corner, item.vcm) == (corner, vcm)]
-    assert len(chosen) == 2 * 49
+    # 49 figures in each state and the zero-current input on the trip state
+    assert len(chosen) == 2 * 49 + 1
     missed = [f"{item.state} {item.name}: {item.predicted:.4g} against {item.simulated:.4g}" for item in chosen
               if not item.within and (item.corner, item.vcm, item.state, item.name) not in MISSES]
     assert not missed
