@@ -270,6 +270,12 @@ def rest_voltage(tables, devices, vdd):
     return root(balance, 0.0, vdd, "the feedback inverter's switching point")
 
 
+def rest_current(tables, devices, rest):
+    """The feedback inverter's current at its switching point, which the comparator draws at rest."""
+    nmos = next(device for device in devices if device.name == "mn_inv")
+    return drain_current(tables, nmos, (rest, rest, 0.0, 0.0))
+
+
 NETS = INTERNAL + ("vin", "cin", "vth", "vdd", "vss")
 
 
@@ -417,6 +423,7 @@ def predict(spec, devices, tables_root, corners, vcms):
     for corner in corners:
         tables = Tables(tables_root, corner.name, widths)
         rest = rest_voltage(tables, devices, corner.vdd)
+        inverter = rest_current(tables, devices, rest)
         for vcm in vcms:
             vth = vcm + spec.conditions.threshold_above_common_mode_mv * 1e-3
             for state, below in STATES.items():
@@ -424,6 +431,8 @@ def predict(spec, devices, tables_root, corners, vcms):
                 point = BiasPoint(corner.name, vcm, state, voltages, biases)
                 points[(corner.name, vcm, state)] = point
                 figures = bias_figures(point, rest)
+                if state == "rest":
+                    figures["comparator_rest_ua"] = inverter * 1e6
                 figures.update(small_signal(response(*matrices(point, devices, tables), sweep)))
                 cases.append(Case(corner.name, vcm, state, "equation", figures))
     return add_zero_current(cases), points
@@ -439,8 +448,9 @@ def render(spec, corner, devices, vcm, title):
     comparator = circuit.stage_subcircuit(devices, "comparator", "comparator_core", ("cin", "vdd", "vss"))
     chosen = [{"name": device.name, "instance": f"@m.xvi.x{device.name}.m{device.model}"}
               for device in vi_devices(devices)]
+    inverter = next(device for device in devices if device.name == "mn_inv")
     return simulate.TEMPLATES.get_template("vi.sp.j2").render(
-        title=title, library=simulate.kit_library(), section=corner.process, temp=f"{corner.temp:g}",
+        inverter=f"@m.xrest.x{inverter.name}.m{inverter.model}", title=title, library=simulate.kit_library(), section=corner.process, temp=f"{corner.temp:g}",
         vdd=corner.vdd, vth=f"{vth:.6f}", converter=converter, comparator=comparator,
         states=[{"name": state, "vin": f"{vth + below:.6f}"} for state, below in STATES.items()],
         nodes=INTERNAL, devices=chosen, device_keys=DEVICE_KEYS,
@@ -497,6 +507,8 @@ def measure(spec, corner, devices, vcm, result):
         voltages = {"vdd": corner.vdd, "vss": 0.0, "vin": vth + below, "vth": vth, "cin": rest}
         voltages.update({node: take(f"{state}_{node}_v") for node in INTERNAL})
         values = {"rest_v": rest, "output_ua": take(f"{state}_output_ua")}
+        if state == "rest":
+            values["comparator_rest_ua"] = abs(take("comparator_rest_ua"))
         for node in INTERNAL:
             values[f"{node}_v"] = voltages[node]
         for device in vi_devices(devices):
@@ -627,8 +639,8 @@ def report(predicted, points, comparisons, command, tables_root):
               "| corner | common mode (V) | state | rest (V) | vbias (V) | vh (V) | vl (V) | PMOS tail (uA) | "
               "NMOS tail (uA) | threshold branch (uA) | signal PMOS (uA) | signal NMOS (uA) | output (uA) | "
               "gm (uS) | gm at 1 GHz (uS) | gm bandwidth (GHz) | rout (kohm) | zout at 1 GHz (kohm) | "
-              "cout at 100 MHz (fF) | cout at 1 GHz (fF) | cin at 100 MHz (fF) | zero-current input less vth (mV) |",
-              "|" + "---|" * 22]
+              "cout at 100 MHz (fF) | cout at 1 GHz (fF) | cin at 100 MHz (fF) | zero-current input less vth (mV) | comparator at rest (uA) |",
+              "|" + "---|" * 23]
     for case in predicted:
         figures = case.figures
         cells = [case.corner, f"{case.vcm:.2f}", case.state] + [
@@ -638,6 +650,7 @@ def report(predicted, points, comparisons, command, tables_root):
             _format(figures[name]) for name in ("gm_us", "gm_1ghz_us", "gm_bandwidth_ghz", "rout_kohm",
                                                  "zout_1ghz_kohm", "cout_100mhz_ff", "cout_1ghz_ff", "cin_100mhz_ff")]
         cells.append(f"{figures['zero_current_mv']:+.2f}" if "zero_current_mv" in figures else "")
+        cells.append(f"{figures['comparator_rest_ua']:.1f}" if "comparator_rest_ua" in figures else "")
         lines.append("| " + " | ".join(cells) + " |")
     lines += ["", "## Headroom (equation)", "",
               f"VDS less VDSAT of each device in volts, and for the signal inputs gm/ID in 1/V, VGS less VTH in "

@@ -60,8 +60,9 @@ def square(tmp_path):
 def test_square_law_point_against_a_hand_calculation(square):
     devices = square_devices()
     rest = vi.rest_voltage(square, devices, 1.8)
-    # equal inverter devices switch at half the supply
+    # equal inverter devices switch at half the supply, each at 0.5 V of overdrive
     assert rest == pytest.approx(0.9, abs=1e-6)
+    assert vi.rest_current(square, devices, rest) == pytest.approx(K * 0.25, rel=1e-3)
 
     voltages, biases = vi.solve(square, devices, 1.8, 0.9, 0.9, rest)
     # each tail runs at 0.5 V of overdrive and carries K * 0.25, split evenly over two inputs of two fingers:
@@ -219,7 +220,7 @@ def test_ac_files_that_cannot_be_read_fail(tmp_path):
 
 def test_a_bench_output_without_a_figure_fails(tmp_path):
     _, devices = circuit.load_sizes(SIZES)
-    result = vi.simulate.Result("tt_27c_cm900", tmp_path, {"rest_v": 0.85}, "")
+    result = vi.simulate.Result("tt_27c_cm900", tmp_path, {"rest_v": 0.85, "comparator_rest_ua": 20.0}, "")
     with pytest.raises(ToolError, match="printed no rest_vh_v"):
         vi.measure(SPEC, SPEC.corner("tt_27c"), devices, 0.9, result)
 
@@ -283,8 +284,8 @@ def comparisons(tmp_path_factory):
 @pytest.mark.parametrize("vcm", vi.COMMON_MODES)
 def test_equations_lie_within_their_factor_of_the_bench(comparisons, corner, vcm):
     chosen = [item for item in comparisons if (item.corner, item.vcm) == (corner, vcm)]
-    # 49 figures in each state and the zero-current input on the trip state
-    assert len(chosen) == 2 * 49 + 1
+    # 49 figures in each state, the comparator's current at rest and the zero-current input at the trip point
+    assert len(chosen) == 2 * 49 + 2
     missed = [f"{item.state} {item.name}: {item.predicted:.4g} against {item.simulated:.4g}" for item in chosen
               if not item.within and (item.corner, item.vcm, item.state, item.name) not in MISSES]
     assert not missed

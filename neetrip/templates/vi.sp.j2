@@ -20,7 +20,9 @@ set wr_singlescale
 set wr_vecnames
 op
 let rest_v = v(crest)
+let comparator_rest_ua = {{ inverter }}[id] * 1e6
 print rest_v
+print comparator_rest_ua
 alter vhold dc = $&rest_v
 {% for state in states %}
 alter vin dc = {{ state.vin }}
