@@ -89,6 +89,42 @@ The figures below come from the tt_27c table of that run read against the tests'
 
 The whole pass over 15 corners meets its goal of two minutes on eight cores. Two runs of `neetrip characterise specs/threshold_detector.yaml` at commit ec9246b on this machine's 8 cores, with nothing else running, took 37.9 s and 41.0 s of wall time, of which the ngspice runs took 34.0 s and 36.5 s, and 176 s and 179 s of CPU time in the worker processes and their ngspice runs (about 12 s a corner, most of it the model load and the 25 sweeps).
 
+## V-I converter equations
+
+`neetrip equations vi SPEC --sizes SIZES` solves the self-biased V-I converter on the characterisation tables at every corner (`--corners`) and common mode (`--vcm`, default 0.6, 0.9 and 1.0 V), simulates the V-I bench at tt_27c, ss_n40c and ff_85c (`--bench-corners`) beside it, prints the tables and writes them to build/equations/vi.md. Every figure names its corner, common mode, state and origin. The states are rest (vin 20 mV below vth) and trip (vin at vth), with vth 20 mV above the common mode. A missing table, a bias point outside the tables and a bench whose output cannot be read stop the command with a message. A figure beyond 1.5 times its simulation is listed on stderr and marked in the report, and the command still exits 0, because tests/test_vi_converter.py holds every such miss by name.
+
+The converter's output is held at the comparator's rest voltage, which the equations take as the feedback inverter's switching point (with no input current the feedback pair carries none and the followers see no gate drive). vh then balances the PMOS tail against the two PMOS inputs at a given vbias, vl the NMOS side, and vbias balances the threshold inverter, so three nested root searches inside the supply find the bias point. Each device's current is read from the table of its own finger width (the tails' 8 um fingers lie in another bin of the kit than the 4 um fingers of the inputs). Between the vds points of the grid the current is a cubic Hermite curve through the table's current and gds, because a straight line from 0.1 to 0.45 V misreads a tail in triode, and below 0.1 V it is the parabola through the origin with the same value and slope. A device whose drain falls below its source is read with the two swapped.
+
+The small signal comes from the same bias point. Each device is its four terminal slopes of the table current, the capacitances gs, gd, gb, db and sb, and a transcapacitance of cdg less cgd from vgs into the channel, because in saturation the drain charge follows the gate about twice as much as the gate charge follows the drain, and without it gm at 1 GHz read 0.63 of the bench at ss_n40c and 0.6 V. The junction parts are scaled by the count of drain and source diffusions rather than by the finger count, since a multi-finger device shares its inner ones. The nodal equations are solved from 1 MHz to 10 GHz at 20 points a decade.
+
+| Figure | Definition |
+|---|---|
+| rest_v | comparator input at rest, where the output is held |
+| comparator_rest_ua | the feedback inverter's current at that point, which the comparator draws at rest (rest state only) |
+| vbias_v, vh_v, vl_v | the converter's internal nodes |
+| output_ua | current from the converter into the held output |
+| DEVICE.id_ua, DEVICE.gm_id | drain current and gm/ID of each of the six devices |
+| DEVICE.vds_v, DEVICE.vdsat_v, DEVICE.headroom_v, DEVICE.overdrive_v | VDS, VDSAT, VDS less VDSAT and VGS less VTH, as magnitudes |
+| gm_us | real part of the output current per volt of vin at 1 MHz (negative, the converter inverts) |
+| gm_1ghz_us, gm_bandwidth_ghz | its magnitude at 1 GHz, and the frequency where it first falls 3 dB below its 1 MHz value (beyond sweep when it never does up to 10 GHz) |
+| rout_kohm, zout_1ghz_kohm | output resistance at 1 MHz and output impedance magnitude at 1 GHz |
+| cout_100mhz_ff, cout_1ghz_ff, cin_100mhz_ff | imaginary part of the output and input admittance divided by the angular frequency |
+| zero_current_mv | the input at which the held output carries no current, less vth, on the line through the rest and trip output currents (trip state only) |
+
+The headroom table gives, for each corner, common mode and state, the least VDS less VDSAT of the four inputs and that of each device, and for the signal inputs gm/ID, VGS less VTH and current. It flags each device in triode and each device carrying less than a tenth of its own current at tt_27c and 0.9 V.
+
+The V-I bench is rendered from neetrip/templates/vi.sp.j2. It holds the converter alone as a subcircuit of its own and the comparator's devices (without the driver) as a second one whose input floats. The operating point of the second gives the rest voltage, to which the DC source on the converter's output is then moved. Each state has an operating point, with the node voltages and each device's id, gm, vdsat and vth printed, and two AC analyses from 1 MHz to 10 GHz, one with vin driven and one with the output source driven.
+
+In a run of `neetrip equations vi specs/threshold_detector.yaml --jobs 3` at commit aeae5fb, on tables made by `neetrip characterise specs/threshold_detector.yaml --finger-width 4,8` from the code of commit 2910f56 (which aeae5fb leaves unchanged), 897 of 900 figures at the three bench corners and three common modes lie within 1.5 times their simulation with the same sign (about 23 s of wall time with three ngspice runs at once). The three others are listed misses, in tests/test_vi_converter.py as expected failures and in signoff/pending as neetrip:equations:vi_figures.
+
+| Corner, common mode, state | Figure | Equation | Bench | Reason |
+|---|---|---|---|---|
+| tt_27c, 0.6 V, rest | mp_sig.overdrive_v | -7.2 mV | -4.1 mV | the signal PMOS sits at its threshold, so a 3 mV difference in vth is a factor of 1.8 |
+| tt_27c, 0.6 V, trip | cout_100mhz_ff | -0.187 fF | -0.0098 fF | the imaginary part of the output admittance crosses zero near 100 MHz, where the lag of the tail node cancels the drain capacitance |
+| ff_85c, 0.6 V, trip | gm_bandwidth_ghz | beyond 10 GHz | 1.25 GHz | the transconductance dips to 0.73 of its 1 MHz value near 2 GHz in the equations and to 0.69 in the bench, either side of the 3 dB line |
+
+tests/test_vi_converter.py runs the same comparison in CI on tables of a grid reduced in length only (0.15 and 0.18 um, every converter and inverter device being 0.15 um long) and fails when any figure other than the three listed leaves the factor. It also checks a symmetric converter of square-law devices against a hand calculation (vbias at half the supply, vh = 1.55 V and vl = 0.25 V from the tail current split over two inputs, gm/ID of 2/vov and a transconductance of minus twice the input gm), the Hermite current against a quadratic, the headroom flags just either side of their limits, the least headroom picked in either order, the comparison's factor and sign either side of 1.5, and the failures: a missing table, a table of the wrong corner or width, a garbled, short or missing AC file, and a bench output without a figure.
+
 ## Layout
 
 The layout writer (neetrip/layout.py) emits designs/threshold_detector/threshold_detector.tcl, which Magic runs to write the GDS and the LEF. A first Magic pass draws each distinct device with the PDK's generator and the writer reads the drawn rectangles, so every wire is computed from generated geometry, and the script stops if a generator later draws a different outline. The PMOS row sits in one n-well above the NMOS row. The columns run from the threshold branch through the tails and the signal branch to the comparator core (feedback inverter, followers, feedback pair and first driver stage) and on to the driver, whose last stage is nearest the out pin. Source and drain fingers are joined on metal2, gates on metal1, and each net has one metal3 vertical per column. Nets that join columns run on metal2 tracks in the channel between the rows, and each track takes the lowest free level over its own span, so the channel is as tall as its busiest stretch (the converter's five nets) rather than the sum of all tracks. A p-tap ring around the cell and an n-tap ring around the n-well are strapped on li1 and metal1 and tied to vss and vdd. The ports are labelled on metal3 at the cell edge.
