@@ -77,6 +77,16 @@ TOPOLOGY = [
     ("comparator", "mp_feedback", "pfet", "cin", "vss", "fb", "vdd"),
 ]
 
+# Loads on both V-I outputs, placed in pairs so that the two inverters stay equally loaded. An NMOS pair
+# lets the PMOS inputs carry current at a low common mode, where the NMOS inputs are off, and a PMOS pair
+# does the same for the NMOS inputs at a high one.
+LOADS = {
+    "nfet": [("vi", "mn_ref_load", "nfet", "vbias", "vbias", "vss", "vss"),
+             ("vi", "mn_sig_load", "nfet", "cin", "vbias", "vss", "vss")],
+    "pfet": [("vi", "mp_ref_load", "pfet", "vbias", "vbias", "vdd", "vdd"),
+             ("vi", "mp_sig_load", "pfet", "cin", "vbias", "vdd", "vdd")],
+}
+
 DRIVER_NETS = ["fb", "d1", "d2", "d3", "d4", "d5", "out"]
 
 
@@ -136,7 +146,16 @@ def load_sizes(path):
     sizes = data.get("devices")
     if not isinstance(sizes, dict):
         raise SizesError(f"sizes: {path} has no devices")
-    rows = TOPOLOGY + driver_topology(stages)
+    loads = []
+    for pair in LOADS.values():
+        present = [row[1] for row in pair if row[1] in sizes]
+        if present and len(present) != len(pair):
+            missing = [row[1] for row in pair if row[1] not in sizes]
+            raise SizesError(f"sizes: {path}: {present[0]} needs {missing[0]} beside it")
+        if present:
+            loads += pair
+    converter = [row for row in TOPOLOGY if row[0] == "vi"]
+    rows = converter + loads + [row for row in TOPOLOGY if row[0] != "vi"] + driver_topology(stages)
     names = [row[1] for row in rows]
     missing = [name for name in names if name not in sizes]
     extra = [name for name in sizes if name not in names]

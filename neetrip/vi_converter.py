@@ -208,18 +208,16 @@ class BiasPoint:
     state: str
     voltages: dict
     devices: dict
-
-    @property
-    def output_current(self):
-        """Current from the converter into the comparator input."""
-        return self.devices["mp_sig"].current - self.devices["mn_sig"].current
+    # current from the converter into the held comparator input
+    output_current: float = 0.0
 
 
 def vi_devices(devices):
     chosen = [device for device in devices if device.stage == "vi"]
     names = [device.name for device in chosen]
-    if sorted(names) != sorted(DEVICES):
-        raise ToolError(f"the V-I converter holds {', '.join(names)}, not {', '.join(DEVICES)}")
+    missing = [name for name in DEVICES if name not in names]
+    if missing:
+        raise ToolError(f"the V-I converter holds {', '.join(names)}, without {', '.join(missing)}")
     return chosen
 
 
@@ -376,8 +374,7 @@ def small_signal(response):
 def bias_figures(point, rest):
     figures = {"rest_v": rest, "vbias_v": point.voltages["vbias"], "vh_v": point.voltages["vh"],
                "vl_v": point.voltages["vl"], "output_ua": point.output_current * 1e6}
-    for name in DEVICES:
-        device = point.devices[name]
+    for name, device in point.devices.items():
         figures[f"{name}.id_ua"] = device.current * 1e6
         figures[f"{name}.gm_id"] = device.gm_id
         figures[f"{name}.vds_v"] = device.vds
@@ -428,7 +425,8 @@ def predict(spec, devices, tables_root, corners, vcms):
             vth = vcm + spec.conditions.threshold_above_common_mode_mv * 1e-3
             for state, below in STATES.items():
                 voltages, biases = solve(tables, devices, corner.vdd, vth + below, vth, rest)
-                point = BiasPoint(corner.name, vcm, state, voltages, biases)
+                output = residual(tables, vi_devices(devices), "cin", voltages)
+                point = BiasPoint(corner.name, vcm, state, voltages, biases, output)
                 points[(corner.name, vcm, state)] = point
                 figures = bias_figures(point, rest)
                 if state == "rest":
@@ -611,8 +609,8 @@ def headroom(points):
         if nominal is None:
             raise ToolError(f"the headroom flags need the nominal point {NOMINAL[0]} at {NOMINAL[1]:g} V")
         least_device = min(INPUTS, key=lambda name: point.devices[name].headroom)
-        triode = [name for name in DEVICES if point.devices[name].headroom < 0]
-        starved = [name for name in DEVICES
+        triode = [name for name in point.devices if point.devices[name].headroom < 0]
+        starved = [name for name in point.devices
                    if point.devices[name].current < STARVED * nominal.devices[name].current]
         flags = []
         if triode:
@@ -656,13 +654,14 @@ def report(predicted, points, comparisons, command, tables_root):
               f"VDS less VDSAT of each device in volts, and for the signal inputs gm/ID in 1/V, VGS less VTH in "
               f"volts and the current in uA. A flag marks a device in triode or below a tenth of its current at "
               f"{NOMINAL[0]} and {NOMINAL[1]:g} V in the same state.", "",
-              "| corner | common mode (V) | state | least of the inputs (V) | PMOS tail | NMOS tail | "
-              "mp_ref | mn_ref | mp_sig | mn_sig | mp_sig gm/ID, overdrive, current | "
-              "mn_sig gm/ID, overdrive, current | flags |", "|" + "---|" * 13]
+              "| corner | common mode (V) | state | least of the inputs (V) | "
+              + " | ".join(next(iter(points.values())).devices) + " | mp_sig gm/ID, overdrive, current | "
+              "mn_sig gm/ID, overdrive, current | flags |",
+              "|" + "---|" * (7 + len(next(iter(points.values())).devices))]
     for row in headroom(points):
         devices = row.devices
         cells = [row.corner, f"{row.vcm:.2f}", row.state, f"{row.least:+.3f} ({row.least_device})"]
-        cells += [f"{devices[name].headroom:+.3f}" for name in DEVICES]
+        cells += [f"{device.headroom:+.3f}" for device in devices.values()]
         cells += [f"{devices[name].gm_id:.1f}, {devices[name].overdrive:+.3f}, {devices[name].current * 1e6:.1f}"
                   for name in ("mp_sig", "mn_sig")]
         cells.append("; ".join(row.flags) or "none")

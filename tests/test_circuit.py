@@ -2,6 +2,7 @@ import re
 from pathlib import Path
 
 import pytest
+import yaml
 
 from neetrip import circuit, cli
 
@@ -78,6 +79,7 @@ def test_two_stage_case_loads():
         ("short_channel.yaml", "l = 0.145"),
         ("missing_device.yaml", "no size for mp_follow"),
         ("unknown_device.yaml", "unknown devices mp_spare"),
+        ("lone_load.yaml", "mn_ref_load needs mn_sig_load beside it"),
         ("zero_fingers.yaml", "nf must be"),
         ("wrong_cell.yaml", "cell must be threshold_detector"),
         ("absent.yaml", "no file"),
@@ -101,3 +103,17 @@ def test_views_command_fails_cleanly_on_a_missing_file(capsys, tmp_path):
     status = cli.main(["views", str(tmp_path / "absent.yaml"), "--out", str(tmp_path / "views")])
     assert status == 1
     assert "neetrip: sizes: no file" in capsys.readouterr().err
+
+
+def test_loads_join_the_converter_in_pairs(tmp_path):
+    data = yaml.safe_load(SIZES.read_text())
+    data["devices"]["mn_ref_load"] = {"w": 16, "l": 1, "nf": 4}
+    data["devices"]["mn_sig_load"] = {"w": 20, "l": 1, "nf": 5}
+    path = tmp_path / "loads.yaml"
+    path.write_text(yaml.safe_dump(data))
+    _, devices = circuit.load_sizes(path)
+    names = [device.name for device in devices]
+    assert names.index("mn_sig") < names.index("mn_ref_load") < names.index("mn_sig_load") < names.index("mp_inv")
+    load = devices[names.index("mn_sig_load")]
+    assert (load.stage, load.drain, load.gate, load.source) == ("vi", "cin", "vbias", "vss")
+    assert "Xmn_ref_load vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4" in circuit.write_netlist(path, devices)

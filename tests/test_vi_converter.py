@@ -77,12 +77,26 @@ def test_square_law_point_against_a_hand_calculation(square):
     assert biases["mp_sig"].headroom == pytest.approx(1.55 - 0.9 - 0.25, abs=2e-3)
     assert biases["mn_ref"].overdrive == pytest.approx(0.25, abs=2e-3)
 
+    assert vi.residual(square, devices, "cin", voltages) == pytest.approx(0.0, abs=1e-12)
     # with vh and vl held still by the loop, gm is both inputs' gm, 2 K vov per finger, in inverting sense
     # the output sits at vbias, so the converter carries no current at vth
     assert biases["mp_sig"].current == pytest.approx(biases["mn_sig"].current, rel=1e-6)
     point = vi.BiasPoint("tt_27c", 0.88, "trip", voltages, biases)
     response = vi.response(*vi.matrices(point, devices, square), [vi.GM_FREQUENCY])
     assert response["gm"][0].real == pytest.approx(-2 * (2 * 2 * K * 0.25), rel=0.01)
+
+
+def test_output_current_counts_a_load_on_the_output(square):
+    # an NMOS load on each output with its gate on vbias, in saturation, sinks K (vbias - 0.4)^2
+    devices = square_devices() + [circuit.Device(name, "vi", "nfet", drain, "vbias", "vss", "vss", 4.0, 0.15, 1)
+                                  for name, drain in (("mn_ref_load", "vbias"), ("mn_sig_load", "cin"))]
+    # the output held below vbias, so that the load's share shows
+    voltages, biases = vi.solve(square, devices, 1.8, 0.9, 0.9, 0.7)
+    output = vi.residual(square, devices, "cin", voltages)
+    load = biases["mn_sig_load"].current
+    assert load == pytest.approx(K * (voltages["vbias"] - VT) ** 2, rel=1e-3)
+    assert load > 0.1 * biases["mp_sig"].current
+    assert output == pytest.approx(biases["mp_sig"].current - biases["mn_sig"].current - load, rel=1e-6, abs=0)
 
 
 def test_hermite_current_follows_the_table_and_its_slope():
