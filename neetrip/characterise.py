@@ -19,14 +19,18 @@ KINDS = ("nfet", "pfet")
 FINGER_WIDTH = 4.0
 
 # operating-point values read from the kit's BSIM4 instance at each sweep point
-OPERATING = ("gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdg", "cdd", "cdb", "csb",
-             "cgso", "cgdo", "cgbo", "capbd", "capbs")
+OPERATING = ("gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdg", "cdd", "cds", "cdb", "csg", "csd",
+             "css", "csb", "cgso", "cgdo", "cgbo", "capbd", "capbs")
+
+# the intrinsic charge derivatives, qij being the change of terminal i's charge with terminal j's voltage
+CHARGES = ("qgg", "qgd", "qgs", "qdg", "qdd", "qds", "qsg", "qsd", "qss")
 
 QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdg", "cdd", "cdb", "csb", "cjd", "cjs",
-              "gm_id", "id_w", "gain", "ft")
+              "cgso", "cgdo", "cgbo", "cjd2") + CHARGES + ("gm_id", "id_w", "gain", "ft")
 
 UNITS = {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "vth": "V", "vdsat": "V",
-         "cgg": "F", "cgs": "F", "cgd": "F", "cdg": "F", "cdd": "F", "cdb": "F", "csb": "F", "cjd": "F", "cjs": "F",
+         "cgg": "F", "cgs": "F", "cgd": "F", "cdg": "F", "cdd": "F", "cdb": "F", "csb": "F", "cjd": "F", "cjs": "F", "cgso": "F", "cgdo": "F", "cgbo": "F", "cjd2": "F",
+         **{name: "F" for name in ("qgg", "qgd", "qgs", "qdg", "qdd", "qds", "qsg", "qsd", "qss")},
          "gm_id": "1/V", "id_w": "A/um", "gain": "V/V", "ft": "Hz", "vgs": "V"}
 
 
@@ -64,6 +68,15 @@ def columns(kind, length):
     return [f"i(v{name})"] + [f"@{instance(kind, length)}[{key}]" for key in OPERATING]
 
 
+def pair_column(kind, length):
+    """The drain junction of a two-finger companion, whose one drain diffusion has two gate edges.
+
+    The junction's gate-edge part grows with the finger count and the rest with the count of
+    diffusions, and the companion tells the two apart.
+    """
+    return f"@m.x{device_name(kind, length)}p.m{circuit.MODELS[kind]}[capbd]"
+
+
 # the drain and body sources, written beside the devices so that each file shows the bias it was taken at
 BIAS = ["v(ds)", "v(sb)"]
 
@@ -88,8 +101,11 @@ def render(corner, grid=Grid(), section=None, title=None):
             name = device_name(kind, length)
             device = circuit.Device(name, "characterise", kind, f"d{name}", gate, "0", bulk,
                                     grid.finger_width, length, 1)
-            devices.append({"name": name, "drive": drive, "line": circuit.device_line(device)})
-            saves += columns(kind, length)
+            pair = circuit.Device(f"{name}p", "characterise", kind, drive, gate, "0", bulk,
+                                  2 * grid.finger_width, length, 2)
+            devices.append({"name": name, "drive": drive, "line": circuit.device_line(device),
+                            "pair": circuit.device_line(pair)})
+            saves += columns(kind, length) + [pair_column(kind, length)]
     sweeps = [{"vds": f"{vds:g}", "vsb": f"{vsb:g}", "file": sweep_file(i, j)}
               for i, vds in enumerate(grid.vds) for j, vsb in enumerate(grid.vsb)]
     title = title or (f"nfet_01v8 and pfet_01v8 at {corner.name}, {grid.finger_width:g} um fingers, "
@@ -139,8 +155,10 @@ def derive(raw, kind, finger_width):
     The kit's BSIM4 operating point gives the intrinsic capacitances as charge derivatives without the
     overlap and junction parts, so these are added here to give the capacitances seen at the terminals.
     cgd is the gate charge's response to the drain and cdg the drain charge's response to the gate,
-    which differ in saturation. The junction parts are also kept on their own (cjd, cjs), because a multi-finger device shares its
-    inner diffusions and so has fewer junctions per finger than the single-finger table device.
+    which differ in saturation. The junction parts are also kept on their own (cjd, cjs), because a
+    multi-finger device shares its inner diffusions and so has fewer junctions per finger than the
+    single-finger table device, and so are the overlaps and the model's intrinsic charge derivatives,
+    from which the small-signal equations build each device's whole capacitance matrix.
     """
     current = raw["i"] if kind == "nfet" else -raw["i"]
     values = {
@@ -156,6 +174,10 @@ def derive(raw, kind, finger_width):
         "csb": raw["capbs"] - raw["csb"],
         "cjd": raw["capbd"],
         "cjs": raw["capbs"],
+        "cgso": raw["cgso"], "cgdo": raw["cgdo"], "cgbo": raw["cgbo"],
+        "qgg": raw["cgg"], "qgd": raw["cgd"], "qgs": raw["cgs"],
+        "qdg": raw["cdg"], "qdd": raw["cdd"], "qds": raw["cds"],
+        "qsg": raw["csg"], "qsd": raw["csd"], "qss": raw["css"],
     }
     with np.errstate(divide="ignore", invalid="ignore"):
         # leakage can leave id at or below zero at vgs = 0, where gm/ID means nothing
@@ -171,7 +193,8 @@ def collect(folder, grid, source):
     vgs = grid.vgs
     shape = (len(grid.lengths), len(grid.vds), len(grid.vsb), len(vgs))
     arrays = {f"{kind}.{quantity}": np.empty(shape) for kind in KINDS for quantity in QUANTITIES}
-    names = BIAS + [name for kind in KINDS for length in grid.lengths for name in columns(kind, length)]
+    names = BIAS + [name for kind in KINDS for length in grid.lengths
+                    for name in columns(kind, length) + [pair_column(kind, length)]]
     for i, vds in enumerate(grid.vds):
         for j, vsb in enumerate(grid.vsb):
             path = Path(folder) / sweep_file(i, j)
@@ -186,6 +209,7 @@ def collect(folder, grid, source):
                     raw.update({key: sweep[name] for key, name in zip(OPERATING, device[1:])})
                     for quantity, value in derive(raw, kind, grid.finger_width).items():
                         arrays[f"{kind}.{quantity}"][k, i, j] = value
+                    arrays[f"{kind}.cjd2"][k, i, j] = sweep[pair_column(kind, length)]
     return arrays
 
 

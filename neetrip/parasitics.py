@@ -19,8 +19,8 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
          "a": 1e-18}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
 
-# the values that derive() reads, with the drain current and the source's own capacitance
-OPERATING = ("id",) + characterise.OPERATING + ("css",)
+# the values that derive() reads, with the drain current
+OPERATING = ("id",) + characterise.OPERATING
 
 COUPLINGS_SHOWN = 3
 

@@ -180,25 +180,45 @@ def device_bias(tables, device, voltages):
     gm = abs(terminal_slopes[1])
     curve_vgs = max(vgs, 0.0)
     values = {}
-    for quantity in ("vdsat", "vth", "cgg", "cgs", "cgd", "cdg", "cdb", "csb", "cjd", "cjs"):
+    for quantity in ("vdsat", "vth", "cjd", "cjs", "cjd2", "cgso", "cgdo", "cgbo") + characterise.CHARGES:
         curve = table.along_vds(device.kind, quantity, device.l, vsb, curve_vgs)
         values[quantity] = float(np.interp(vds, table.grid.vds, curve))
-    drains, sources = (device.nf + 1) // 2, (device.nf + 2) // 2
-    if swapped:
-        drains, sources = sources, drains
-    nf = device.nf
-    capacitances = {
-        "gs": nf * values["cgs"],
-        "gd": nf * values["cgd"],
-        "gb": nf * (values["cgg"] - values["cgs"] - values["cgd"]),
-        # the table device has one drain and one source diffusion, a multi-finger device shares its inner ones
-        "db": nf * (values["cdb"] - values["cjd"]) + drains * values["cjd"],
-        "sb": nf * (values["csb"] - values["cjs"]) + sources * values["cjs"],
-        # the drain charge follows the gate by more than the gate charge follows the drain
-        "transfer": nf * (values["cdg"] - values["cgd"]),
-    }
     return DeviceBias(device.name, device.kind, current, vgs, vds, vsb, values["vdsat"], values["vth"], gm, swapped,
-                      capacitances)
+                      capacitance_matrix(device, values, swapped))
+
+
+def capacitance_matrix(device, values, swapped):
+    """The change of each terminal's charge with each terminal's voltage, over drain, gate, source and bulk.
+
+    The intrinsic part is the model's own charge derivatives, which are not reciprocal (in saturation the
+    drain charge follows the gate about twice as much as the gate charge follows the drain, and hardly
+    follows the drain at all), so it is kept whole, with the bulk row and column closing each sum to zero.
+    The overlaps and junctions are plain capacitors. A junction's gate-edge part scales with the finger
+    count and the rest with the count of diffusions, since a multi-finger device shares its inner ones;
+    the split is the table's two-finger companion, and the source is taken to split as the drain does.
+    """
+    intrinsic = np.zeros((4, 4))
+    intrinsic[0, :3] = [values["qdd"], values["qdg"], values["qds"]]
+    intrinsic[1, :3] = [values["qgd"], values["qgg"], values["qgs"]]
+    intrinsic[2, :3] = [values["qsd"], values["qsg"], values["qss"]]
+    intrinsic[:3, 3] = -intrinsic[:3, :3].sum(axis=1)
+    intrinsic[3, :] = -intrinsic[:3, :].sum(axis=0)
+    matrix = device.nf * intrinsic
+    drains, sources = (device.nf + 1) // 2, (device.nf + 2) // 2
+    edge = min(max((values["cjd2"] - values["cjd"]) / values["cjd"], 0.0), 1.0) if values["cjd"] > 0 else 0.0
+    drain_junction = values["cjd"] * ((1 - edge) * drains + edge * device.nf)
+    source_junction = values["cjs"] * ((1 - edge) * sources + edge * device.nf)
+    plain = [(1, 2, device.nf * values["cgso"]), (1, 0, device.nf * values["cgdo"]),
+             (1, 3, device.nf * values["cgbo"]), (0, 3, drain_junction), (2, 3, source_junction)]
+    for first, second, value in plain:
+        matrix[first, first] += value
+        matrix[second, second] += value
+        matrix[first, second] -= value
+        matrix[second, first] -= value
+    if swapped:
+        order = [2, 1, 0, 3]
+        matrix = matrix[np.ix_(order, order)]
+    return matrix
 
 
 @dataclass
@@ -280,8 +300,7 @@ NETS = INTERNAL + ("vin", "cin", "vth", "vdd", "vss")
 def matrices(point, devices, tables):
     """Conductance and capacitance matrices of the converter at its bias point, over NETS.
 
-    Each device is its four terminal slopes of the table current, the capacitances gs, gd, gb, db and
-    sb, and the transcapacitance cdg less cgd. A row holds the current that flows out of its net into the devices.
+    Each device is its four terminal slopes of the table current and its capacitance matrix. A row holds the current that flows out of its net into the devices.
     """
     index = {net: number for number, net in enumerate(NETS)}
     conductance = np.zeros((len(NETS), len(NETS)))
@@ -292,23 +311,10 @@ def matrices(point, devices, tables):
         for node, slope in zip(nodes, slopes(tables, device, terminals)):
             conductance[nodes[0], node] += slope
             conductance[nodes[2], node] -= slope
-        drain, gate, source, bulk = nodes
-        if point.devices[device.name].swapped:
-            drain, source = source, drain
-        pairs = {"gs": (gate, source), "gd": (gate, drain), "gb": (gate, bulk), "db": (drain, bulk),
-                 "sb": (source, bulk)}
-        capacitances = point.devices[device.name].capacitances
-        for name, (first, second) in pairs.items():
-            capacitance[first, first] += capacitances[name]
-            capacitance[second, second] += capacitances[name]
-            capacitance[first, second] -= capacitances[name]
-            capacitance[second, first] -= capacitances[name]
-        # the non-reciprocal part acts as a transcapacitance from vgs into the channel current
-        transfer = capacitances["transfer"]
-        capacitance[drain, gate] -= transfer
-        capacitance[drain, source] += transfer
-        capacitance[source, gate] += transfer
-        capacitance[source, source] -= transfer
+        matrix = point.devices[device.name].capacitances
+        for row, first in enumerate(nodes):
+            for column, second in enumerate(nodes):
+                capacitance[first, second] += matrix[row, column]
     return conductance, capacitance
 
 
@@ -363,6 +369,7 @@ def small_signal(response):
         "gm_us": low.real * 1e6,
         "gm_1ghz_us": abs(at(gm, HIGH_FREQUENCY)) * 1e6,
         "gm_bandwidth_ghz": bandwidth * 1e-9,
+        "gm_least_share": float(magnitude.min() / abs(low)),
         "rout_kohm": 1e-3 / at(yout, GM_FREQUENCY).real,
         "zout_1ghz_kohm": 1e-3 / abs(at(yout, HIGH_FREQUENCY)),
         "cout_100mhz_ff": at(yout, CAPACITANCE_FREQUENCY).imag / low_omega * 1e15,
@@ -636,16 +643,16 @@ def report(predicted, points, comparisons, command, tables_root):
     lines += ["## Bias point and small signal (equation)", "",
               "| corner | common mode (V) | state | rest (V) | vbias (V) | vh (V) | vl (V) | PMOS tail (uA) | "
               "NMOS tail (uA) | threshold branch (uA) | signal PMOS (uA) | signal NMOS (uA) | output (uA) | "
-              "gm (uS) | gm at 1 GHz (uS) | gm bandwidth (GHz) | rout (kohm) | zout at 1 GHz (kohm) | "
+              "gm (uS) | gm at 1 GHz (uS) | gm bandwidth (GHz) | least gm over the sweep (share of 1 MHz) | rout (kohm) | zout at 1 GHz (kohm) | "
               "cout at 100 MHz (fF) | cout at 1 GHz (fF) | cin at 100 MHz (fF) | zero-current input less vth (mV) | comparator at rest (uA) |",
-              "|" + "---|" * 23]
+              "|" + "---|" * 24]
     for case in predicted:
         figures = case.figures
         cells = [case.corner, f"{case.vcm:.2f}", case.state] + [
             f"{figures[name]:.4f}" for name in ("rest_v", "vbias_v", "vh_v", "vl_v")] + [
             f"{figures[name]:.1f}" for name in ("mp_tail.id_ua", "mn_tail.id_ua", "mp_ref.id_ua", "mp_sig.id_ua",
                                                  "mn_sig.id_ua", "output_ua")] + [
-            _format(figures[name]) for name in ("gm_us", "gm_1ghz_us", "gm_bandwidth_ghz", "rout_kohm",
+            _format(figures[name]) for name in ("gm_us", "gm_1ghz_us", "gm_bandwidth_ghz", "gm_least_share", "rout_kohm",
                                                  "zout_1ghz_kohm", "cout_100mhz_ff", "cout_1ghz_ff", "cin_100mhz_ff")]
         cells.append(f"{figures['zero_current_mv']:+.2f}" if "zero_current_mv" in figures else "")
         cells.append(f"{figures['comparator_rest_ua']:.1f}" if "comparator_rest_ua" in figures else "")

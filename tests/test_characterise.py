@@ -122,7 +122,8 @@ def test_capacitances_against_an_ac_simulation(table, reference, name, kind, len
 def test_derived_quantities_against_a_hand_calculation():
     raw = {"i": np.array([-2e-4]), "gm": np.array([1.6e-3]), "gds": np.array([8e-5]), "gmbs": np.array([2e-4]),
            "vth": np.array([-0.7]), "vdsat": np.array([-0.15]), "cgg": np.array([3e-15]), "cgs": np.array([-2e-15]),
-           "cgd": np.array([1e-17]), "cdg": np.array([-9.6e-16]), "cdd": np.array([-1e-18]), "cdb": np.array([-2e-16]), "csb": np.array([-3e-16]),
+           "cgd": np.array([1e-17]), "cdg": np.array([-9.6e-16]), "cds": np.array([1.1e-15]), "csg": np.array([-1.4e-15]),
+           "csd": np.array([0.0]), "css": np.array([1.9e-15]), "cdd": np.array([-1e-18]), "cdb": np.array([-2e-16]), "csb": np.array([-3e-16]),
            "cgso": np.array([1e-15]), "cgdo": np.array([0.9e-15]), "cgbo": np.array([0.0]),
            "capbd": np.array([1.8e-15]), "capbs": np.array([2.6e-15])}
     values = characterise.derive(raw, "pfet", 4.0)
@@ -136,6 +137,8 @@ def test_derived_quantities_against_a_hand_calculation():
     assert values["cdg"][0] == pytest.approx(1.86e-15, rel=1e-9, abs=0)
     assert values["cjd"][0] == pytest.approx(1.8e-15, rel=1e-9, abs=0)
     assert values["cjs"][0] == pytest.approx(2.6e-15, rel=1e-9, abs=0)
+    # the intrinsic charge derivatives are kept as the model gives them
+    assert values["qdg"][0] == -9.6e-16 and values["qds"][0] == 1.1e-15 and values["qgs"][0] == -2e-15
     assert values["cdd"][0] == pytest.approx(2.699e-15, rel=1e-9, abs=0)
     assert values["cdb"][0] == pytest.approx(2.0e-15, rel=1e-9, abs=0)
     assert values["csb"][0] == pytest.approx(2.9e-15, rel=1e-9, abs=0)
@@ -310,7 +313,7 @@ def test_command_refuses_an_unknown_corner(capsys):
 def test_a_sweep_at_the_wrong_bias_fails(tmp_path):
     grid = Grid(lengths=(0.15, 0.5), vds=(0.45, 0.9), vsb=(0.0, 1.0), vgs_stop=0.02, vgs_step=0.01)
     names = characterise.BIAS + [name for kind in characterise.KINDS for length in grid.lengths
-                                 for name in characterise.columns(kind, length)]
+                                 for name in characterise.columns(kind, length) + [characterise.pair_column(kind, length)]]
     for i, vds in enumerate(grid.vds):
         for j, vsb in enumerate(grid.vsb):
             # the second file of the drain sweep claims the first file's drain voltage

@@ -99,6 +99,40 @@ def test_output_current_counts_a_load_on_the_output(square):
     assert output == pytest.approx(biases["mp_sig"].current - biases["mn_sig"].current - load, rel=1e-6, abs=0)
 
 
+def capacitance_values(**given):
+    values = {name: 0.0 for name in ("cjd", "cjs", "cjd2", "cgso", "cgdo", "cgbo") + characterise.CHARGES}
+    values.update(given)
+    return values
+
+
+def test_junctions_split_into_diffusions_and_gate_edges():
+    # the companion adds 0.4 fF for its second gate edge, so 40 % of a 1 fF junction grows with the finger
+    # count: four fingers with two drain and three source diffusions give 1.2 + 1.6 and 1.8 + 1.6 fF
+    device = circuit.Device("mn_sig", "vi", "nfet", "cin", "vin", "vl", "vss", 16.0, 0.15, 4)
+    matrix = vi.capacitance_matrix(device, capacitance_values(cjd=1e-15, cjs=1e-15, cjd2=1.4e-15), False)
+    assert matrix[0, 0] == pytest.approx(2.8e-15, rel=1e-9)
+    assert matrix[0, 3] == pytest.approx(-2.8e-15, rel=1e-9)
+    assert matrix[2, 2] == pytest.approx(3.4e-15, rel=1e-9)
+    # with drain and source swapped, the source terminal carries the drain's junction
+    swapped = vi.capacitance_matrix(device, capacitance_values(cjd=1e-15, cjs=1e-15, cjd2=1.4e-15), True)
+    assert swapped[2, 2] == pytest.approx(2.8e-15, rel=1e-9)
+    assert swapped[0, 0] == pytest.approx(3.4e-15, rel=1e-9)
+
+
+def test_capacitance_matrix_keeps_the_intrinsic_part_whole_and_conserves_charge():
+    # a saturated device: the drain charge follows the gate (qdg) while the gate hardly follows the drain
+    values = capacitance_values(qgg=3e-15, qgd=-0.01e-15, qgs=-2.3e-15, qdg=-0.96e-15, qdd=0.0, qds=1.16e-15,
+                                qsg=-1.44e-15, qsd=0.0, qss=1.9e-15, cgdo=0.9e-15, cgso=0.9e-15, cjd=1e-15,
+                                cjs=1e-15, cjd2=1.2e-15)
+    device = circuit.Device("mn_sig", "vi", "nfet", "cin", "vin", "vl", "vss", 4.0, 0.15, 1)
+    matrix = vi.capacitance_matrix(device, values, False)
+    assert np.allclose(matrix.sum(axis=0), 0.0, atol=1e-27)
+    assert np.allclose(matrix.sum(axis=1), 0.0, atol=1e-27)
+    # drain row, gate column: the intrinsic -0.96 fF and the -0.9 fF overlap
+    assert matrix[0, 1] == pytest.approx(-1.86e-15, rel=1e-9)
+    assert matrix[1, 0] == pytest.approx(-0.91e-15, rel=1e-9)
+
+
 def test_hermite_current_follows_the_table_and_its_slope():
     table = square_table("tt_27c")
     vds = np.array(table.grid.vds)
@@ -269,12 +303,14 @@ BENCH_GRID = (0.15, 0.18)
 
 # figures that miss the factor of 1.5, with both values from the run that listed them
 MISSES = {
-    ("tt_27c", 0.6, "trip", "cout_100mhz_ff"): "equation -0.187 fF against -0.0098 fF simulated: the output "
+    ("tt_27c", 0.6, "trip", "cout_100mhz_ff"): "equation 0.62 fF against -0.0098 fF simulated: the output "
     "admittance's imaginary part crosses zero near 100 MHz, where the tail node's lag cancels the drain capacitance",
     ("tt_27c", 0.6, "rest", "mp_sig.overdrive_v"): "equation -7.2 mV against -4.1 mV simulated: the signal PMOS "
     "sits at its threshold there, so a 3 mV difference in vth is a factor of 1.8",
+    ("tt_27c", 1.0, "trip", "gm_bandwidth_ghz"): "equation 3.47 GHz against beyond 10 GHz simulated: the "
+    "transconductance dips to 0.707 of its low-frequency value near 3.5 GHz in the equations and to 0.710 in the bench",
     ("ff_85c", 0.6, "trip", "gm_bandwidth_ghz"): "equation beyond 10 GHz against 1.25 GHz simulated: the "
-    "transconductance dips to 0.73 of its low-frequency value in the equations and to 0.69 in the bench near 2 GHz",
+    "transconductance dips to 0.713 of its low-frequency value in the equations and to 0.690 in the bench near 2 GHz",
 }
 
 
@@ -298,8 +334,8 @@ def comparisons(tmp_path_factory):
 @pytest.mark.parametrize("vcm", vi.COMMON_MODES)
 def test_equations_lie_within_their_factor_of_the_bench(comparisons, corner, vcm):
     chosen = [item for item in comparisons if (item.corner, item.vcm) == (corner, vcm)]
-    # 49 figures in each state, the comparator's current at rest and the zero-current input at the trip point
-    assert len(chosen) == 2 * 49 + 2
+    # 50 figures in each state, the comparator's current at rest and the zero-current input at the trip point
+    assert len(chosen) == 2 * 50 + 2
     missed = [f"{item.state} {item.name}: {item.predicted:.4g} against {item.simulated:.4g}" for item in chosen
               if not item.within and (item.corner, item.vcm, item.state, item.name) not in MISSES]
     assert not missed

@@ -13,6 +13,7 @@ Ebn bn 0 sb 0 -1
 * one device per type and length, each behind its own drain ammeter
 {% for device in devices %}V{{ device.name }} {{ device.drive }} d{{ device.name }} 0
 {{ device.line }}
+{{ device.pair }}
 {% endfor %}
 .control
 set wr_singlescale
