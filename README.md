@@ -49,7 +49,7 @@ SIZES selects another sizes file, SPEC another specification, and PYTHON selects
 
 ## Characterisation
 
-The sizing equations read the unit devices from tables rather than from square-law formulas. `neetrip characterise specs/threshold_detector.yaml` renders one deck per corner from neetrip/templates/characterise.sp.j2 and runs the 15 decks side by side, one ngspice process and one thread each, so the kit's combined models are loaded once per corner. Each deck holds one nfet_01v8 and one pfet_01v8 of a single 4 um finger for each length, each behind its own drain ammeter, because the models are binned in length and `alter` does not re-bin. ngspice picks the bin from the finger width (in a probe, w = 16 um with nf = 4 took the same bin as the 4 um device and w = 16 um with nf = 1 the bin for 7 um and wider), so a wider device built from whole 4 um fingers stays in the 3 to 5 um bin of the table devices. `--finger-width 4,8` writes tables at each width named, those of another width than 4 um to a folder of their own (build/tables/w8um for the 8 um fingers of the V-I tails).
+The sizing equations read the unit devices from tables rather than from square-law formulas. `neetrip characterise specs/threshold_detector.yaml` renders one deck per corner from neetrip/templates/characterise.sp.j2 and runs the 15 decks side by side, one ngspice process and one thread each, so the kit's combined models are loaded once per corner. Each deck holds one nfet_01v8 and one pfet_01v8 of a single 4 um finger for each length, each behind its own drain ammeter, because the models are binned in length and `alter` does not re-bin. Beside each stands a two-finger companion on the same drain, whose drain junction alone is kept. ngspice picks the bin from the finger width (in a probe, w = 16 um with nf = 4 took the same bin as the 4 um device and w = 16 um with nf = 1 the bin for 7 um and wider), so a wider device built from whole 4 um fingers stays in the 3 to 5 um bin of the table devices. `--finger-width 4,8` writes tables at each width named, those of another width than 4 um to a folder of their own (build/tables/w8um for the 8 um fingers of the V-I tails).
 
 | Axis | Points |
 |---|---|
@@ -68,7 +68,10 @@ Each corner's table is build/tables/CORNER.npz, with the grid, the finger width 
 | vth, vdsat | threshold and saturation voltage from the model |
 | cgg, cgs, cgd, cdd, cdb, csb | capacitances seen at the terminals |
 | cdg | the drain charge's response to the gate, which in saturation is about twice cgd |
-| cjd, cjs | the drain and source junction parts alone, so that a device whose inner diffusions are shared can be scaled |
+| cjd, cjs | the drain and source junction parts alone |
+| cjd2 | the drain junction of a two-finger companion (one drain diffusion with two gate edges), so that a junction can be split into its diffusion and gate-edge parts |
+| cgso, cgdo, cgbo | the overlap capacitances |
+| qgg, qgd, qgs, qdg, qdd, qds, qsg, qsd, qss | the model's intrinsic charge derivatives, qij being the change of terminal i's charge with terminal j's voltage |
 | gm_id, id_w, gain, ft | gm/ID, current density (A/um), gm/gds and gm/(2 pi cgg) |
 
 The kit's BSIM4 instance reports its intrinsic capacitances as charge derivatives without the overlap and junction parts. The tables therefore add them, so that cgg = cgg + cgso + cgdo + cgbo, cgd = cgdo - cgd, cdg = cgdo - cdg, cgs = cgso - cgs, cdd = cdd + cgdo + capbd, cdb = capbd - cdb and csb = capbs - csb, with the model's own names on the right.
@@ -95,7 +98,7 @@ The whole pass over 15 corners meets its goal of two minutes on eight cores. Two
 
 The converter's output is held at the comparator's rest voltage, which the equations take as the feedback inverter's switching point (with no input current the feedback pair carries none and the followers see no gate drive). vh then balances the PMOS tail against the two PMOS inputs at a given vbias, vl the NMOS side, and vbias balances the threshold inverter, so three nested root searches inside the supply find the bias point. Each device's current is read from the table of its own finger width (the tails' 8 um fingers lie in another bin of the kit than the 4 um fingers of the inputs). Between the vds points of the grid the current is a cubic Hermite curve through the table's current and gds, because a straight line from 0.1 to 0.45 V misreads a tail in triode, and below 0.1 V it is the parabola through the origin with the same value and slope. A device whose drain falls below its source is read with the two swapped.
 
-The small signal comes from the same bias point. Each device is its four terminal slopes of the table current, the capacitances gs, gd, gb, db and sb, and a transcapacitance of cdg less cgd from vgs into the channel, because in saturation the drain charge follows the gate about twice as much as the gate charge follows the drain, and without it gm at 1 GHz read 0.63 of the bench at ss_n40c and 0.6 V. The junction parts are scaled by the count of drain and source diffusions rather than by the finger count, since a multi-finger device shares its inner ones. The nodal equations are solved from 1 MHz to 10 GHz at 20 points a decade.
+The small signal comes from the same bias point. Each device is its four terminal slopes of the table current and its whole capacitance matrix, the change of each terminal's charge with each terminal's voltage. The intrinsic part is the model's own charge derivatives, kept whole because they are not reciprocal: in saturation the drain charge follows the gate about twice as much as the gate charge follows the drain, and hardly follows the drain at all. With two-terminal capacitors in its place, gm at 1 GHz read 0.63 of the bench at ss_n40c and 0.6 V, and the 1 um long loads of study/input_stage read about 10 fF too much at the output. The overlaps and junctions are plain capacitors. A junction's gate-edge part grows with the finger count and the rest with the count of diffusions, since a multi-finger device shares its inner ones, and the split comes from a two-finger companion of each table device. Against an AC simulation of single devices at tt_27c (a 16/0.15 um nfet in 4 fingers and a 52/0.15 um pfet in 13, saturated), the drain's own capacitance came within 0.3 % this way and 10 to 12 % low with the junction scaled by diffusions alone (a scratch probe, not kept). The nodal equations are solved from 1 MHz to 10 GHz at 20 points a decade.
 
 | Figure | Definition |
 |---|---|
@@ -106,7 +109,7 @@ The small signal comes from the same bias point. Each device is its four termina
 | DEVICE.id_ua, DEVICE.gm_id | drain current and gm/ID of each of the six devices |
 | DEVICE.vds_v, DEVICE.vdsat_v, DEVICE.headroom_v, DEVICE.overdrive_v | VDS, VDSAT, VDS less VDSAT and VGS less VTH, as magnitudes |
 | gm_us | real part of the output current per volt of vin at 1 MHz (negative, the converter inverts) |
-| gm_1ghz_us, gm_bandwidth_ghz | its magnitude at 1 GHz, and the frequency where it first falls 3 dB below its 1 MHz value (beyond sweep when it never does up to 10 GHz) |
+| gm_1ghz_us, gm_bandwidth_ghz, gm_least_share | its magnitude at 1 GHz, the frequency where it first falls 3 dB below its 1 MHz value (beyond sweep when it never does up to 10 GHz), and its least magnitude over the sweep as a share of the 1 MHz value |
 | rout_kohm, zout_1ghz_kohm | output resistance at 1 MHz and output impedance magnitude at 1 GHz |
 | cout_100mhz_ff, cout_1ghz_ff, cin_100mhz_ff | imaginary part of the output and input admittance divided by the angular frequency |
 | zero_current_mv | the input at which the held output carries no current, less vth, on the line through the rest and trip output currents (trip state only) |
@@ -115,15 +118,16 @@ The headroom table gives, for each corner, common mode and state, the least VDS 
 
 The V-I bench is rendered from neetrip/templates/vi.sp.j2. It holds the converter alone as a subcircuit of its own and the comparator's devices (without the driver) as a second one whose input floats. The operating point of the second gives the rest voltage, to which the DC source on the converter's output is then moved. Each state has an operating point, with the node voltages and each device's id, gm, vdsat and vth printed, and two AC analyses from 1 MHz to 10 GHz, one with vin driven and one with the output source driven.
 
-In a run of `neetrip equations vi specs/threshold_detector.yaml --jobs 3` at commit aeae5fb, on tables made by `neetrip characterise specs/threshold_detector.yaml --finger-width 4,8` from the code of commit 2910f56 (which aeae5fb leaves unchanged), 897 of 900 figures at the three bench corners and three common modes lie within 1.5 times their simulation with the same sign (about 23 s of wall time with three ngspice runs at once). The three others are listed misses, in tests/test_vi_converter.py as expected failures and in signoff/pending as neetrip:equations:vi_figures.
+In a run of `neetrip equations vi specs/threshold_detector.yaml --jobs 3` at commit 6b1ea90, on tables made by `neetrip characterise specs/threshold_detector.yaml --finger-width 4,8,9.5` from the same code, 914 of 918 figures at the three bench corners and three common modes lie within 1.5 times their simulation with the same sign (about 23 s of wall time with three ngspice runs at once). The four others are listed misses, in tests/test_vi_converter.py as expected failures and in signoff/pending as neetrip:equations:vi_figures. The bandwidth figure misses twice because the transconductance dips to within a few thousandths of the 3 dB line, where a small difference decides whether it crosses at all, and gm_least_share, which reads the dip itself, agrees at every point.
 
 | Corner, common mode, state | Figure | Equation | Bench | Reason |
 |---|---|---|---|---|
 | tt_27c, 0.6 V, rest | mp_sig.overdrive_v | -7.2 mV | -4.1 mV | the signal PMOS sits at its threshold, so a 3 mV difference in vth is a factor of 1.8 |
-| tt_27c, 0.6 V, trip | cout_100mhz_ff | -0.187 fF | -0.0098 fF | the imaginary part of the output admittance crosses zero near 100 MHz, where the lag of the tail node cancels the drain capacitance |
-| ff_85c, 0.6 V, trip | gm_bandwidth_ghz | beyond 10 GHz | 1.25 GHz | the transconductance dips to 0.73 of its 1 MHz value near 2 GHz in the equations and to 0.69 in the bench, either side of the 3 dB line |
+| tt_27c, 0.6 V, trip | cout_100mhz_ff | 0.62 fF | -0.0098 fF | the imaginary part of the output admittance crosses zero near 100 MHz, where the lag of the tail node cancels the drain capacitance |
+| tt_27c, 1.0 V, trip | gm_bandwidth_ghz | 3.47 GHz | beyond 10 GHz | the transconductance dips to 0.707 of its 1 MHz value near 3.5 GHz in the equations and to 0.710 in the bench |
+| ff_85c, 0.6 V, trip | gm_bandwidth_ghz | beyond 10 GHz | 1.25 GHz | the transconductance dips to 0.713 of its 1 MHz value near 2 GHz in the equations and to 0.690 in the bench |
 
-tests/test_vi_converter.py runs the same comparison in CI on tables of a grid reduced in length only (0.15 and 0.18 um, every converter and inverter device being 0.15 um long) and fails when any figure other than the three listed leaves the factor. It also checks a symmetric converter of square-law devices against a hand calculation (vbias at half the supply, vh = 1.55 V and vl = 0.25 V from the tail current split over two inputs, gm/ID of 2/vov and a transconductance of minus twice the input gm), the Hermite current against a quadratic, the headroom flags just either side of their limits, the least headroom picked in either order, the comparison's factor and sign either side of 1.5, and the failures: a missing table, a table of the wrong corner or width, a garbled, short or missing AC file, and a bench output without a figure.
+tests/test_vi_converter.py runs the same comparison in CI on tables of a grid reduced in length only (0.15 and 0.18 um, every converter and inverter device being 0.15 um long) and fails when any figure other than the four listed leaves the factor. It also checks a symmetric converter of square-law devices against a hand calculation (vbias at half the supply, vh = 1.55 V and vl = 0.25 V from the tail current split over two inputs, gm/ID of 2/vov and a transconductance of minus twice the input gm), the output current with a load on the output, the junction split and the charge conservation of the capacitance matrix against hand values, the Hermite current against a quadratic, the headroom flags just either side of their limits, the least headroom picked in either order, the comparison's factor and sign either side of 1.5, and the failures: a missing table, a table of the wrong corner or width, a garbled, short or missing AC file, and a bench output without a figure.
 
 ## Layout
 
