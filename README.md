@@ -45,7 +45,7 @@ make test
 
 SIZES selects another sizes file, SPEC another specification, and PYTHON selects the interpreter that the virtual environment is made from.
 
-`neetrip study SPEC` runs the detector on the schematic at chosen corners (`--corners`), common modes (`--vcm 0.6,0.9,1.0`) and mismatch seeds (`--seeds 1-8`), one ngspice run with one thread per point, and writes a Markdown table (`--report`). With `--trip-at MV` each point is run a second time with the threshold source moved so that the trip point lies MV from vth, which shows the delay of a part whose offset sits there. The reports in study/ and study/attempts/ were made this way and name their command. Delays are taken at the load capacitor with the 3 ns window and the edge attribution of neetrip/edges.py, and a transient whose output misses or adds an edge reads 3 ns with a flag.
+`neetrip study SPEC` runs the detector on the schematic at chosen corners (`--corners`), common modes (`--vcm 0.6,0.9,1.0`) and mismatch seeds (`--seeds 1-8`), one ngspice run with one thread per point, and writes a Markdown table (`--report`). With `--trip-at MV` each point is run a second time with the threshold source moved so that the trip point lies MV from vth, which shows the delay of a part whose offset sits there. The reports in study/, study/attempts/ and study/input_stage/ were made this way and name their command. Delays are taken at the load capacitor with the 3 ns window and the edge attribution of neetrip/edges.py, and a transient whose output misses or adds an edge reads 3 ns with a flag.
 
 ## Characterisation
 
@@ -126,6 +126,8 @@ In a run of `neetrip equations vi specs/threshold_detector.yaml --jobs 3` at com
 | tt_27c, 0.6 V, trip | cout_100mhz_ff | 0.62 fF | -0.0098 fF | the imaginary part of the output admittance crosses zero near 100 MHz, where the lag of the tail node cancels the drain capacitance |
 | tt_27c, 1.0 V, trip | gm_bandwidth_ghz | 3.47 GHz | beyond 10 GHz | the transconductance dips to 0.707 of its 1 MHz value near 3.5 GHz in the equations and to 0.710 in the bench |
 | ff_85c, 0.6 V, trip | gm_bandwidth_ghz | beyond 10 GHz | 1.25 GHz | the transconductance dips to 0.713 of its 1 MHz value near 2 GHz in the equations and to 0.690 in the bench |
+
+doc/vi_converter.md reads these figures over the corners and the common mode, and study/input_stage/ holds the input-stage changes it tried. Sizes may add a pair of NMOS loads (mn_ref_load, mn_sig_load) or PMOS loads (mp_ref_load, mp_sig_load) on the two converter outputs, gates on vbias, and the sizes reader refuses one of a pair alone.
 
 tests/test_vi_converter.py runs the same comparison in CI on tables of a grid reduced in length only (0.15 and 0.18 um, every converter and inverter device being 0.15 um long) and fails when any figure other than the four listed leaves the factor. It also checks a symmetric converter of square-law devices against a hand calculation (vbias at half the supply, vh = 1.55 V and vl = 0.25 V from the tail current split over two inputs, gm/ID of 2/vov and a transconductance of minus twice the input gm), the output current with a load on the output, the junction split and the charge conservation of the capacitance matrix against hand values, the Hermite current against a quadratic, the headroom flags just either side of their limits, the least headroom picked in either order, the comparison's factor and sign either side of 1.5, and the failures: a missing table, a table of the wrong corner or width, a garbled, short or missing AC file, and a bench output without a figure.
 
