@@ -116,11 +116,11 @@ def render(corner, grid=Grid(), section=None, title=None):
         vgs={"start": "0", "stop": f"{grid.vgs_stop:g}", "step": f"{grid.vgs_step:g}"})
 
 
-def read_sweep(path, names, vgs, source):
-    """Columns of one wrdata file by name; every line must hold one number per named vector."""
+def read_columns(path, names, source, what="sweep file"):
+    """The scale column and the named columns of one wrdata file; every line must hold one number per vector."""
     path = Path(path)
     if not path.is_file():
-        raise ToolError(f"{source}: the sweep file {path.name} was not written")
+        raise ToolError(f"{source}: the {what} {path.name} was not written")
     lines = path.read_text().splitlines()
     if not lines:
         raise ToolError(f"{source}: {path.name} is empty")
@@ -142,11 +142,18 @@ def read_sweep(path, names, vgs, source):
         if not all(math.isfinite(value) for value in values):
             raise ToolError(f"{source}: {path.name} line {number} holds a value that is not finite")
         rows.append(values)
+    if not rows:
+        raise ToolError(f"{source}: {path.name} holds no data")
     data = np.array(rows)
-    if data.shape[0] != len(vgs) or not np.allclose(data[:, 0], vgs, atol=1e-6):
-        raise ToolError(f"{source}: {path.name} does not sweep vgs over the grid ({data.shape[0]} points, "
+    return data[:, 0], {name: data[:, header.index(name)] for name in names}
+
+
+def read_sweep(path, names, vgs, source):
+    scale, columns = read_columns(path, names, source)
+    if len(scale) != len(vgs) or not np.allclose(scale, vgs, atol=1e-6):
+        raise ToolError(f"{source}: {Path(path).name} does not sweep vgs over the grid ({len(scale)} points, "
                         f"{len(vgs)} expected)")
-    return {name: data[:, header.index(name)] for name in names}
+    return columns
 
 
 def derive(raw, kind, finger_width):

@@ -464,34 +464,12 @@ def render(spec, corner, devices, vcm, title):
 
 def read_ac(path, names, source):
     """Columns of one wrdata file of an AC sweep; the scale column is the frequency."""
-    path = Path(path)
-    if not path.is_file():
-        raise ToolError(f"{source}: the AC file {path.name} was not written")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise ToolError(f"{source}: {path.name} holds no sweep")
-    header = lines[0]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise ToolError(f"{source}: {path.name} lacks {missing[0]}")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(header):
-            raise ToolError(f"{source}: {path.name} line {number} holds {len(words)} fields, not {len(header)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise ToolError(f"{source}: {path.name} line {number} is not numeric") from None
-        if not all(math.isfinite(value) for value in values):
-            raise ToolError(f"{source}: {path.name} line {number} holds a value that is not finite")
-        rows.append(values)
-    data = np.array(rows)
-    columns = {name: data[:, header.index(name)] for name in names}
-    columns["frequency"] = data[:, 0]
+    frequency, columns = characterise.read_columns(path, names, source, what="AC file")
     expected = frequencies()
-    if len(data) != len(expected) or not np.allclose(data[:, 0], expected, rtol=1e-6):
-        raise ToolError(f"{source}: {path.name} does not sweep {SWEEP[0]:g} to {SWEEP[1]:g} Hz "
+    if len(frequency) != len(expected) or not np.allclose(frequency, expected, rtol=1e-6):
+        raise ToolError(f"{source}: {Path(path).name} does not sweep {SWEEP[0]:g} to {SWEEP[1]:g} Hz "
                         f"at {SWEEP[2]} points a decade")
+    columns["frequency"] = frequency
     return columns
 
 
