@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table lists the findings DR-1 to DR-17 of the design review of the threshold detector plan, with the test or run that covers each one in this project. The figures in the failing cases are those of the design review, taken from trial sizings simulated on the schematic and from its cost estimates, not from runs of this project. A row is closed when its covering test or run exists and passes. The specification loader, the characterisation tables, the netlist and layout writers, the load ladder, the edge attribution, the schematic study and the sign-off's detector and offset testbenches with their post script are built. The equations and the optimiser are not, so most rows are open.
+The table lists the findings DR-1 to DR-17 of the design review of the threshold detector plan, with the test or run that covers each one in this project. The figures in the failing cases are those of the design review, taken from trial sizings simulated on the schematic and from its cost estimates, not from runs of this project. A row is closed when its covering test or run exists and passes. The specification loader, the characterisation tables, the netlist and layout writers, the load ladder, the edge attribution, the schematic study and the sign-off's detector and offset testbenches with their post script are built. Of the equations only the V-I converter's are built (README, V-I converter equations), and the optimiser is not, so most rows are open.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +77,7 @@ The table lists the findings DR-1 to DR-17 of the design review of the threshold
      - medium
      - The flat netlist can neither separate the V-I output impedance from the comparator input nor break the loop for Tian's method. In a parked state the feedback inverter is saturated and the loop gain is below one, so a phase margin taken there finds no crossing.
      - The tool's own benches use a netlist with each stage as a subcircuit and split nets. The probe point and the impedance states are set by DR-14 and DR-15.
-     - The input impedance and stability benches and their hand-calculation checks. Neither bench is built yet.
+     - The V-I bench of ``neetrip equations vi`` holds the converter alone as a subcircuit with its output held by a source, and gives its output impedance from 1 MHz to 10 GHz beside the equations. The input impedance and stability benches and their hand-calculation checks are not built yet.
      - open
    * - DR-12
      - medium
@@ -89,13 +89,13 @@ The table lists the findings DR-1 to DR-17 of the design review of the threshold
      - high
      - The first offset remedy (a comparator switching point that tracks vbias) gave -17.1 to -7.7 mV over the corners, or +2.3 to +25.3 mV and no trip at sf_n40c once re-ratioed at tt_27c, and the offset moved from +21.7 mV at 0.6 V to -15.1 mV at 1.0 V of common mode. A hard 3 mV limit was therefore infeasible, and the equation left out the first driver stage's switching point.
      - No remedy is named until one holds at 15 corners and three common modes. The offset is an objective term instead of a constraint, and the equation carries both switching points.
-     - The systematic_offset row at every corner, and a test of the equation's prediction against the detector bench's DC sweep at three corners. The equations and the detector bench are not built yet.
+     - The systematic_offset row at every corner, and a test of the equation's prediction against the detector bench's DC sweep at three corners. The detector bench is built. The V-I equations give the converter's zero-current input with its output held at the comparator's rest voltage, which lies within -0.95 to +1.11 mV of the detector's schematic trip point at 0.9 V over the 15 corners (doc/vi_converter.md, the run of commit 6b1ea90 against study/common_mode.md). The first driver stage's switching point is not in the equations yet, and no test compares the prediction with the detector bench.
      - open
    * - DR-14
      - high
      - With the resistive feedback the comparator's input impedance (0.77 to 2.7 kohm) came close to the V-I output impedance (0.95 to 17 kohm), a ratio from 0.46 at ff_85c at the trip point to 10.3 at ss_n40c at rest. The ratio had been applied outside the dead band only, so this would have passed.
      - The ratio of ten holds at rest and at the trip point, at every corner, up to 1 GHz, as a constraint of the optimiser. More chain gain is the lever.
-     - The input impedance bench in both states at every corner, and a hand calculation of the feedback-limited input impedance at one point. Neither is built yet, and neetrip:design:impedance_ratio stays in signoff/pending until the ratio is met.
+     - The input impedance bench in both states at every corner, and a hand calculation of the feedback-limited input impedance at one point. Neither is built yet, and neetrip:design:impedance_ratio stays in signoff/pending until the ratio is met. The V-I side is built: the equations and the V-I bench give an output resistance of 0.949 kohm at ff_85c and 16.6 kohm at ss_n40c, at 0.9 V and at rest (the run of commit 6b1ea90).
      - open
    * - DR-15
      - high
@@ -145,3 +145,53 @@ Three cases came from a second reading of the architecture and the specification
      - The mechanism is there but small in this design. At 0.9 V the idle and the 20 mV-above currents are at most 1.614 mA (ff_85c), under the 1.710 mA taken 100 mV above vth. At 1.0 V and sf_n40c the idle current (0.134 mA) exceeds both 100 mV figures (0.071 mA and 0.070 mA). The rule stands: the detector bench reports the current at all four inputs and the row takes the largest.
      - none, the row was removed when the detector testbench came to print static_current_ma at all four inputs (the CI run of commit b40b210: 1.458 mA idle and 1.522 mA 100 mV above vth at ff_85c)
      - closed
+
+Input-stage review
+------------------
+
+The NMOS load pair of doc/vi_converter.md (mn_ref_load 16/1 um on vbias and mn_sig_load 19/1 um on cin, gates on vbias, in study/input_stage/nmos_loads.yaml) was reviewed by a reader who had no part in it. The reviewer worked the cases on the schematic with ``neetrip study`` and with decks of its own that were kept outside the project, and those reproduced the study's figures at ss_n40c and ff_85c exactly. The mismatch runs used ``neetrip study specs/threshold_detector.yaml --sizes study/input_stage/nmos_loads.yaml --corners ss_n40c,sf_n40c --vcm 0.6,0.9 --seeds 1-8``. Not run: 40-sample offset sigma, any fault, any layout or extracted netlist, the impedance and stability benches, a supply-ramp start-up and mismatch at ff_85c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 40 35 12
+
+   * - ID
+     - Severity
+     - Finding
+     - Recommendation
+     - Status
+   * - IR-1
+     - high
+     - At 0.6 V the cold slow corners fail under mismatch. With 8 fixed seeds the 20 mV case at 1 GHz gives no output in 5 of 8 samples at ss_n40c and 5 of 8 at sf_n40c. A sample needs its trip near -5.5 mV or lower to pass, and the samples spread about 3.3 mV around -4.6 mV. At 0.9 V the pair fails 2 of 8 at ss_n40c and 1 of 8 at sf_n40c, against 3 and 2 of 8 for the committed sizes (study/mismatch.md). The nominal ss_n40c pass at 0.6 V (0.862 ns) rests on a 1 GHz delay that grows from 776 to 862 ps over three cycles.
+     - Judge a 0.6 V remedy on mismatch samples at ss_n40c and sf_n40c. The 1 GHz margin at the cold corners has to come from the comparator.
+     - open, neetrip:design:common_mode_range and neetrip:design:delay_under_mismatch
+   * - IR-2
+     - medium
+     - At the hot corners at 0.6 V the diode on vbias carries the whole PMOS branch, so vbias is its gate voltage (0.79 V at ss_n40c, 1.02 to 1.05 V at ff_85c and fs_85c) while the comparator rests at 0.80 to 0.92 V. With a fixed 19/16 skew the 0.6 V offsets span -5.8 to +17.5 mV, which no single ratio closes. Loads twice as wide narrow it to -8.6 to +4.0 mV but push the 0.9 V offsets to -10 to -14 mV and the supply to 1.85 mA. Loads four times as wide draw 2.30 mA at ff_85c and 0.6 V, over the 2 mA row.
+     - Keep the pair out of the cell. A ratio must hold at 15 corners before it is named.
+     - open
+   * - IR-3
+     - medium
+     - About half of the 2 to 7 mV offset shift at 0.9 V comes from the loads themselves, which lower vbias and the output resistance (symmetric 16/16 loads give -6.23 mV at ff_85c against -3.38 mV), and half from the 19/16 skew. At 1.0 V ff_n40c (-15.7 mV) and sf_85c (-15.0 mV) pass the point, near -13 to -15 mV at the fast corners, where the 100 MHz case trips before the input crosses vth. A PMOS pair (4/1 and 5/1 um) moved the 1.0 V offset by only +0.2 to +2.6 mV. The same NMOS loads with their source on vl instead of vss cut themselves off at 0.9 and 1.0 V and restore the committed sizes' offsets there, with the 0.6 V offsets at -7.8 to +6.7 mV when twice as wide, but they fail mismatch as badly (6 and 5 of 8 at 0.6 V) and lose ss_n40c dispersion at 0.9 V (416 ps).
+     - A vl-sourced pair is the next candidate, and circuit.LOADS would need a source on vl for it. It is not built.
+     - open
+   * - IR-4
+     - low
+     - The 1 um loads add about 0.8 mV of input-referred threshold mismatch at ss_n40c and 0.6 V and 0.3 mV at 0.9 V. At 0.6 V the converter's own sigma rises from about 2.1 to 3.0 mV because only the PMOS inputs work there and their trip sensitivity doubles.
+     - Include the loads in the offset sigma equations when they are built.
+     - noted
+   * - IR-5
+     - low
+     - The worst supply current is 1.797 mA at ff_85c (1.710 mA without the loads), under 2 mA but above the optimiser's 1.6 mA with its 20 % extraction margin. At ff_85c and 0.6 V the current rises from 0.51 to 1.37 mA.
+     - Hold the supply row with its margin when a load pair is sized.
+     - noted
+   * - IR-6
+     - low
+     - The bias loop keeps one operating point in every one of 24 loop-broken sweeps (four corners, three common modes, both designs), and kicked transients of 50 uA for 200 ps show no ringing. vbias recovers in 0.4 to 0.8 ns at 0.6 V with the loads, against more than 10 ns at ss_n40c without them, and in 2.45 ns against 1.85 ns at ss_n40c and 0.9 V.
+     - none
+     - closed
+   * - IR-7
+     - medium
+     - The loads add capacitance where they carry no current. The equations put the output capacitance at ss_n40c and 0.9 V at 33 fF against 19 fF without them, and the loads add about 0.3 pF of gate to vbias (an estimate, not simulated). Their 8 and 9.5 um fingers do not match each other, and 9.5 um needs a table of its own.
+     - Check the extracted delay with ``neetrip delays`` before any adoption, and build a ratio from equal unit fingers.
+     - open

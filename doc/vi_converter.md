@@ -81,4 +81,6 @@ The change was run at the 15 corners and three common modes on the schematic wit
 
 At 0.9 V every corner still passes on the schematic, and the delay at 20 mV at ss_n40c falls from 0.867 to 0.795 ns. The trip moves 2 to 7 mV further below vth at every corner, to -11.98 to -3.98 mV. sf_n40c loses its 1 GHz toggle, which is a stretch row. At the hot corners at 0.6 V, vbias stays 0.09 to 0.14 V above the comparator's rest voltage (1.025 against 0.878 V at ff_85c), so the zero-current input stays 5.1 to 17.2 mV above vth at tt_85c, ff_27c, ff_85c, sf_85c and fs_85c. At 1.0 V vbias is low and the loads carry little (1.3 and 1.6 uA at ss_n40c), so they do not help the starved PMOS inputs, and the extra 19/16 sink on cin only moves the trip further below vth. The candidate's offset sigma, its phase margin and its extracted layout were not run.
 
-The change is not taken into the central cell. It turns 0.6 V from no passing corner into ten, and 0.9 V still passes at all 15 corners on the schematic, which is the condition for changing the cell. It also turns three more corners at 1.0 V into failures and moves the 0.9 V offset away from the stretch row. Its mismatch and extracted behaviour are unknown. The review of the changed plan is entered in doc/design_review.rst, and signoff/pending keeps neetrip:design:common_mode_range with these figures.
+The changed plan was reviewed by a reader who had no part in it, with the runs and the omissions that doc/design_review.rst lists under Input-stage review. Under mismatch the pair fails the 20 mV case at 1 GHz in 5 of 8 fixed-seed samples at ss_n40c and at sf_n40c at 0.6 V. Half of its 0.9 V offset shift comes from the loads themselves and half from the 19/16 skew. No fixed skew closes the 23 mV spread of its 0.6 V offsets over the corners. The same loads with their source on vl restore the 0.9 and 1.0 V offsets but fail mismatch as badly at 0.6 V.
+
+The change is not taken into the central cell. It turns 0.6 V from no passing corner into ten, and 0.9 V still passes at all 15 corners on the schematic, which is the condition for changing the cell. It also turns three more corners at 1.0 V into failures, moves the 0.9 V offset away from the stretch row and fails most mismatch samples at the cold slow corners at 0.6 V. Its extracted behaviour is unknown. signoff/pending keeps neetrip:design:common_mode_range with these figures.
