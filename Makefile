@@ -24,13 +24,14 @@ update-views: views
 	cp build/views/$(CELL).spice build/views/$(CELL).tcl build/views/$(CELL).lef designs/$(CELL)/
 	cp build/benches/detector.sp build/benches/offset.sp benches/
 
-# every finger width of the converter, the comparator and the first two driver stages
+# every finger width of the cell and of the half-width input pair
 tables: $(NEETRIP)
-	$(NEETRIP) characterise $(SPEC) --finger-width 4,8,2,0.42,1,4.5
+	$(NEETRIP) characterise $(SPEC) --finger-width 4,8,2,0.42,1,4.5,5,6,7.2
 
 equations: tables
 	$(NEETRIP) equations vi $(SPEC) --sizes $(SIZES)
 	$(NEETRIP) equations comparator $(SPEC) --sizes $(SIZES)
+	$(NEETRIP) equations delay $(SPEC) --sizes $(SIZES)
 
 # the comparator's impedance ratio and phase margin on the split-net benches at every corner
 check: $(NEETRIP)

@@ -142,6 +142,8 @@ def equations(args):
     command = "neetrip " + " ".join(args.words)
     work = args.work or f"build/equations/{args.block}"
     out = Path(args.out or f"build/equations/{args.block}.md")
+    if args.block == "delay":
+        return delay_equations(args, spec, corners, command, work, out)
     if args.block == "vi":
         bench_corners = chosen_corners(spec, args.bench_corners or ",".join(vi_converter.BENCH_CORNERS))
         vcms = [float(word) for word in args.vcm.split(",")]
@@ -170,6 +172,31 @@ def equations(args):
     # the misses are listed, not fatal, because the tests hold each one by name
     for item in misses:
         print(f"beyond its tolerance ({tolerance:g} times, or the margin's degrees): {item}", file=sys.stderr)
+
+
+def delay_equations(args, spec, corners, command, work, out):
+    from .equations import threshold_detector
+
+    def named(text, default):
+        text = text if text is not None else ",".join(default)
+        return [] if text == "none" else chosen_corners(spec, text)
+
+    delay_corners = named(args.bench_corners, threshold_detector.DELAY_CORNERS)
+    sigma_corners = named(args.sigma_corners, threshold_detector.SIGMA_CORNERS) if args.samples else []
+    models, predictions, benches, comparisons, judged, targets = threshold_detector.run(
+        spec, args.sizes, args.tables, corners, delay_corners, sigma_corners, args.samples, work,
+        extracted=args.extracted, schematic_names=args.schematic, workers=args.jobs)
+    text = threshold_detector.report(models, predictions, benches, comparisons, judged, command, targets)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    picture = threshold_detector.plot(predictions, benches, out.with_suffix(".png"),
+                                      [corner.name for corner in delay_corners or corners])
+    print(text)
+    print(f"wrote {out} and {picture}")
+    for item in comparisons:
+        if not item.within:
+            print(f"beyond its tolerance: {item.kind} at {item.corner}, {item.where}: equation {item.predicted:.4g}, "
+                  f"bench {item.simulated:.4g}", file=sys.stderr)
 
 
 def check(args):
@@ -262,21 +289,28 @@ def main(argv=None):
 
     command = commands.add_parser("equations", help="solve a sub-block's equations on the tables and simulate "
                                   "its benches beside them")
-    command.add_argument("block", choices=["vi", "comparator"], help="vi: the V-I converter; comparator: the "
-                         "current comparator with the converter as its source")
+    command.add_argument("block", choices=["vi", "comparator", "delay"], help="vi: the V-I converter; comparator: "
+                         "the current comparator with the converter as its source; delay: the whole detector's delay, "
+                         "dispersion, systematic offset and offset sigma")
     command.add_argument("spec", help="specification YAML")
     command.add_argument("--sizes", default="designs/threshold_detector/sizes.yaml", help="sizes file")
     command.add_argument("--tables", default="build/tables", help="folder of the characterisation tables")
     command.add_argument("--corners", default="all", help="corners of the equations, comma separated, or all")
-    command.add_argument("--bench-corners", default=None, help="corners of the benches, comma separated (default: "
-                         "tt_27c, ss_n40c and ff_85c for vi, and sf_n40c beside them for comparator)")
+    command.add_argument("--bench-corners", default=None, help="corners of the benches, comma separated, or none "
+                         "(default: tt_27c, ss_n40c and ff_85c for vi, sf_n40c beside them for comparator, and "
+                         "tt_27c, ss_n40c, sf_n40c and fs_85c for the delay transients of delay)")
+    command.add_argument("--sigma-corners", default=None, help="corners of the mismatch samples (delay only; "
+                         "default tt_27c and sf_n40c)")
+    command.add_argument("--samples", type=int, default=40, help="fixed-seed mismatch samples of the design and of "
+                         "the half-width input pair at each sigma corner, seeds 1 to N (delay only; 0 runs none)")
     command.add_argument("--vcm", default="0.6,0.9,1.0", help="common modes in V, comma separated (vi only; the "
                          "comparator runs at 0.9 V)")
     command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: half the cores)")
     command.add_argument("--work", default=None, help="folder of the bench runs (default: build/equations/BLOCK)")
     command.add_argument("--out", default=None, help="Markdown report (default: build/equations/BLOCK.md)")
     command.add_argument("--extracted", default=None, help="extracted netlist whose wiring capacitance joins the "
-                         "charge budget (comparator only), e.g. build/extracted/threshold_detector.spice")
+                         "charge budget (comparator) or the delay model, whose delay transients then run as well "
+                         "(delay), e.g. build/extracted/threshold_detector.spice")
     command.add_argument("--schematic", default=f"build/views/{circuit.CELL}.spice", help="schematic netlist that "
                          "names the nets of the extracted one")
     command.set_defaults(run=equations)

@@ -1,0 +1,134 @@
+import contextlib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from neetrip import characterise, circuit, load, simulate, spec as specification
+from neetrip.equations import threshold_detector as detector, vi_converter as vi
+
+ROOT = Path(__file__).resolve().parents[1]
+with contextlib.chdir(ROOT):
+    SPEC = specification.load_spec("specs/threshold_detector.yaml")
+SIZES = ROOT / "designs/threshold_detector/sizes.yaml"
+LENGTHS = (0.15, 0.18, 0.3)
+
+# the schematic's figures beyond their tolerance in the run of neetrip equations delay recorded in doc/delay.md
+MISSES = {
+    ("delay", "ss_n40c", "schematic, 20 mV, 1000 MHz, first crossing"): "no edge predicted against 648 ps: fb falls "
+    "back with the stored charge before the driver lifts the load, where the bench's driver answers",
+    ("delay", "ss_n40c", "schematic, 20 mV, 1000 MHz, third crossing"): "no edge predicted against 637 ps, as the "
+    "first crossing",
+    ("dispersion", "ss_n40c", "schematic"): "no edge predicted at 20 mV and 1 GHz against 198 ps",
+    ("dispersion", "tt_27c", "schematic"): "99 ps against 149 ps: the model's 20 mV, 100 MHz delay is 88 ps long "
+    "and the difference of two delays doubles its relative error",
+    ("dispersion", "fs_85c", "schematic"): "414 ps against 239 ps: the model's 20 mV, 100 MHz delay is 162 ps long, "
+    "about 50 ps of it from the systematic offset (+2.95 mV against +1.87 mV from the trip search, at 48 ps per mV "
+    "there)",
+}
+
+
+@pytest.fixture(scope="module")
+def tables(tmp_path_factory, executor):
+    """Tables of every finger width at the delay corners, and of the widths that the offsets read elsewhere."""
+    folder = tmp_path_factory.mktemp("detector_tables")
+    _, devices = circuit.load_sizes(SIZES)
+    every = {round(device.finger_width, 6) for device in devices + detector.half_input_pair(devices)}
+    offsets = {round(width, 6) for width in detector.offset_widths(devices)}
+    delay_corners = [SPEC.corner(name) for name in detector.DELAY_CORNERS]
+    other_corners = [corner for corner in SPEC.corners if corner.name not in detector.DELAY_CORNERS]
+    runs = [(width, delay_corners) for width in sorted(every)] + [(width, other_corners) for width in sorted(offsets)]
+
+    def one(run):
+        width, corners = run
+        grid = characterise.Grid(lengths=LENGTHS, finger_width=width)
+        out = characterise.table_path(folder / "tables", "corner", width).parent
+        work = folder / f"work{width:g}_{corners[0].name}"
+        return characterise.run(corners, work, out, grid, executor=executor, progress=None)
+
+    with ThreadPoolExecutor(max_workers=len(runs)) as threads:
+        list(threads.map(one, runs))
+    return folder / "tables"
+
+
+@pytest.fixture(scope="module")
+def compared(tmp_path_factory, tables, executor):
+    folder = tmp_path_factory.mktemp("detector_benches")
+    _, devices = circuit.load_sizes(SIZES)
+    overdrives = tuple(SPEC.conditions.overdrives_mv)
+    frequencies = tuple(SPEC.conditions.frequencies_mhz)
+    delay_corners = [SPEC.corner(name) for name in detector.DELAY_CORNERS]
+    sigma_corners = [SPEC.corner(name) for name in detector.SIGMA_CORNERS]
+    tasks = {corner.name: executor.submit(detector.corner_task, SPEC, devices, tables, corner, overdrives,
+                                          frequencies, None) for corner in delay_corners}
+    offsets = {corner.name: executor.submit(detector.offsets, SPEC, devices, tables, corner)
+               for corner in SPEC.corners if corner.name not in tasks}
+    jobs, keys = detector.bench_jobs(SPEC, SIZES, devices, None, delay_corners, SPEC.corners, sigma_corners,
+                                     detector.SAMPLES, overdrives, frequencies, folder)
+    benches = detector.read_benches(SPEC, keys, simulate.run_all(jobs, executor=executor, progress=None))
+    models, predictions = {}, []
+    for name, future in tasks.items():
+        model, chosen, _ = future.result()
+        models[name] = model
+        predictions += chosen
+    comparisons = detector.compare(predictions, benches)
+    comparisons += detector.compare_offsets({**models, **{name: future.result() for name, future in offsets.items()}},
+                                            benches)
+    return models, predictions, comparisons
+
+
+def key_of(item):
+    return (item.kind, item.corner, item.where)
+
+
+def test_the_comparisons_cover_every_case(compared):
+    kinds = {}
+    for item in compared[2]:
+        kinds[item.kind] = kinds.get(item.kind, 0) + 1
+    cases = len(SPEC.conditions.overdrives_mv) * (1 + 2 * 2)
+    assert kinds == {"delay": len(detector.DELAY_CORNERS) * cases, "dispersion": len(detector.DELAY_CORNERS),
+                     "offset": len(SPEC.corners), "sigma": 2 * len(detector.SIGMA_CORNERS)}
+
+
+@pytest.mark.parametrize("kind", ["delay", "dispersion", "offset", "sigma"])
+def test_equations_lie_within_their_tolerance_of_the_benches(compared, kind):
+    missed = [f"{item.corner} {item.where}: {item.predicted:.4g} against {item.simulated:.4g}" for item in compared[2]
+              if item.kind == kind and not item.within and key_of(item) not in MISSES]
+    assert not missed
+
+
+@pytest.mark.parametrize("key", [pytest.param(key, marks=pytest.mark.xfail(
+    strict=True, reason=f"neetrip:equations:delay_figures, {reason}")) for key, reason in MISSES.items()])
+def test_listed_misses(compared, key):
+    item = next(item for item in compared[2] if key_of(item) == key)
+    assert item.within, f"{item.predicted:.4g} against {item.simulated:.4g}"
+
+
+def test_driver_delay_against_a_hand_calculation_from_the_tables(compared, tables):
+    """Each stage's delay by hand is its node capacitance times vdd/2 over the pulling device's current, the mean
+    of the table's currents at vds = vdd and vdd/2 with the gate at the rail; the last stage charges the whole
+    load as well. A step at every gate is the fastest a stage can be driven, so the model, whose stages see each
+    other's ramps and the load's inductance, must lie between the hand sum and 1.5 times it."""
+    models, predictions, _ = compared
+    model = models["tt_27c"]
+    _, devices = circuit.load_sizes(SIZES)
+    corner = SPEC.corner("tt_27c")
+    corner_tables = vi.Tables(tables, corner.name, [device.finger_width for device in devices])
+    ladder = load.ladder(SPEC.load)
+    vdd = corner.vdd
+    hand = 0.0
+    for number, (stage, node) in enumerate(zip(detector.driver_stages(devices), model.stages), start=1):
+        falling = number % 2 == 1
+        pulling = next(device for device in stage if device.kind == ("nfet" if falling else "pfet"))
+        currents = []
+        for vds in (vdd, vdd / 2):
+            terminals = (vds, vdd, 0.0, 0.0) if falling else (vdd - vds, 0.0, vdd, vdd)
+            currents.append(abs(vi.drain_current(corner_tables, pulling, terminals)))
+        capacitance = node.capacitance
+        if number == len(model.stages):
+            capacitance += ladder.trace_c + ladder.switch_c
+        hand += capacitance * vdd / 2 / (sum(currents) / 2)
+    item = next(item for item in predictions if (item.corner, item.overdrive_mv, item.frequency_mhz) ==
+                ("tt_27c", 200, 1000))
+    assert 150e-12 < hand < 300e-12
+    assert hand <= item.terms["driver"] <= 1.5 * hand
