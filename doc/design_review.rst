@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table lists the findings DR-1 to DR-17 of the design review of the threshold detector plan, with the test or run that covers each one in this project. The figures in the failing cases are those of the design review, taken from trial sizings simulated on the schematic and from its cost estimates, not from runs of this project. A row is closed when its covering test or run exists and passes. The specification loader, the characterisation tables, the netlist and layout writers, the load ladder, the edge attribution, the schematic study and the sign-off's detector and offset testbenches with their post script are built. Of the equations the V-I converter's and the current comparator's are built (README, V-I converter equations and Current comparator equations), and the delay model and the optimiser are not, so most rows are open.
+The table lists the findings DR-1 to DR-17 of the design review of the threshold detector plan, with the test or run that covers each one in this project. The figures in the failing cases are those of the design review, taken from trial sizings simulated on the schematic and from its cost estimates, not from runs of this project. A row is closed when its covering test or run exists and passes. The specification loader, the characterisation tables, the netlist and layout writers, the load ladder, the edge attribution, the schematic study and the sign-off's detector and offset testbenches with their post script are built. Of the equations the V-I converter's, the current comparator's and the whole detector's delay and offset model are built (README, V-I converter equations, Current comparator equations and Delay equations), and the optimiser is not, so most rows are open.
 
 .. list-table::
    :header-rows: 1
@@ -35,13 +35,13 @@ The table lists the findings DR-1 to DR-17 of the design review of the threshold
      - high
      - At tt_27c the starting design trips 8.6 mV below vth, so a 20 mV overdrive at 100 MHz crosses 373 ps early. The delay model had no offset term and missed by more than its 1.5x tolerance.
      - The equations predict the systematic offset and add its crossing shift to the delay. The optimiser carries the offset in its objective, the systematic_offset stretch row prints it at every corner, and the datasheet gives the delay against vth and against the trip point.
-     - A test of the predicted systematic offset against the detector bench's DC sweep at one corner, and the systematic_offset row. The equations and the detector bench are not built yet.
+     - tests/test_threshold_detector_benches.py, test_equations_lie_within_their_tolerance_of_the_benches[offset], compares the predicted systematic offset with the trip search of the detector deck on the schematic at all 15 corners, and [delay] compares the delays, whose shift term carries the offset, at tt_27c, ss_n40c, sf_n40c and fs_85c. In the run of doc/delay.md every offset lies within 1.5 mV of the trip search (-14.23 against -14.48 mV at sf_n40c, +2.95 against +1.87 mV at fs_85c). The optimiser's objective term is not built yet, and the systematic_offset stretch row fails at 14 of 15 corners in the whole sign-off of commit c5660ef.
      - open
    * - DR-5
      - high
      - At half width the starting design's offset sigma rose from 2.76 mV to 4.03 mV, still under the 5 mV bound, so the half_input_pair fault would not be caught. A catch needs the sized design at 3.4 mV or more at a sampled corner.
      - The fault is kept as written and the design is never shrunk to catch it. The catch is predicted from the equations at the sampled corners, and an uncaught fault stays in signoff/pending with its predicted and measured sigma.
-     - The sign-off's faults check with the half_input_pair entry, and the offset testbench. In the CI run recorded in the README the trial sizes gave an offset sigma of 2.93, 3.12, 3.47 and 2.79 mV at tt_27c, ss_n40c, sf_n40c and ff_85c, and the fault 4.04, 3.97, 4.38 and 3.82 mV, all under the 5 mV bound, so the fault is not caught and stands in signoff/pending with both sets of figures. The prediction from the equations is not built yet.
+     - The sign-off's faults check with the half_input_pair entry, and the offset testbench. In the CI run recorded in the README the trial sizes gave an offset sigma of 2.93, 3.12, 3.47 and 2.79 mV at tt_27c, ss_n40c, sf_n40c and ff_85c, and the fault 4.04, 3.97, 4.38 and 3.82 mV, all under the 5 mV bound, so the fault is not caught and stands in signoff/pending with both sets of figures. The equations now predict the fault's sigma, 3.55 to 3.94 mV over the 15 corners, and tests/test_threshold_detector_benches.py, test_equations_lie_within_their_tolerance_of_the_benches[sigma], compares it with 40 fixed-seed schematic samples of the half-width pair at tt_27c and sf_n40c (3.79 against 3.86 mV and 3.88 against 3.96 mV in the run of doc/delay.md). doc/delay.md puts a catch at a design sigma of 3.1 to 3.6 mV, which needs smaller inputs than ss_n40c's delay allows.
      - open
    * - DR-6
      - high
@@ -107,8 +107,8 @@ The table lists the findings DR-1 to DR-17 of the design review of the threshold
      - medium
      - At sf_n40c a 10 mV shift of the first driver stage's switching point moved the trip point by 2.6 mV (0.2 mV at tt_27c), so dividing the comparator's spread by the V-I open-circuit gain under-predicts it about 2.6 times. The offset corners of CI had left sf_n40c out.
      - Each switching point is referred to the input through its own trip sensitivity, and sf_n40c is one of the sampled corners.
-     - The offset_sigma row at tt_27c, ss_n40c, sf_n40c and ff_85c, judged by the sign-off on 40 fixed-seed samples of the offset testbench at each. In the CI run recorded in the README sf_n40c gave the largest sigma (3.47 mV against 2.79 to 3.12 mV elsewhere) and the largest systematic shift (a mean of -10.4 mV). The predicted sigma is not built yet.
-     - open
+     - The offset_sigma row at tt_27c, ss_n40c, sf_n40c and ff_85c, judged by the sign-off on 40 fixed-seed samples of the offset testbench at each. In the CI run recorded in the README sf_n40c gave the largest sigma (3.47 mV against 2.79 to 3.12 mV elsewhere) and the largest systematic shift (a mean of -10.4 mV). The predicted sigma refers every device of the converter, the comparator and the first driver stage through its own trip sensitivity, and tests/test_threshold_detector_benches.py, test_equations_lie_within_their_tolerance_of_the_benches[sigma], compares it with 40 fixed-seed schematic samples at tt_27c and sf_n40c (2.72 against 2.64 mV and 2.84 against 2.81 mV in the run of doc/delay.md). The comparator and the first driver stage hold 15 % of the variance at sf_n40c against 1.5 % at tt_27c.
+     - closed
    * - DR-17
      - medium
      - The long_feedback_inverter patch itself works (a 0.6 um feedback inverter gave no output edge within 4.5 ns at three corners), but while the clean design fails the delay row at sf_n40c the fault cannot turn a passing item into a failing one, and a fault row cannot stand at a release.

@@ -36,8 +36,8 @@ make test
 | Target | Action |
 |---|---|
 | `make`, `make views` | Creates .venv with `python3 -m venv`, installs the package with its test extra and writes the views of designs/threshold_detector/sizes.yaml and the testbenches of specs/threshold_detector.yaml. The netlist, the Magic script and the LEF go to build/views, Magic writes the GDS to build/gds, and the testbenches go to build/benches. |
-| `make tables` | Runs `neetrip characterise` on the specification's 15 corners at every finger width of the converter, the comparator and the first two driver stages (4, 8, 2, 0.42, 1 and 4.5 um) and writes the gm/ID tables to build/tables (4 um) and build/tables/wWIDTHum, and the tt_27c plots of the 4 um tables to build/plots. |
-| `make equations` | Makes the tables and runs `neetrip equations vi` and `neetrip equations comparator` on the committed sizes (see the two sections of equations below). |
+| `make tables` | Runs `neetrip characterise` on the specification's 15 corners at every finger width of the cell and of the half-width input pair (4, 8, 2, 0.42, 1, 4.5, 5, 6 and 7.2 um) and writes the gm/ID tables to build/tables (4 um) and build/tables/wWIDTHum, and the tt_27c plots of the 4 um tables to build/plots. |
+| `make equations` | Makes the tables and runs `neetrip equations vi`, `neetrip equations comparator` and `neetrip equations delay` on the committed sizes (see the sections of equations below). |
 | `make check` | Runs `neetrip check comparator`, the comparator's impedance ratio and phase margin on the split-net benches at the 15 corners, judged against signoff/pending. |
 | `make test` | Runs pytest in the virtual environment. |
 | `make update-views` | Builds the views and copies the netlist, the Magic script and the LEF into designs/threshold_detector/ and the testbenches into benches/, where the sign-off compares them with the built ones. |
@@ -194,6 +194,30 @@ In the run of `neetrip check comparator specs/threshold_detector.yaml --jobs 2` 
 The table comes from `neetrip step specs/threshold_detector.yaml --netlist schematic=build/views/threshold_detector.spice --netlist extracted=build/extracted/threshold_detector.spice --corners tt_27c,ss_n40c,sf_n40c,ff_85c --step-mv 2 --jobs 2` at commit c5660ef (70.0 CPU seconds, about 5 s a schematic run and 12 s an extracted one). Extraction leaves the overshoot nearly as it was and slows the settling. The margin implied at ss_n40c on the schematic (51.6 degrees) lies 9.8 degrees under Tian's margin at rest (61.4 degrees), inside the 10 degrees that tests/test_current_comparator.py allows, so the comparison that was a listed miss with the comparator before the trial (17.7 % overshoot, 50.4 against 61.6 degrees, at commit 63bfb8b) now passes, by 0.2 degrees. With that comparator ff_85c overshot 3.1 % with a loop gain below 1; with the resized one it does not overshoot.
 
 tests/test_current_comparator.py holds the comparison at the four corners on tables of a grid reduced in length (0.15, 0.18 and 0.3 um, shared with the converter's test through tests/conftest.py), the eight listed misses, the hand calculations of the margin and of the input resistance, Tian's formula against the return ratio of a loaded loop worked by hand, the margin of a synthetic two-pole loop against its closed form, a loop that never reaches 1, one above 1 at the top of the sweep and one with positive feedback, the ratio at 9.9 and 10.1 and the margin at 59.9 and 60.1 degrees, the least ratio and the least margin picked in either order, the gate against the pending list in its four cases, the dead band and parking distance on synthetic curves, the sine charge of the budget against a hand calculation (1 mS, 40 mV and 1 GHz give 4.36 fC above +20 mV), and the failures: a missing table, missing, short and garbled AC files, a bench output without a figure, a sweep of the wrong length or direction, a missing pending list and a corner without figures. tests/test_step.py checks the step's figures on synthetic waveforms and one schematic run at tt_27c.
+
+## Delay equations
+
+`neetrip equations delay SPEC --sizes SIZES [--extracted NETLIST]` predicts, at every corner, the delay of each overdrive and frequency of the specification, the dispersion, the systematic offset and the offset sigma, and runs the benches beside them. It writes build/equations/delay.md and a plot of delay against overdrive, build/equations/delay.png. The model and its study are in doc/delay.md.
+
+| Term | Model |
+|---|---|
+| shift | the trip crossing's shift from vth's by the systematic offset, [asin((vth - vcm + vos)/A) - asin((vth - vcm)/A)] / (2 pi f) |
+| charge | the converter's current charges the input node and fb against the comparator's static current from the sine's start at rest, and the trip comes when the stored charge reaches the input node's capacitance times the parking distance plus fb's capacitance times its swing |
+| driver | fb follows the stored charge along the comparator's static path and drives the six stages, each charging its node with its table current, into the load ladder, to the load's crossing of vdd/2 |
+| systematic offset | the input at which the converter, its output held where fb reaches the first driver stage's switching point, delivers the current that puts fb there, less vth |
+| offset sigma | each device's threshold sigma (the kit's Pelgrom terms, 3.356 mV um for nfet and 5.856 mV um for pfet, with the nfet model's length and width factors) times its trip sensitivity, summed in squares over the converter, the comparator and the first driver stage, for the design and for the four inputs at half width |
+
+A missing edge is predicted where the stored charge never reaches the trip charge, where the load does not reach vdd/2 within the 3 ns window, or where the output would rise before the input crosses vth. `--extracted` adds each net's wiring capacitance from the net report of `neetrip parasitics` and runs the delay transients on that netlist too. At ss_n40c and sf_n40c with `--extracted` the report gives the factor on the input node's capacitance, the parking distance, fb's capacitance and the converter's current past rest at which the 20 mV, 1 GHz case just meets the delay_20mv bound, the optimiser's targets.
+
+| Bench | Runs |
+|---|---|
+| delay transients | the detector testbench's 12 delay cases at tt_27c, ss_n40c, sf_n40c and fs_85c (`--bench-corners`), on the schematic and on the extracted netlist |
+| trip search | the rising and falling DC sweeps of the schematic detector deck without mismatch, at every corner |
+| mismatch samples | the same sweeps with the kit's mismatch models, seeds 1 to 40 (`--samples`), at tt_27c and sf_n40c (`--sigma-corners`), for the design and for the four inputs at half width |
+
+In the run of `neetrip equations delay specs/threshold_detector.yaml --extracted build/extracted/threshold_detector.spice --jobs 8` on the sizes of commit c5660ef (study/delay.md, 2,641 CPU seconds of benches), 174 of 187 figures lie within 1.5 times their bench, every systematic offset within 1.5 mV of the trip search, and the sigma within 4 % of the 40 samples (2.72 against 2.64 mV at tt_27c, 2.84 against 2.81 mV at sf_n40c, and 3.79 against 3.86 and 3.88 against 3.96 mV with the half-width pair). The 13 misses are listed in signoff/pending as neetrip:equations:delay_figures: five on the schematic (the 20 mV, 1 GHz case at ss_n40c, predicted without an edge, and three dispersions), which tests/test_threshold_detector_benches.py holds as expected failures, and eight on the extracted cell (the slower third cycle at 200 mV at three corners, and the 20 mV, 1 GHz case at fs_85c, predicted without an edge), which no test holds because CI runs no extracted transient outside the sign-off.
+
+tests/test_threshold_detector_benches.py runs the schematic comparison at the four corners on tables reduced in length, the offsets at all 15 corners, the 40 samples at tt_27c and sf_n40c, and the driver's delay at tt_27c and 200 mV, 1 GHz against a hand sum of stage delays from the table currents. tests/test_threshold_detector.py holds the short tests: each judged row a step either side of its bound, the largest delay and dispersion picked in either order, a missing edge in both senses, the kit's threshold sigma and the crossing shift against hand figures, the charge of a resistor-like comparator against its exponential, and the failures of a missing table, a garbled waveform file, a bench output without a trip point and a garbled case name.
 
 ## Layout
 
