@@ -17,7 +17,7 @@ The systematic offset is the trip input less vth, from a root search on the same
 | Run | Made |
 |---|---|
 | `neetrip equations delay specs/threshold_detector.yaml --extracted build/extracted/threshold_detector.spice --jobs 8` on the sizes of commit c5660ef | study/delay.md: the equations at 15 corners on the schematic and the extracted cell, the delay transients at tt_27c, ss_n40c, sf_n40c and fs_85c on both netlists (20, 50, 100 and 200 mV at 100 MHz, 600 MHz and 1 GHz), the trip search at 15 corners and 40 fixed-seed mismatch samples of the design and of the half-width input pair at tt_27c and sf_n40c, all on the schematic but the extracted transients, and the targets of the cold corners |
-| `signoff extract signoff/threshold_detector.toml threshold_detector` on the layout of commit c5660ef | the extracted netlist |
+| `signoff extract signoff/threshold_detector.toml threshold_detector` on the layout of commit c5660ef | the extracted netlist, made before the run above; a later extraction of the same GDS gave the same wiring capacitance on every net, with the supply fragments numbered differently |
 | `neetrip characterise specs/threshold_detector.yaml --finger-width 4,8,2,0.42,1,4.5,5,6,7.2` | the tables, with every finger width of the driver |
 
 The benches took 2,641 CPU seconds. The comparisons of the schematic at the four corners are also run by tests/test_threshold_detector_benches.py on tables reduced in length.
@@ -35,7 +35,7 @@ The benches took 2,641 CPU seconds. The comparisons of the schematic at the four
 | systematic offset | 15 | 15 | none; the largest difference is 1.08 mV (fs_85c, +2.95 against +1.87 mV) |
 | offset sigma | 4 | 4 | none |
 
-The model predicts the first crossing from rest, so the slower third cycle of the extracted cell at large overdrive, where a node has not recovered, lies outside it. At 200 mV the extracted predictions are 0.69 to 0.91 times the bench on the first crossing and 0.62 to 0.76 times on the third. The gate-terminal resistors of the extracted cell, which the model leaves out, are the likely cause, since doc/layout_parasitics.md traces most of the extracted delay to them, but no run here separates them. The model is pessimistic at 20 mV and 1 GHz where the stored charge barely reaches the trip charge. On the extracted cell it predicts no edge at ss_27c, ss_85c, fs_n40c, fs_27c and fs_85c, where the whole sign-off of commit c5660ef answers within the bound at every corner but ss_n40c, so those five predictions are misses too.
+The model predicts the first crossing from rest, so the slower third cycle of the extracted cell at large overdrive, where a node has not recovered, lies outside it. At 200 mV the extracted predictions are 0.69 to 0.91 times the bench on the first crossing and 0.62 to 0.76 times on the third. The gate-terminal resistors and the finger-to-finger coupling inside the generated devices, which the model leaves out, are the likely cause, since doc/layout_parasitics.md traces the extracted delay beyond the wiring to them, but no run here separates them. The model is pessimistic at 20 mV and 1 GHz where the stored charge barely reaches the trip charge. On the extracted cell it predicts no 20 mV edge at ss_27c, ss_85c, fs_n40c, fs_27c and fs_85c, where the whole sign-off of commit c5660ef answers within the bound at every corner but ss_n40c. The first four lie outside the four bench corners and are misses beyond the 13 counted.
 
 | Corner | Sigma, equation (mV) | Sigma, 40 samples (mV) | Half pair, equation (mV) | Half pair, 40 samples (mV) |
 |---|---|---|---|---|
@@ -74,7 +74,7 @@ The table scales one quantity at a time until the predicted 20 mV, 1 GHz delay o
 | sf_n40c | fb capacitance | 46.1 fF | 2.51 | up to 116 fF |
 | sf_n40c | converter current past rest | as sized | 0.636 | down to 0.636 times |
 
-ss_n40c is set by fb. Its charge (4.17 fC after extraction) is four times the input node's (0.96 fC), so no cut of the input node alone gives the edge, and fb would have to fall to 12.6 fF with its wiring, under fb's 12.3 fF of wiring plus the first driver stage's gate. The converter's current past rest would have to rise by half at ss_n40c. The self-biased current already spreads about twelvefold from ff_85c to ss_n40c, and the supply current is 1.647 mA at ff_85c against the 2 mA bound, so raising it by half at ss_n40c needs either a bias that tracks the corners less or a larger transconductance at the same current. sf_n40c has room in every quantity. Because the model predicts no edge at ss_n40c and 1 GHz on the schematic as well, where the bench answers in 648 ps, these targets overstate what ss_n40c needs. They are the optimiser's first targets, to be confirmed on the extracted benches.
+ss_n40c is set by fb. Its charge (4.17 fC after extraction) is four times the input node's (0.96 fC), so no cut of the input node alone gives the edge, and fb would have to fall to 12.6 fF with its wiring, which leaves 0.3 fF beside its 12.3 fF of wiring, less than the first driver stage's gates alone. The converter's current past rest would have to rise by half at ss_n40c. The self-biased current already spreads about twelvefold from ff_85c to ss_n40c, and the supply current is 1.647 mA at ff_85c against the 2 mA bound, so raising it by half at ss_n40c needs either a bias that tracks the corners less or a larger transconductance at the same current. sf_n40c has room in every quantity. Because the model predicts no edge at ss_n40c and 1 GHz on the schematic as well, where the bench answers in 648 ps, these targets overstate what ss_n40c needs. They are the optimiser's first targets, to be confirmed on the extracted benches.
 
 ## The half_input_pair fault
 
@@ -82,7 +82,7 @@ With the four converter inputs at half width the equations give 3.55 to 3.94 mV 
 
 ## Dispersion at fs_85c
 
-fs_85c sets its dispersion between the 20 mV, 100 MHz crossing and the 200 mV, 1 GHz one. The whole sign-off of commit c5660ef reads 368.8 ps there on the extracted cell, and the extracted bench of this run 369 ps (908 against 539 ps). The equations give 414 ps on the schematic (775 against 361 ps) against the bench's 239 ps. Of the 20 mV, 100 MHz delay, the shift by the systematic offset is 139 ps in the equations (+2.95 mV) and about 90 ps from the trip search's +1.87 mV at 48 ps per mV. Only 2 ps of shift fall on the 200 mV, 1 GHz case. The systematic offset therefore accounts for roughly a quarter of the extracted dispersion (90 of 369 ps). The rest comes from the slow crossing itself: at 100 MHz the charge term is 238 ps against 71 ps at 200 mV and 1 GHz, and the driver 397 against 288 ps, because fb rises slowly through the first stage's switching point. The earlier figure of 451.8 ps (commit 2c9a241) belongs to the comparator before the resize and was not rerun.
+fs_85c sets its dispersion between the 20 mV, 100 MHz crossing and the 200 mV, 1 GHz one. The whole sign-off of commit c5660ef reads 368.8 ps there on the extracted cell, and the extracted bench of this run 369 ps (908 against 539 ps). The equations give 414 ps on the schematic (775 against 361 ps) against the bench's 239 ps. The systematic offset moves the 20 mV, 100 MHz crossing by about 48 ps per mV there. Its shift is 139 ps in the equations (+2.95 mV), 88 ps from the schematic trip search's +1.87 mV and 151 ps from the +3.20 mV that the whole sign-off of commit c5660ef reads on the extracted cell. Only 2 ps of shift fall on the 200 mV, 1 GHz case. The systematic offset therefore accounts for about 150 of the extracted 369 ps (40 %) and 88 of the schematic bench's 239 ps. The rest comes from the slow crossing itself: at 100 MHz the charge term is 238 ps against 71 ps at 200 mV and 1 GHz, and the driver 397 against 288 ps, because fb rises slowly through the first stage's switching point. The earlier figure of 451.8 ps (commit 2c9a241) belongs to the comparator before the resize and was not rerun.
 
 ## Delay under mismatch
 
