@@ -2,7 +2,7 @@
 equations, and the benches that check them."""
 
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 import math
 import os
 from pathlib import Path
@@ -305,12 +305,27 @@ class Stage:
 
 
 @dataclass
-class CornerModel:
+class Offsets:
+    """The trip point of one corner, its sensitivities and sigma, and the same of the half-width input pair."""
     corner: str
-    vdd: float
     vcm: float
     above: float
     trip: Trip
+    sensitivities: dict
+    sigma: float
+    shares: dict
+    half_pair: dict
+
+    @property
+    def offset(self):
+        return self.trip.vin - (self.vcm + self.above)
+
+
+@dataclass
+class CornerModel(Offsets):
+    """The offsets of one corner with what its delays need: the rest point, the node capacitances, the
+    converter's current over vin, the comparator's static path and the driver."""
+    vdd: float
     rest_cin: float
     rest_fb: float
     c_input: float
@@ -325,14 +340,6 @@ class CornerModel:
     grid: np.ndarray
     currents: np.ndarray
     initial: np.ndarray
-    sensitivities: dict
-    sigma: float
-    shares: dict
-    half_pair: dict = field(default_factory=dict)
-
-    @property
-    def offset(self):
-        return self.trip.vin - (self.vcm + self.above)
 
     @property
     def parking(self):
@@ -378,23 +385,6 @@ def node_capacitance(tables, devices, node, vdd):
         if device.gate == node:
             total += matrix[1, 1]
     return total
-
-
-@dataclass
-class Offsets:
-    """The trip point of one corner, its sensitivities and sigma, and the same of the half-width input pair."""
-    corner: str
-    vcm: float
-    above: float
-    trip: Trip
-    sensitivities: dict
-    sigma: float
-    shares: dict
-    half_pair: dict
-
-    @property
-    def offset(self):
-        return self.trip.vin - (self.vcm + self.above)
 
 
 def offset_widths(devices):
@@ -477,11 +467,11 @@ def corner_model(spec, devices, tables_root, corner, overdrives_mv, frequencies_
     for stage in stages:
         gate = cc.stage_output(tables, stage, vdd, gate)
         initial.append(gate)
-    return CornerModel(corner.name, vdd, vcm, above, found, rest.voltages["cin"], rest.voltages["fb"],
-                       small.model["c_input"], small.model["c_feedback_node"], CURVE.copy(), drawn, gm_scale,
-                       np.array(absorbed), np.array(path_cin), np.array(path_fb), chain, grid,
-                       stage_currents(tables, stages, vdd, grid), np.array(initial), found_offsets.sensitivities,
-                       found_offsets.sigma, found_offsets.shares, found_offsets.half_pair)
+    return CornerModel(**vars(found_offsets), vdd=vdd, rest_cin=rest.voltages["cin"], rest_fb=rest.voltages["fb"],
+                       c_input=small.model["c_input"], c_feedback=small.model["c_feedback_node"], curve=CURVE.copy(),
+                       drawn=drawn, gm_scale=gm_scale, path_absorbed=np.array(absorbed), path_cin=np.array(path_cin),
+                       path_fb=np.array(path_fb), stages=chain, grid=grid,
+                       currents=stage_currents(tables, stages, vdd, grid), initial=np.array(initial))
 
 
 # delay prediction
@@ -621,7 +611,7 @@ def scaled(model, knob, factor):
 
 def target(model, spec, wiring, knob, bound):
     """The factor on one quantity at which the target case's predicted delay just meets the bound, all else held;
-    nan when no factor in the searched range meets it, and the factor's sense (the side on which it is met)."""
+    nan when every factor in the searched range gives the same verdict."""
     overdrive, frequency = TARGET_CASE
 
     def meets(factor):
@@ -849,10 +839,9 @@ def judge(spec, models, predictions):
     for netlist in netlists:
         chosen = [item for item in predictions if item.netlist == netlist]
         row = spec.row("delay_20mv")
-        values = [(item.delay * 1e9, f"{item.corner}, {item.frequency_mhz:g} MHz") for item in chosen
-                  if item.overdrive_mv == 20]
-        worst, where = largest(values, "delay at 20 mV")
-        result.append(Judged(row.name, f"at most {row.max:g} {row.unit}", worst, where.split(",")[0], netlist,
+        values = [(item.delay * 1e9, item.corner) for item in chosen if item.overdrive_mv == 20]
+        worst, corner = largest(values, "delay at 20 mV")
+        result.append(Judged(row.name, f"at most {row.max:g} {row.unit}", worst, corner, netlist,
                              math.isfinite(worst) and worst <= row.max))
         row = spec.row("dispersion")
         corners = list(dict.fromkeys(item.corner for item in chosen))
