@@ -368,6 +368,6 @@ On 8 cores the CI run took 16 s to install, 55 s of tests (288 passed and the on
 
 The CI run of commit 54a3fc2 on a clean clone with all 8 cores and an empty HOME, with the comparator resized at commit c5660ef, took 22 s to install, 147 s of tests (399 passed and 14 expected failures), 48 s of comparator checks (186 CPU seconds of ngspice), 2 s to build the views and 1,086 s of sign-off (5,253 CPU seconds; spec 344.7 s and faults 740.2 s of wall time), 1,305 s in all. The faults check took 740.2 s against 450.5 s in the table; which fault's decks took the extra time was not measured.
 
-The CI run of commit 26bd640 on a clean clone with all 8 cores and an empty HOME, which added the delay equations' tests, took 18 s to install, 526 s of tests (467 passed and 19 expected failures), 43 s of comparator checks, 2 s to build the views and 902 s of sign-off (4,363 CPU seconds; spec 278.7 s and faults 622.7 s of wall time), 1,491 s in all. Of the tests, tests/test_threshold_detector_benches.py takes most: its tables at 15 corners, its equations and its 223 detector runs (48 delay transients, 15 trip searches and 160 mismatch samples) took 432 s with the short tests of tests/test_threshold_detector.py on the otherwise idle machine.
+The CI run of commit 26bd640 on a clean clone with all 8 cores and an empty HOME, which added the delay equations' tests, took 18 s to install, 526 s of tests (467 passed and 19 expected failures), 43 s of comparator checks, 2 s to build the views and 902 s of sign-off (4,363 CPU seconds; spec 278.7 s and faults 622.7 s of wall time), 1,491 s in all. Of the tests, tests/test_threshold_detector_benches.py takes most: its tables at 15 corners, its equations and its 223 detector runs (48 delay transients, 15 trip searches and 160 mismatch samples) took 432 s in a pytest run of it with the short tests of tests/test_threshold_detector.py on the otherwise idle machine, on the working tree just before commit 237f0e9, which differs from it only in the targets of the cold corners and an unused import, neither of which the test reaches.
 
 Two earlier whole sign-off runs on this machine set the cuts. With DC sweeps for the trip search the first was stopped after 20 minutes, with its -40 C detector decks still in their sweeps. With a PWL staircase and a 5 ps internal step the second (the working tree of commit fd665de) took 68 minutes of wall time and 352 CPU minutes.
