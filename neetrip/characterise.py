@@ -1,5 +1,6 @@
 """Unit-device characterisation: DC sweeps per corner and the gm/ID tables read from them."""
 
+import bisect
 from dataclasses import dataclass, field
 import json
 import math
@@ -268,12 +269,16 @@ class Table:
         return cls(grid, arrays, provenance)
 
     def _axis(self, name, values, value):
-        values = np.asarray(values, dtype=float)
-        if not values[0] - 1e-9 <= value <= values[-1] + 1e-9:
-            raise GridError(f"{name} = {value:g} lies outside the grid, {values[0]:g} to {values[-1]:g}")
-        index = int(np.clip(np.searchsorted(values, value, side="right") - 1, 0, len(values) - 2))
-        weight = (value - values[index]) / (values[index + 1] - values[index])
-        return index, float(np.clip(weight, 0.0, 1.0))
+        # the axes are kept as float lists, because numpy's scalar calls cost most of a sizing search
+        axes = self.__dict__.setdefault("_axes", {})
+        points = axes.get(name)
+        if points is None:
+            points = axes[name] = [float(point) for point in (values() if callable(values) else values)]
+        if not points[0] - 1e-9 <= value <= points[-1] + 1e-9:
+            raise GridError(f"{name} = {value:g} lies outside the grid, {points[0]:g} to {points[-1]:g}")
+        index = min(max(bisect.bisect_right(points, value) - 1, 0), len(points) - 2)
+        weight = (value - points[index]) / (points[index + 1] - points[index])
+        return index, float(min(max(weight, 0.0), 1.0))
 
     def along_vds(self, kind, quantity, length, vsb, vgs, clamp=False):
         """One quantity at every vds of the grid, interpolated linearly in length, vsb and vgs.
@@ -289,7 +294,7 @@ class Table:
             vgs = min(max(vgs, 0.0), self.grid.vgs_stop)
         k, fk = self._axis("length", self.grid.lengths, length)
         j, fj = self._axis("vsb", self.grid.vsb, vsb)
-        v, fv = self._axis("vgs", self.grid.vgs, vgs)
+        v, fv = self._axis("vgs", lambda: self.grid.vgs, vgs)
         array = self.arrays[f"{kind}.{quantity}"]
         total = np.zeros(len(self.grid.vds))
         for dk, wk in ((0, 1.0 - fk), (1, fk)):
@@ -319,7 +324,8 @@ class Table:
             square = (slope * first - current) / first ** 2
             linear = slope - 2 * square * first
             return linear * vds + square * vds ** 2, linear + 2 * square * vds
-        index = int(np.clip(np.searchsorted(vds_grid, vds, side="right") - 1, 0, len(vds_grid) - 2))
+        points = self.__dict__.setdefault("_axes", {}).get("vds") or [float(point) for point in vds_grid]
+        index = min(max(bisect.bisect_right(points, vds) - 1, 0), len(points) - 2)
         span = vds_grid[index + 1] - vds_grid[index]
         t = (vds - vds_grid[index]) / span
         low, high = currents[index], currents[index + 1]
@@ -350,7 +356,7 @@ class Table:
         axes = [self._axis("length", self.grid.lengths, length), self._axis("vds", self.grid.vds, vds),
                 self._axis("vsb", self.grid.vsb, vsb)]
         if vgs is not None:
-            point = self._axis("vgs", self.grid.vgs, vgs)
+            point = self._axis("vgs", lambda: self.grid.vgs, vgs)
         total = 0.0
         for corner in range(8):
             indices, weight = [], 1.0

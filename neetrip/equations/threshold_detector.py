@@ -394,8 +394,12 @@ def offset_widths(devices):
     return [device.finger_width for device in chosen]
 
 
-def offsets(spec, devices, tables, corner):
-    """Trip point, its sensitivities and sigma of the design and of the half-width input pair at one corner."""
+def offsets(spec, devices, tables, corner, spread=True, half=True):
+    """Trip point, its sensitivities and sigma of the design and of the half-width input pair at one corner.
+
+    Without spread the sigma and sensitivities are left out (nan and empty), and without half the half-width
+    pair, so that a sizing search pays only for what it holds.
+    """
     if not isinstance(tables, (vi.Tables, Shifted)):
         tables = vi.Tables(tables, corner.name, offset_widths(devices))
     vcm = spec.conditions.input.common_mode_v
@@ -403,23 +407,33 @@ def offsets(spec, devices, tables, corner):
     vth = vcm + above
     near = vi.rest_voltage(tables, devices, corner.vdd)
     found = trip(tables, devices, corner.vdd, vth, near)
-    trip_sensitivities = sensitivities(tables, devices, corner.vdd, vth, near, found)
-    sigma, shares = offset_sigma(devices, trip_sensitivities)
-    half = half_input_pair(devices)
-    half_trip = trip(tables, half, corner.vdd, vth, near)
-    half_sigma, _ = offset_sigma(half, sensitivities(tables, half, corner.vdd, vth, near, half_trip))
-    return Offsets(corner.name, vcm, above, found, trip_sensitivities, sigma, shares,
-                   {"offset": half_trip.vin - vth, "sigma": half_sigma})
+    trip_sensitivities, sigma, shares = {}, math.nan, {}
+    if spread:
+        trip_sensitivities = sensitivities(tables, devices, corner.vdd, vth, near, found)
+        sigma, shares = offset_sigma(devices, trip_sensitivities)
+    half_pair = {"offset": math.nan, "sigma": math.nan}
+    if half:
+        halved = half_input_pair(devices)
+        half_trip = trip(tables, halved, corner.vdd, vth, near)
+        half_pair = {"offset": half_trip.vin - vth, "sigma": math.nan}
+        if spread:
+            half_pair["sigma"], _ = offset_sigma(halved, sensitivities(tables, halved, corner.vdd, vth, near,
+                                                                        half_trip))
+    return Offsets(corner.name, vcm, above, found, trip_sensitivities, sigma, shares, half_pair)
 
 
-def corner_model(spec, devices, tables_root, corner, overdrives_mv, frequencies_mhz):
-    """Every figure of one corner that the delay and the offsets need, from the tables."""
+def corner_model(spec, devices, tables_root, corner, overdrives_mv, frequencies_mhz, spread=True, half=True):
+    """Every figure of one corner that the delay and the offsets need, from the tables; tables_root may also be
+    the corner's tables already loaded."""
     vcm = spec.conditions.input.common_mode_v
     above = spec.conditions.threshold_above_common_mode_mv * 1e-3
     vth, vdd = vcm + above, corner.vdd
-    widths = [device.finger_width for device in devices + half_input_pair(devices)]
-    tables = vi.Tables(tables_root, corner.name, widths)
-    found_offsets = offsets(spec, devices, tables, corner)
+    if isinstance(tables_root, vi.Tables):
+        tables = tables_root
+    else:
+        widths = [device.finger_width for device in devices + (half_input_pair(devices) if half else [])]
+        tables = vi.Tables(tables_root, corner.name, widths)
+    found_offsets = offsets(spec, devices, tables, corner, spread, half)
     found = found_offsets.trip
 
     # the rest point of the closed loop, and the node capacitances of the loop model there
