@@ -5,7 +5,7 @@ SPEC ?= specs/threshold_detector.yaml
 CELL = threshold_detector
 NEETRIP = $(VENV)/bin/neetrip
 
-.PHONY: all views update-views tables equations check test signoff clean
+.PHONY: all views update-views tables equations size check test signoff clean
 
 all: views
 
@@ -32,6 +32,11 @@ equations: tables
 	$(NEETRIP) equations vi $(SPEC) --sizes $(SIZES)
 	$(NEETRIP) equations comparator $(SPEC) --sizes $(SIZES)
 	$(NEETRIP) equations delay $(SPEC) --sizes $(SIZES)
+
+# the search and its confirmations on the tables of make tables; the best candidate goes to build/size/sizes.yaml
+size: views
+	signoff extract signoff/$(CELL).toml $(CELL)
+	$(NEETRIP) size $(SPEC) --sizes $(SIZES)
 
 # the comparator's impedance ratio and phase margin on the split-net benches at every corner
 check: $(NEETRIP)

@@ -259,6 +259,47 @@ def netlist_arguments(command):
     command.add_argument("--schematic", default=f"build/views/{circuit.CELL}.spice")
 
 
+def named_values(words, known, what):
+    values = {}
+    for word in words or []:
+        name, _, value = word.partition("=")
+        if name not in known:
+            raise ToolError(f"no {what} named {name!r}; the names are {', '.join(known)}")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise ToolError(f"the {what} {name} must be a number, not {value!r}") from None
+    return values
+
+
+def size(args):
+    import shutil
+    from . import size as sizing, spec as specification
+
+    spec = specification.load_spec(args.spec)
+    for path in (args.extracted, args.schematic):
+        if not Path(path).is_file():
+            raise ToolError(f"no {path}; run make views and signoff extract on the start sizes first")
+    command = "neetrip " + " ".join(args.words)
+    folder = Path(args.work)
+    margins = dict(sizing.MARGINS, **named_values(args.margin, sizing.MARGINS, "margin"))
+    weights = dict(sizing.WEIGHTS, **named_values(args.weight, sizing.WEIGHTS, "weight"))
+    variables = sizing.VARIABLE_SETS[args.variables]
+    candidates, best, corrections, benchmark, totals = sizing.run(
+        spec, args.sizes, args.tables, args.extracted, args.schematic, folder, Path.cwd(), command,
+        candidates=args.candidates, seed=args.seed, population=args.population, generations=args.generations,
+        jobs=args.jobs, margins=margins, weights=weights, variables=variables, stop_excess=args.stop_excess)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(best.sizes_path, out)
+    text = sizing.report(spec, candidates, best, corrections, benchmark, totals, command, args.population,
+                         args.generations, variables, weights)
+    (folder / "report.md").write_text(text)
+    print(f"wrote {folder / 'candidates.csv'}, {folder / 'report.md'} and {out} (candidate {best.number}, "
+          f"{len(best.misses)} binding misses)")
+    print(f"whole run: {totals['wall']:.0f} s wall, {totals['cpu']:.0f} s CPU")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="neetrip", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -269,6 +310,34 @@ def main(argv=None):
     command.add_argument("--gds", default="build/gds")
     command.add_argument("--work", default="build/magic")
     command.set_defaults(run=views)
+
+    command = commands.add_parser("size", help="search the sizes on the equations and confirm every candidate in "
+                                  "ngspice on the schematic and its own extraction")
+    command.add_argument("spec", help="specification YAML")
+    command.add_argument("--sizes", default="designs/threshold_detector/sizes.yaml", help="start sizes, confirmed "
+                         "as the first candidate")
+    command.add_argument("--candidates", type=int, default=8, help="candidates confirmed at most, the start included")
+    command.add_argument("--seed", type=int, default=1, help="seed of the search; round N uses seed + N")
+    command.add_argument("--population", type=int, default=1, help="members per variable in the search")
+    command.add_argument("--generations", type=int, default=4, help="generations of each search at most")
+    command.add_argument("--jobs", type=int, default=None, help="processes at once (default: one per core)")
+    command.add_argument("--tables", default="build/tables", help="folder of the characterisation tables")
+    command.add_argument("--extracted", default=f"build/extracted/{circuit.CELL}.spice", help="extraction of the "
+                         "start, whose wiring the first search holds")
+    command.add_argument("--schematic", default=f"build/views/{circuit.CELL}.spice", help="schematic netlist of "
+                         "the start, whose nets name the extraction's")
+    command.add_argument("--variables", default="all", choices=["all", "wide"], help="all: the converter, the "
+                         "comparator and the first two driver stages; wide: the same with twice the finger range of "
+                         "the converter and the first stage")
+    command.add_argument("--margin", action="append", metavar="FIGURE=VALUE", help="a search margin other than "
+                         "the default (delay_20mv_ps, dispersion_ps, static_current_ma, sigma_mv, area_um2)")
+    command.add_argument("--weight", action="append", metavar="TERM=VALUE", help="a weight of the objective other "
+                         "than the default")
+    command.add_argument("--stop-excess", type=float, default=0.0, help="a point's scoring stops at the corner where "
+                         "its summed excess passes this (default: at the first failing corner)")
+    command.add_argument("--work", default="build/size", help="folder of the candidates, their runs and the report")
+    command.add_argument("--out", default="build/size/sizes.yaml", help="the best confirmed candidate")
+    command.set_defaults(run=size)
 
     command = commands.add_parser("benches", help="write the short sign-off benches of a specification")
     command.add_argument("spec")

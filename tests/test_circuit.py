@@ -19,7 +19,7 @@ def test_committed_sizes_give_every_device_once():
     data, devices = circuit.load_sizes(SIZES)
     names = [device.name for device in devices]
     assert len(names) == len(set(names)) == len(data["devices"])
-    assert data["confirmation"] == "none"
+    assert data["confirmation"]["writer"] == "neetrip size"
 
 
 def test_netlist_has_ports_and_one_line_per_device():
