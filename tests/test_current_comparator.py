@@ -283,18 +283,8 @@ MISSES = {
 
 
 @pytest.fixture(scope="module")
-def compared(tmp_path_factory, reduced_tables, executor):
-    folder = tmp_path_factory.mktemp("comparator")
-    corners = [SPEC.corner(name) for name in comparator.BENCH_CORNERS]
-    _, devices = circuit.load_sizes(SIZES)
-    futures = [executor.submit(comparator.predict, SPEC, devices, reduced_tables, [corner]) for corner in corners]
-    simulated, _ = comparator.simulate_benches(SPEC, devices, corners, folder / "benches", executor=executor)
-    predicted, models = [], {}
-    for future in futures:
-        cases, corner_models = future.result()
-        predicted += cases
-        models.update(corner_models)
-    return comparator.compare(predicted, simulated), models
+def compared(comparator_runs):
+    return comparator.compare(comparator_runs.predicted, comparator_runs.simulated), comparator_runs.models
 
 
 @pytest.mark.parametrize("corner", comparator.BENCH_CORNERS)
@@ -380,7 +370,7 @@ def test_budget_without_the_alone_figures_fails():
 STEP_POINT = "ss_n40c"
 
 
-def test_step_damping_against_tian_margin_at_one_point(tmp_path, executor):
+def test_step_damping_against_tian_margin_at_one_point(tmp_path, executor, comparator_runs):
     from neetrip import step
 
     _, devices = circuit.load_sizes(SIZES)
@@ -388,8 +378,9 @@ def test_step_damping_against_tian_margin_at_one_point(tmp_path, executor):
     netlist.write_text(circuit.write_netlist(SIZES, devices))
     corner = SPEC.corner(STEP_POINT)
     stepped = step.run(SPEC, {"schematic": netlist}, [corner], tmp_path / "step", executor=executor)
-    simulated, _ = comparator.simulate_benches(SPEC, devices, [corner], tmp_path / "benches", executor=executor)
-    tian = next(case for case in simulated if case.state == "rest").figures["pm_deg"]
+    # the comparison's benches at this corner are the same decks, so their figures are taken as they are
+    tian = next(case for case in comparator_runs.simulated
+                if (case.corner, case.state) == (STEP_POINT, "rest")).figures["pm_deg"]
     implied = stepped[0].response.margin_deg
     assert implied is not None
     assert implied == pytest.approx(tian, abs=comparator.MARGIN_TOLERANCE)

@@ -1,17 +1,15 @@
 import contextlib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from neetrip import characterise, circuit, load, simulate, spec as specification
+from neetrip import circuit, load, spec as specification
 from neetrip.equations import threshold_detector as detector, vi_converter as vi
 
 ROOT = Path(__file__).resolve().parents[1]
 with contextlib.chdir(ROOT):
     SPEC = specification.load_spec("specs/threshold_detector.yaml")
 SIZES = ROOT / "designs/threshold_detector/sizes.yaml"
-LENGTHS = (0.15, 0.18, 0.3)
 
 # the schematic's figures beyond their tolerance in the run of neetrip equations delay recorded in doc/delay.md
 MISSES = {
@@ -29,52 +27,15 @@ MISSES = {
 
 
 @pytest.fixture(scope="module")
-def tables(tmp_path_factory, executor):
-    """Tables of every finger width at the delay corners, and of the widths that the offsets read elsewhere."""
-    folder = tmp_path_factory.mktemp("detector_tables")
-    _, devices = circuit.load_sizes(SIZES)
-    every = {round(device.finger_width, 6) for device in devices + detector.half_input_pair(devices)}
-    offsets = {round(width, 6) for width in detector.offset_widths(devices)}
-    delay_corners = [SPEC.corner(name) for name in detector.DELAY_CORNERS]
-    other_corners = [corner for corner in SPEC.corners if corner.name not in detector.DELAY_CORNERS]
-    runs = [(width, delay_corners) for width in sorted(every)] + [(width, other_corners) for width in sorted(offsets)]
-
-    def one(run):
-        width, corners = run
-        grid = characterise.Grid(lengths=LENGTHS, finger_width=width)
-        out = characterise.table_path(folder / "tables", "corner", width).parent
-        work = folder / f"work{width:g}_{corners[0].name}"
-        return characterise.run(corners, work, out, grid, executor=executor, progress=None)
-
-    with ThreadPoolExecutor(max_workers=len(runs)) as threads:
-        list(threads.map(one, runs))
-    return folder / "tables"
+def tables(detector_tables):
+    return detector_tables
 
 
 @pytest.fixture(scope="module")
-def compared(tmp_path_factory, tables, executor):
-    folder = tmp_path_factory.mktemp("detector_benches")
-    _, devices = circuit.load_sizes(SIZES)
-    overdrives = tuple(SPEC.conditions.overdrives_mv)
-    frequencies = tuple(SPEC.conditions.frequencies_mhz)
-    delay_corners = [SPEC.corner(name) for name in detector.DELAY_CORNERS]
-    sigma_corners = [SPEC.corner(name) for name in detector.SIGMA_CORNERS]
-    tasks = {corner.name: executor.submit(detector.corner_task, SPEC, devices, tables, corner, overdrives,
-                                          frequencies, None) for corner in delay_corners}
-    offsets = {corner.name: executor.submit(detector.offsets, SPEC, devices, tables, corner)
-               for corner in SPEC.corners if corner.name not in tasks}
-    jobs, keys = detector.bench_jobs(SPEC, SIZES, devices, None, delay_corners, SPEC.corners, sigma_corners,
-                                     detector.SAMPLES, overdrives, frequencies, folder)
-    benches = detector.read_benches(SPEC, keys, simulate.run_all(jobs, executor=executor, progress=None))
-    models, predictions = {}, []
-    for name, future in tasks.items():
-        model, chosen, _ = future.result()
-        models[name] = model
-        predictions += chosen
-    comparisons = detector.compare(predictions, benches)
-    comparisons += detector.compare_offsets({**models, **{name: future.result() for name, future in offsets.items()}},
-                                            benches)
-    return models, predictions, comparisons
+def compared(detector_runs):
+    comparisons = detector.compare(detector_runs.predictions, detector_runs.benches)
+    comparisons += detector.compare_offsets({**detector_runs.models, **detector_runs.offsets}, detector_runs.benches)
+    return detector_runs.models, detector_runs.predictions, comparisons
 
 
 def key_of(item):

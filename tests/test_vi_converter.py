@@ -311,13 +311,8 @@ MISSES = {
 
 
 @pytest.fixture(scope="module")
-def comparisons(tmp_path_factory, reduced_tables, executor):
-    folder = tmp_path_factory.mktemp("vi")
-    corners = [SPEC.corner(name) for name in vi.BENCH_CORNERS]
-    _, devices = circuit.load_sizes(SIZES)
-    predicted, _ = vi.predict(SPEC, devices, reduced_tables, corners, vi.COMMON_MODES)
-    simulated = vi.simulate_benches(SPEC, devices, corners, vi.COMMON_MODES, folder / "benches", executor=executor)
-    return vi.compare(predicted, simulated)
+def comparisons(vi_runs):
+    return vi.compare(vi_runs.predicted, vi_runs.simulated)
 
 
 @pytest.mark.parametrize("corner", vi.BENCH_CORNERS)
