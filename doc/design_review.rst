@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table lists the findings DR-1 to DR-17 of the design review of the threshold detector plan, with the test or run that covers each one in this project. The figures in the failing cases are those of the design review, taken from trial sizings simulated on the schematic and from its cost estimates, not from runs of this project. A row is closed when its covering test or run exists and passes. The specification loader, the characterisation tables, the netlist and layout writers, the load ladder, the edge attribution, the schematic study and the sign-off's detector and offset testbenches with their post script are built. Of the equations the V-I converter's, the current comparator's and the whole detector's delay and offset model are built (README, V-I converter equations, Current comparator equations and Delay equations), and the optimiser is not, so most rows are open.
+The table lists the findings DR-1 to DR-17 of the design review of the threshold detector plan, with the test or run that covers each one in this project. The figures in the failing cases are those of the design review, taken from trial sizings simulated on the schematic and from its cost estimates, not from runs of this project. A row is closed when its covering test or run exists and passes. The specification loader, the characterisation tables, the netlist and layout writers, the load ladder, the edge attribution, the schematic study and the sign-off's detector and offset testbenches with their post script are built. Of the equations the V-I converter's, the current comparator's and the whole detector's delay and offset model are built (README, V-I converter equations, Current comparator equations and Delay equations), and so is the optimiser (README, Sizing, and doc/optimiser.md).
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +29,8 @@ The table lists the findings DR-1 to DR-17 of the design review of the threshold
      - high
      - The long_feedback_inverter patch edits sizes.yaml. Writers that refused a sizes file whose recorded netlist hash no longer matched would fail the fault's build, which is no catch, and any edit to the netlist writer would have invalidated every committed sizes file.
      - The record hashes the size values alone, the writers read any sizes file, and a project test refuses a committed sizes file whose record does not match. Each fault's build reruns ``make views`` with relative paths.
-     - The sign-off's faults check, once the faults are entered in the sign-off configuration, and the project test of the committed sizes file. Neither the fault entries nor that test are built yet.
-     - open
+     - The sign-off's faults check, whose long_feedback_inverter and half_input_pair entries build from patched copies of sizes.yaml with ``make views``, and tests/test_record.py, which fails when the committed sizes file has no record written by ``neetrip size`` or its hash does not match the size values. tests/test_size.py holds the record check's failures: no record, a record missing a part, a record by another writer and a value edited after the record was written.
+     - closed
    * - DR-4
      - high
      - At tt_27c the starting design trips 8.6 mV below vth, so a 20 mV overdrive at 100 MHz crosses 373 ps early. The delay model had no offset term and missed by more than its 1.5x tolerance.
@@ -47,8 +47,8 @@ The table lists the findings DR-1 to DR-17 of the design review of the threshold
      - high
      - The optimiser confirmed candidates at tt and at the ss and ff extremes only, while the starting design fails at sf_n40c (0.73 ns at 100 MHz and no output at 1 GHz).
      - Every candidate is simulated on the schematic at all 15 corners, with a 20 % margin held for extraction.
-     - build/size/candidates.csv, which lists all 15 corners for every candidate, and a test on a small stand-in problem. The optimiser and its test are not built yet. The 20 % margin does not cover extraction on the present layout: after the layout rework the extracted delay at 20 mV and 100 MHz is 1.65, 1.48 and 1.58 times the schematic's at tt_27c, ss_n40c and sf_n40c, and the 1 GHz case gives no edge at ss_n40c and sf_n40c (doc/layout_parasitics.md).
-     - open
+     - ``neetrip size`` confirms every candidate with the detector testbench on the schematic at all 15 corners and with the delay transients on its own extraction at ss_n40c, sf_n40c and fs_85c, and build/size/candidates.csv lists every corner of every candidate (doc/optimiser.md names the run). tests/test_size.py holds the search on a stand-in problem with a constraint just met and just missed, and a confirmation whose transient finds no edge, which must not pass. The 20 % margin does not cover extraction on the present layout: the extracted delay at 20 mV and 100 MHz is 1.81, 1.50 and 2.21 times the schematic's at tt_27c, ss_n40c and sf_n40c, and the 1 GHz case gives no edge at ss_n40c (doc/layout_parasitics.md), so the confirmation judges the extracted cell at the cold corners beside the schematic.
+     - closed
    * - DR-7
      - high
      - About 460 ngspice runs of about 10 s each on an extracted netlist of 200 to 400 devices, plus five rebuilds, came to about 117 CPU minutes, which is more than 60 minutes of wall time on two cores.

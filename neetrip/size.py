@@ -1,6 +1,6 @@
 """Sizing search on the equations, and the ngspice confirmation of every candidate that it returns."""
 
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 import csv
 from dataclasses import dataclass, field, replace
 import math
@@ -647,8 +647,6 @@ def confirm(spec, sizes_path, devices, folder, pool, root, extracted_corners=EXT
             sigma_corners=SIGMA_CORNERS, samples=SAMPLES, common_modes=COMMON_MODES, progress=print):
     """The candidate's detector bench on the schematic at every corner and common mode, its offset samples,
     and its delay transients on its own extraction at the cold corners."""
-    from concurrent.futures import ThreadPoolExecutor
-
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{circuit.CELL}.spice"

@@ -14,7 +14,7 @@ Only `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` are used, at vdd = 
 
 The threshold drives the inverter that sets vbias, and the signal drives the inverter whose current goes to the comparator. With the signal on the bias inverter the tails would have to move before the output current could, which the starting designs found slower and more dispersive. The always-on feedback pair (an nfet of 0.42/0.3 um with its gate at vdd beside a pfet of 1/0.15 um with its gate at vss) holds the comparator input at the feedback inverter's switching point at rest, so a small overdrive does not have to slew that node off a follower's conduction edge. The pfet carries the current where the nfet alone is nearly off (fs corners).
 
-The trial sizes in designs/threshold_detector/sizes.yaml were chosen without the optimiser. The V-I converter follows the fourth trial sizing that the design started from (tails of 128 um, PMOS inputs of 48 and 52 um in 4 um fingers, NMOS inputs of 16 um). The comparator did too (a feedback inverter of 8/4 um and followers of 4/2 um, PMOS/NMOS) until the trial of doc/current_comparator.md resized it at commit c5660ef to a feedback inverter of 16/8 um, followers of 1/0.42 um and a first driver stage of 4/4 um. The driver has six stages from 4/4 um to 160/72 um. With a last stage of 360/160 um, a `neetrip study` run at ff_n40c (made on those sizes, whose report was replaced when the sizes changed) saw the load swing from -1.3 V to 2.4 V and cross vdd/2 twice on each rising edge, so the weaker stage, whose output resistance damps the 1.5 nH and 3.75 pF load, was kept.
+The sizes in designs/threshold_detector/sizes.yaml were chosen without the optimiser, and `neetrip size` confirmed them as the first candidate of its runs. No searched candidate missed fewer binding rows (doc/optimiser.md), so the file carries the record of that confirmation. The V-I converter follows the fourth trial sizing that the design started from (tails of 128 um, PMOS inputs of 48 and 52 um in 4 um fingers, NMOS inputs of 16 um). The comparator did too (a feedback inverter of 8/4 um and followers of 4/2 um, PMOS/NMOS) until the trial of doc/current_comparator.md resized it at commit c5660ef to a feedback inverter of 16/8 um, followers of 1/0.42 um and a first driver stage of 4/4 um. The driver has six stages from 4/4 um to 160/72 um. With a last stage of 360/160 um, a `neetrip study` run at ff_n40c (made on those sizes, whose report was replaced when the sizes changed) saw the load swing from -1.3 V to 2.4 V and cross vdd/2 twice on each rising edge, so the weaker stage, whose output resistance damps the 1.5 nH and 3.75 pF load, was kept.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -38,6 +38,7 @@ make test
 | `make`, `make views` | Creates .venv with `python3 -m venv`, installs the package with its test extra and writes the views of designs/threshold_detector/sizes.yaml and the testbenches of specs/threshold_detector.yaml. The netlist, the Magic script and the LEF go to build/views, Magic writes the GDS to build/gds, and the testbenches go to build/benches. |
 | `make tables` | Runs `neetrip characterise` on the specification's 15 corners at every finger width of the cell and of the half-width input pair (4, 8, 2, 0.42, 1, 4.5, 5, 6 and 7.2 um) and writes the gm/ID tables to build/tables (4 um) and build/tables/wWIDTHum, and the tt_27c plots of the 4 um tables to build/plots. |
 | `make equations` | Makes the tables and runs `neetrip equations vi`, `neetrip equations comparator` and `neetrip equations delay` on the committed sizes (see the sections of equations below). |
+| `make size` | Builds the views, extracts them with `signoff extract` and runs `neetrip size` from the committed sizes on the tables of `make tables` (see Sizing). |
 | `make check` | Runs `neetrip check comparator`, the comparator's impedance ratio and phase margin on the split-net benches at the 15 corners, judged against signoff/pending. |
 | `make test` | Runs pytest in the virtual environment. |
 | `make update-views` | Builds the views and copies the netlist, the Magic script and the LEF into designs/threshold_detector/ and the testbenches into benches/, where the sign-off compares them with the built ones. |
@@ -218,6 +219,25 @@ A missing edge is predicted where the stored charge never reaches the trip charg
 In the run of `neetrip equations delay specs/threshold_detector.yaml --extracted build/extracted/threshold_detector.spice --jobs 8` on the sizes of commit c5660ef (study/delay.md, 2,641 CPU seconds of benches), 174 of 187 figures lie within 1.5 times their bench, every systematic offset within 1.5 mV of the trip search, and the sigma within 4 % of the 40 samples (2.72 against 2.64 mV at tt_27c, 2.84 against 2.81 mV at sf_n40c, and 3.79 against 3.86 and 3.88 against 3.96 mV with the half-width pair). The 13 misses are listed in signoff/pending as neetrip:equations:delay_figures: five on the schematic (the 20 mV, 1 GHz case at ss_n40c, predicted without an edge, and three dispersions), which tests/test_threshold_detector_benches.py holds as expected failures, and eight on the extracted cell (the slower third cycle at 200 mV at three corners, and the 20 mV, 1 GHz case at fs_85c, predicted without an edge), which no test holds because CI runs no extracted transient outside the sign-off.
 
 tests/test_threshold_detector_benches.py runs the schematic comparison at the four corners on tables reduced in length, the offsets at all 15 corners, the 40 samples at tt_27c and sf_n40c, and the driver's delay at tt_27c and 200 mV, 1 GHz against a hand sum of stage delays from the table currents. tests/test_threshold_detector.py holds the short tests: each judged row a step either side of its bound, the largest delay and dispersion picked in either order, a missing edge in both senses, the kit's threshold sigma and the crossing shift against hand figures, the charge of a resistor-like comparator against its exponential, and the failures of a missing table, a garbled waveform file, a bench output without a trip point and a garbled case name.
+
+## Sizing
+
+`neetrip size SPEC [--sizes START] [--candidates 8] [--seed N] [--jobs N]` sizes the converter's inputs and tails, the comparator's feedback inverter, followers and feedback pair, and the first two driver stages by SciPy's differential evolution on the equations, and confirms every candidate that the search returns in ngspice before anything else is done with it. `make size` runs it after `make views` and an extraction of the start. The start is the first candidate and is confirmed as it stands. The search, its constraints, the objective and the corrections are described in doc/optimiser.md, which also holds the runs and their candidates.
+
+| Output | Content |
+|---|---|
+| build/size/candidateN.yaml | each candidate's sizes with its confirmation record |
+| build/size/candidates.csv | every candidate's predicted and simulated figures at every corner and netlist, with their ratio |
+| build/size/report.md | the sizes, the verdicts, the predictions beside the simulations and the corrections |
+| build/size/sizes.yaml | the best confirmed candidate: fewest binding misses, then the largest least margin |
+
+The search holds delay_20mv, dispersion and the supply current at the held corners on the extracted prediction with margins of 20, 20 and 5 %, the offset sigma at tt_27c, ss_n40c, sf_n40c and ff_85c with 10 %, the trip point three offset sigmas above the common mode, the phase margin at 60 degrees and the area with 10 %. Where the objective's terms conflict, the least margin of delay, dispersion and current wins over the supply current at ff_85c, and that over the systematic offset, the area and the impedance ratio, which is carried as a term because no point of this topology meets it. The confirmation runs the detector testbench on the schematic at all 15 corners at 0.9 V and at 0.6 and 1.0 V of common mode, 40 fixed-seed mismatch samples at the four sampled corners, and the 12 delay transients on the candidate's own layout and extraction (`signoff extract`) at ss_n40c, sf_n40c and fs_85c.
+
+Sizes leave the tool only as a sizes file with its record, which names the command, the corners, the netlists, the samples, the margins, the simulated figures, the rows missed and a hash of the size values. `neetrip size` is the only writer of a record. tests/test_record.py fails when the committed sizes file has no record, when the record was not written by `neetrip size`, or when its hash does not match the size values. The committed sizes carry the record of the start's confirmation in attempt 3 of doc/optimiser.md, because no searched candidate did better.
+
+In attempt 1, `neetrip size specs/threshold_detector.yaml --candidates 4 --generations 5` on this machine's 8 cores, the equations of one candidate at 15 corners took 30.0 s of wall time and 207.7 CPU seconds, and the whole run took 1,490 s of wall time and 10,536 CPU seconds, under the 30 minutes aimed at, without a candidate that meets every binding row. The search does not run in CI.
+
+tests/test_size.py holds the search on a stand-in problem whose constraint is just met or just missed, each bound of the constraints and of the confirmation's verdict a step either side, the correction factor picked in both orders, a confirmation whose transient finds no edge, which must not pass, a missing table, a garbled LEF and bench figures that are not numbers, sizes files with a missing or stale record, and the predicted supply current at ff_85c against a hand sum of the table currents.
 
 ## Layout
 
