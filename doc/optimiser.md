@@ -21,7 +21,7 @@ Every other device keeps the start's size, so stages 3 to 6 keep the committed t
 
 ## Constraints and objective
 
-A point is scored on the equations at the held corners, one corner after the other, and the scoring stops at the first corner whose constraints fail. The held corners start as ss_n40c, sf_n40c, fs_85c, ff_85c and tt_27c. After each round every corner where the returned point's equations fail joins them, so a candidate is held at all 15 corners once the equations have seen it fail there.
+A point is scored on the equations at the held corners, one corner after the other, and the scoring stops at the first corner where the summed excess of the corners scored so far passes `--stop-excess` (zero by default, so at the first corner that fails). The held corners start as ss_n40c, sf_n40c, fs_85c, ff_85c and tt_27c. After each round every corner where the returned point's equations fail joins them, so a candidate is held at all 15 corners once the equations have seen it fail there.
 
 | Constraint | Held at |
 |---|---|
@@ -54,7 +54,7 @@ Where the terms conflict, the least margin wins over the current, and the curren
 
 A candidate meets its rows when the schematic meets delay_20mv and dispersion with the search's margins and the supply current and toggling at the bound at every corner, the extracted cell meets delay_20mv and dispersion at the three corners, every sigma is at most 5 mV, the trip lies three sigmas above the common mode at every corner, and the layout's LEF is at most 5000 um2. The common modes of 0.6 and 1.0 V are reported and judge nothing.
 
-Each simulated figure is compared with the equations at the same point: delay_20mv and dispersion on the schematic and the candidate's extraction, supply current, systematic offset and sigma. A figure's correction is the simulated worst over the predicted worst at its corner, taken from the extracted cell where it was simulated and from the schematic elsewhere. The systematic offset is corrected by adding the difference, since it passes through zero. A transient that finds no edge where the equations predicted one teaches no factor and raises that corner's margin by 20 %. The area is corrected by the ratio of the LEF's area to the estimate.
+Each simulated figure is compared with the equations at the same point: delay_20mv and dispersion on the schematic and the candidate's extraction, supply current, systematic offset and sigma. A figure's correction is the simulated worst over the predicted worst at its corner, taken from the extracted cell where it was simulated and from the schematic elsewhere. The systematic offset is corrected by adding the difference, since it passes through zero. A transient that finds no edge where the equations predicted one teaches no factor and raises that corner's margin by 20 %. The area is corrected by the ratio of the LEF's area to the estimate. Where a corner's 20 mV transients answer, a charge factor is also learnt: the factor on the converter's current past rest at which the equations' worst 20 mV delay meets the simulated one, sought between 0.25 and 4 on the extracted cell where it was simulated and on the schematic elsewhere. The next search scales the converter's current by it at that corner, and it replaces that corner's delay and dispersion factors, because the search's delays are then predicted on the corrected current.
 
 ## Runs
 
