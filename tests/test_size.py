@@ -560,9 +560,13 @@ def test_a_fresh_record_passes(tmp_path):
     assert circuit.load_sizes(path)[1] == DEVICES
 
 
-def test_sizes_without_a_record_fail():
+def test_sizes_without_a_record_fail(tmp_path):
+    data = yaml.safe_load(SIZES.read_text())
+    data["confirmation"] = "none"
+    path = tmp_path / "sizes.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
     with pytest.raises(ToolError, match="no confirmation record"):
-        size.check_record(SIZES)
+        size.check_record(path)
 
 
 @pytest.mark.parametrize("key", size.RECORD_KEYS)
