@@ -92,7 +92,13 @@ def run_job(job):
     errors = [line for line in log.splitlines() if ERROR.search(line)]
     if errors:
         raise ToolError(f"{job.name}: ngspice reported {errors[0].strip()!r}, see {folder / 'run.txt'}")
-    return Result(job.name, folder, parse_figures(output, job.name), log, usage.ru_utime + usage.ru_stime)
+    cpu = usage.ru_utime + usage.ru_stime
+    ledger = os.environ.get("NEETRIP_RUN_LEDGER")
+    if ledger:
+        # one short line per write, so that runs of several processes do not interleave
+        with open(ledger, "a") as handle:
+            handle.write(f"{job.name}\t{cpu:.3f}\t{folder}\n")
+    return Result(job.name, folder, parse_figures(output, job.name), log, cpu)
 
 
 def run_all(jobs, executor=None, workers=None, progress=print):
