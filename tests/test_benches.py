@@ -69,8 +69,35 @@ def test_sign_off_supplies_models_and_temperature(deck):
 def test_detector_runs_every_transient():
     names = [case.name for case in benches.transients(SPEC)]
     assert len(names) == 14
-    assert sum(line.startswith(f"tran {benches.STEP:g} ") for line in lines(DETECTOR)) == 14
-    assert [case[3] for case in transients(DETECTOR)] == [f"wrdata {name}.txt v(vin) v(load)" for name in names]
+    written = [case[3] for case in transients(DETECTOR)]
+    assert sorted(written) == sorted(f"wrdata {name}.txt v(vin) v(load)" for name in names)
+
+
+def test_detector_runs_each_stimulus_once():
+    # the 50 mV delay case at 1 GHz and the 1 GHz toggle case share a sine, so 14 cases need 13 transients
+    stimuli = [(amplitude, frequency) for amplitude, frequency, _, _ in transients(DETECTOR)]
+    assert sum(line.startswith(f"tran {benches.STEP:g} ") for line in lines(DETECTOR)) == len(set(stimuli)) == 13
+    shared = [case[3] for case in transients(DETECTOR) if case[:2] == (0.07, 1e9)]
+    assert shared == ["wrdata delay_50mv_1ghz.txt v(vin) v(load)", "wrdata toggle_1ghz.txt v(vin) v(load)"]
+
+
+def test_merged_run_takes_the_later_stop():
+    cases = [benches.Transient("a", 0.07, 1e9, 3, 5.7e-9), benches.Transient("b", 0.07, 1e9, 7, 6.7e-9, True),
+             benches.Transient("c", 0.04, 1e9, 3, 5.7e-9)]
+    for order in (cases, cases[::-1]):
+        runs = {run["names"][0]: run for run in benches.runs(order)}
+        merged = runs["a"] if "a" in runs else runs["b"]
+        assert sorted(merged["names"]) == ["a", "b"]
+        assert merged["stop"] == "6.7e-09"
+        assert runs["c"]["stop"] == "5.7e-09"
+
+
+def test_transients_damp_and_solve_their_operating_points_by_source_stepping():
+    body = lines(DETECTOR)
+    assert body[body.index("* transients from rest, waveforms for the post script") + 1] == \
+        f"option {benches.TRANSIENT_OPTIONS}"
+    assert benches.TRANSIENT_OPTIONS == "xmu=0.45 trtol=40"
+    assert f"option {benches.SEARCH_OPTIONS}" in body and benches.SEARCH_OPTIONS == "gminsteps=0"
 
 
 def test_detector_prints_static_current_four_times():
@@ -97,7 +124,7 @@ def test_delay_cases_run_past_the_last_fall_and_the_window():
 def test_toggle_cases_cross_often_enough():
     toggle = SPEC.conditions.toggle
     cases = [case for case in transients(DETECTOR) if " toggle_" in case[3]]
-    assert [frequency for _, frequency, _, _ in cases] == [1e6 * mhz for mhz in toggle.frequencies_mhz]
+    assert sorted(frequency for _, frequency, _, _ in cases) == sorted(1e6 * mhz for mhz in toggle.frequencies_mhz)
     for amplitude, frequency, stop, wrdata in cases:
         assert amplitude == pytest.approx(0.07)
         count = len(rising_crossings(amplitude, frequency, stop))
@@ -153,6 +180,18 @@ def test_staircase_stops_after_the_last_level():
 
 def test_offset_bench_prints_its_figure():
     assert "print offset_mv" in lines(OFFSET)
+    assert "print flagged_trip_searches" in lines(OFFSET)
+
+
+@pytest.mark.parametrize("deck", [DETECTOR, OFFSET], ids=["detector", "offset"])
+def test_each_search_stops_one_level_past_its_crossing(deck):
+    body = lines(deck)
+    assert body.count("stop when v(out) gt 0.9") == 2 and body.count("stop when v(out) lt 0.9") == 2
+    assert body.count("resume") == 4
+    assert body.count(f"let limit = after + 1e-12") == 4
+    stair = benches.staircase(SPEC)
+    assert body.count(f"if level gt {stair['coarse_levels']}") == 2
+    assert body.count(f"if level gt {stair['fine_levels']}") == 2
 
 
 # rendering and writing

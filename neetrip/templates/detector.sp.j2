@@ -22,17 +22,24 @@ let {{ point.name }} = static_current_ma
 print static_current_ma
 print {{ point.name }}
 {% endfor %}
-* trip point without mismatch
 {% include "sweeps.sp.j2" %}
-let systematic_offset_mv = (($trip_rising + $trip_falling) / 2 - {{ vth }}) * 1e3
+if $flag eq 0
+  let systematic_offset_mv = (($trip_rising + $trip_falling) / 2 - {{ vth }}) * 1e3
+else
+  let systematic_offset_mv = $flag * {{ flag_mv }}
+end
+let flagged_trip_searches = abs($flag)
 print systematic_offset_mv
+print flagged_trip_searches
 
 * transients from rest, waveforms for the post script
+option {{ transient_options }}
+save vin out load vdd#branch
 alter @estair[gain]=0
 alter vin dc={{ vcm }}
-{% for case in transients %}alter @vin[sin] = [ {{ vcm }} {{ case.amplitude }} {{ case.frequency }} {{ start }} ]
-tran {{ step }} {{ case.stop }} 0 {{ transient_max }}
-wrdata {{ case.name }}.txt v(vin) v(load)
-{% endfor %}quit
+{% for run in runs %}alter @vin[sin] = [ {{ vcm }} {{ run.amplitude }} {{ run.frequency }} {{ start }} ]
+tran {{ step }} {{ run.stop }} 0 {{ transient_max }}
+{% for name in run.names %}wrdata {{ name }}.txt v(vin) v(load)
+{% endfor %}{% endfor %}quit
 .endc
 .end

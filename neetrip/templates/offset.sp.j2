@@ -10,10 +10,15 @@ Xdut vin vth out vdd vss threshold_detector
 .control
 save vin out
 
-* trip point of this sample
 {% include "sweeps.sp.j2" %}
-let offset_mv = (($trip_rising + $trip_falling) / 2 - {{ vth }}) * 1e3
+if $flag eq 0
+  let offset_mv = (($trip_rising + $trip_falling) / 2 - {{ vth }}) * 1e3
+else
+  let offset_mv = $flag * {{ flag_mv }}
+end
+let flagged_trip_searches = abs($flag)
 print offset_mv
+print flagged_trip_searches
 quit
 .endc
 .end

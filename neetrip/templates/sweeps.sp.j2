@@ -1,27 +1,54 @@
+{% macro search(sweep, start, step, stop, levels) -%}
+alter vin dc={{ start }}
+alter @vin[sin] = [ {{ start }} 0 {{ first_frequency }} {{ start_time }} ]
+alter @estair[gain]={{ step }}
+delete all
+stop when v(out) {{ sweep.past }} {{ half }}
+tran {{ stair.print }} {{ stop }} 0 {{ stair.tmax }}
+let first = mean(v(out) * (time le 0)) * length(time)
+let last = mean(v(out) * (time ge vecmax(time))) * length(time)
+if first {{ sweep.past }} {{ half }}
+  set flag = {{ sweep.below_span }}
+else
+  if last {{ sweep.short }} {{ half }}
+    set flag = {{ sweep.beyond_span }}
+  else
+    meas tran crossed when v(out)={{ half }} cross=1
+    let level = ceil((crossed - {{ stair.rest }}) / {{ stair.hold }})
+    if level gt {{ levels }}
+      set flag = {{ sweep.beyond_span }}
+    else
+      let before = {{ stair.rest }} + (level - 1) * {{ stair.hold }} - {{ stair.guard }}
+      let after = before + {{ stair.hold }}
+      delete all
+      let limit = after + {{ stair.guard }}
+      stop when time gt $&limit
+      resume
+      meas tran out_before find v(out) at=$&before
+      meas tran out_after find v(out) at=$&after
+      let found = {{ start }} + (level - 1 + ({{ half }} - out_before) / (out_after - out_before)) * {{ step }}
+    end
+  end
+end
+{%- endmacro %}
+* trip point: each search runs from its own operating point until one level past its first crossing, where
+* the transient is left; a search without a crossing in its span sets the flag and ends the rest, and the
+* results are shell variables because each transient's vectors stay in its own plot
+option {{ search_options }}
+set flag = 0
 {% for sweep in sweeps %}
+
 * {{ sweep.name }} staircase, coarse then fine around the first crossing
-alter vin dc={{ sweep.start }}
-alter @vin[sin] = [ {{ sweep.start }} 0 {{ first_frequency }} {{ start }} ]
-alter @estair[gain]={{ sweep.coarse }}
-tran {{ stair.print }} {{ sweep.coarse_stop }} 0 {{ stair.tmax }}
-meas tran cross_coarse when v(out)={{ half }} cross=1
-let level = ceil((cross_coarse - {{ stair.rest }}) / {{ stair.hold }})
-let before = {{ stair.rest }} + (level - 1) * {{ stair.hold }} - {{ stair.guard }}
-let after = before + {{ stair.hold }}
-meas tran out_before find v(out) at=$&before
-meas tran out_after find v(out) at=$&after
-let fine_start = {{ sweep.start }} + (level - 1 + ({{ half }} - out_before) / (out_after - out_before)) * {{ sweep.coarse }} {{ sweep.fine_shift }}
-set fine_start = $&fine_start
-alter vin dc=$fine_start
-alter @vin[sin] = [ $fine_start 0 {{ first_frequency }} {{ start }} ]
-alter @estair[gain]={{ sweep.fine }}
-tran {{ stair.print }} {{ sweep.fine_stop }} 0 {{ stair.tmax }}
-meas tran cross_fine when v(out)={{ half }} cross=1
-let level = ceil((cross_fine - {{ stair.rest }}) / {{ stair.hold }})
-let before = {{ stair.rest }} + (level - 1) * {{ stair.hold }} - {{ stair.guard }}
-let after = before + {{ stair.hold }}
-meas tran out_before find v(out) at=$&before
-meas tran out_after find v(out) at=$&after
-let trip = $fine_start + (level - 1 + ({{ half }} - out_before) / (out_after - out_before)) * {{ sweep.fine }}
-set trip_{{ sweep.name }} = $&trip
+if $flag eq 0
+  {{ search(sweep, sweep.start, sweep.coarse, sweep.coarse_stop, stair.coarse_levels) | indent(2) }}
+end
+if $flag eq 0
+  let fine_start = found {{ sweep.fine_shift }}
+  set fine_start = $&fine_start
+  {{ search(sweep, "$fine_start", sweep.fine, sweep.fine_stop, stair.fine_levels) | indent(2) }}
+end
+if $flag eq 0
+  set trip_{{ sweep.name }} = $&found
+end
 {% endfor %}
+delete all
