@@ -96,8 +96,8 @@ def test_transients_damp_and_solve_their_operating_points_by_source_stepping():
     body = lines(DETECTOR)
     assert body[body.index("* transients from rest, waveforms for the post script") + 1] == \
         f"option {benches.TRANSIENT_OPTIONS}"
-    assert benches.TRANSIENT_OPTIONS == "xmu=0.45 trtol=40"
-    assert f"option {benches.SEARCH_OPTIONS}" in body and benches.SEARCH_OPTIONS == "gminsteps=0"
+    assert benches.TRANSIENT_OPTIONS == "xmu=0.45 trtol=40 gminsteps=0"
+    assert sum(line.startswith("option ") for line in body) == 1
 
 
 def test_detector_prints_static_current_four_times():
@@ -186,8 +186,11 @@ def test_offset_bench_prints_its_figure():
 @pytest.mark.parametrize("deck", [DETECTOR, OFFSET], ids=["detector", "offset"])
 def test_each_search_stops_one_level_past_its_crossing(deck):
     body = lines(deck)
-    assert body.count("stop when v(out) gt 0.9") == 2 and body.count("stop when v(out) lt 0.9") == 2
-    assert body.count("resume") == 4
+    # each search arms its crossing stop once before its transient and once more to pass over a crossing
+    # that does not hold to the end of its level
+    assert body.count("stop when v(out) gt 0.9") == 4 and body.count("stop when v(out) lt 0.9") == 4
+    assert body.count("resume") == 8
+    assert body.count("if out_after ge 0.9") == 2 and body.count("if out_after le 0.9") == 2
     assert body.count(f"let limit = after + 1e-12") == 4
     stair = benches.staircase(SPEC)
     assert body.count(f"if level gt {stair['coarse_levels']}") == 2

@@ -22,9 +22,25 @@ Cmemory memory vss 1p
 """
 
 
-def offset_run(tmp_path, offset_mv, hysteresis_mv=0.0, name="offset"):
+# a stand-in whose output also goes high in the first 1.5 ns of a level within 1 mV above pulse mV, and falls
+# back while the level holds, as the extracted cell's did at one level of one mismatch sample
+PULSING = """\
+.subckt threshold_detector vin vth out vdd vss
+Bcompare raw vss V = 1.8 * min(1, 0.5 + 0.5 * tanh((v(vin) - v(vth) - {offset}) / 1e-4) +
++ (0.5 + 0.5 * tanh((v(vin) - v(vth) - {pulse}) / 1e-4)) * (0.5 - 0.5 * tanh((v(vin) - v(vth) - {pulse} - 1e-3) / 1e-4)) *
++ (time > 5e-9 && (time - 5e-9) / 5e-9 - floor((time - 5e-9) / 5e-9) < 0.3 ? 1 : 0))
+Rout raw out 1k
+Cout out vss 0.2p
+.ends
+"""
+
+
+def offset_run(tmp_path, offset_mv, hysteresis_mv=0.0, name="offset", pulse_mv=None):
     deck = benches.render(SPEC, name)
-    cell = STAND_IN.format(offset=f"{offset_mv * 1e-3:g}", hysteresis=f"{hysteresis_mv * 1e-3:g}")
+    if pulse_mv is None:
+        cell = STAND_IN.format(offset=f"{offset_mv * 1e-3:g}", hysteresis=f"{hysteresis_mv * 1e-3:g}")
+    else:
+        cell = PULSING.format(offset=f"{offset_mv * 1e-3:g}", pulse=f"{pulse_mv * 1e-3:g}")
     text = f"* trip search on a stand-in comparator\n.param vdd=1.8\n{cell}" + deck[deck.index("\n") + 1:]
     return simulate.run_job(simulate.Job(name, tmp_path / name, text)).figures
 
@@ -49,6 +65,16 @@ def test_hysteresis_wider_than_the_fine_margin_is_flagged(tmp_path):
     figures = offset_run(tmp_path, 3.0, hysteresis_mv=2.0)
     assert figures["flagged_trip_searches"] == 1
     assert abs(figures["offset_mv"]) == benches.FLAG_MV
+
+
+@pytest.mark.xfail(strict=True, reason="the stand-in's pulse falls between two 2.5 ns time steps, the step that "
+                   "resolves it spans the next level's ramp, and the crossing is put in the level before it, which "
+                   "reads out as held; listed as neetrip:benches:trip_search_step_across_a_level in signoff/pending")
+def test_a_crossing_that_does_not_hold_to_the_end_of_its_level_is_passed_over(tmp_path):
+    # the rising coarse level at +3 mV pulses and falls back, so the first level that holds is +7 mV
+    figures = offset_run(tmp_path, 7.0, pulse_mv=2.5)
+    assert figures["flagged_trip_searches"] == 0
+    assert figures["offset_mv"] == pytest.approx(7.0, abs=FINE_MV)
 
 
 @pytest.mark.parametrize("offset_mv", [29.0, -29.0])

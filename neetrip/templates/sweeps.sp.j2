@@ -7,34 +7,65 @@ stop when v(out) {{ sweep.past }} {{ half }}
 tran {{ stair.print }} {{ stop }} 0 {{ stair.tmax }}
 let first = mean(v(out) * (time le 0)) * length(time)
 let last = mean(v(out) * (time ge vecmax(time))) * length(time)
+let pending = 1
+let rounds = 0
+let since = 0
 if first {{ sweep.past }} {{ half }}
   set flag = {{ sweep.below_span }}
-else
+  let pending = 0
+end
+while pending gt 0
+  let rounds = rounds + 1
   if last {{ sweep.short }} {{ half }}
     set flag = {{ sweep.beyond_span }}
-  else
-    meas tran crossed when v(out)={{ half }} cross=1
+    let pending = 0
+  end
+  if rounds gt {{ levels }}
+    set flag = {{ sweep.beyond_span }}
+    let pending = 0
+  end
+  if pending gt 0
+    meas tran crossed when v(out)={{ half }} {{ sweep.edge }}=1 from=$&since
     let level = ceil((crossed - {{ stair.rest }}) / {{ stair.hold }})
     if level gt {{ levels }}
       set flag = {{ sweep.beyond_span }}
-    else
-      let before = {{ stair.rest }} + (level - 1) * {{ stair.hold }} - {{ stair.guard }}
-      let after = before + {{ stair.hold }}
+      let pending = 0
+    end
+  end
+  if pending gt 0
+    let before = {{ stair.rest }} + (level - 1) * {{ stair.hold }} - {{ stair.guard }}
+    let after = before + {{ stair.hold }}
+    if vecmax(time) lt after
       delete all
       let limit = after + {{ stair.guard }}
       stop when time gt $&limit
       resume
-      meas tran out_before find v(out) at=$&before
-      meas tran out_after find v(out) at=$&after
+    end
+    meas tran out_before find v(out) at=$&before
+    meas tran out_after find v(out) at=$&after
+    if out_after {{ sweep.held }} {{ half }}
       let found = {{ start }} + (level - 1 + ({{ half }} - out_before) / (out_after - out_before)) * {{ step }}
+      let pending = 0
+    end
+  end
+  if pending gt 0
+    * out went past vdd/2 and back within the level, so the search goes on to a level that holds it
+    let since = after
+    if vecmax(time) ge {{ stop }} - {{ stair.guard }}
+      set flag = {{ sweep.beyond_span }}
+      let pending = 0
+    else
+      delete all
+      stop when v(out) {{ sweep.past }} {{ half }}
+      resume
+      let last = mean(v(out) * (time ge vecmax(time))) * length(time)
     end
   end
 end
 {%- endmacro %}
-* trip point: each search runs from its own operating point until one level past its first crossing, where
-* the transient is left; a search without a crossing in its span sets the flag and ends the rest, and the
+* trip point: each search runs from its own operating point to the end of the first level at which out
+* crosses vdd/2 and stays across it, where the transient is left; a search without a crossing in its span sets the flag and ends the rest, and the
 * results are shell variables because each transient's vectors stay in its own plot
-option {{ search_options }}
 set flag = 0
 {% for sweep in sweeps %}
 

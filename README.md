@@ -275,20 +275,26 @@ The sign-off runs two short testbenches on the extracted cell. `neetrip benches 
 
 | Testbench | One run contains | Figures printed |
 |---|---|---|
-| detector | the supply current at four DC inputs (100 mV and 20 mV either side of vth), a rising and a falling trip search, 12 delay transients (overdrives of 20, 50, 100 and 200 mV at 100 MHz, 600 MHz and 1 GHz) and the 500 MHz and 1 GHz toggle transients, all with the load ladder | static_current_ma at each input point, systematic_offset_mv, and through the post script delay_20mv_ns (five values), dispersion_ps, range_error_cm, energy_pj, toggle_500mhz and toggle_1ghz |
-| offset | a rising and a falling trip search with the sample's mismatch | offset_mv |
+| detector | the supply current at four DC inputs (100 mV and 20 mV either side of vth), a rising and a falling trip search, 12 delay transients (overdrives of 20, 50, 100 and 200 mV at 100 MHz, 600 MHz and 1 GHz) and the 500 MHz and 1 GHz toggle transients, all with the load ladder | static_current_ma at each input point, systematic_offset_mv, flagged_trip_searches, and through the post script delay_20mv_ns (five values), dispersion_ps, range_error_cm, energy_pj, toggle_500mhz and toggle_1ghz |
+| offset | a rising and a falling trip search with the sample's mismatch | offset_mv, flagged_trip_searches |
 
 ### Trip search
 
 The trip point is the input at which out crosses vdd/2, the mean of a rising and a falling search. Each search steps vin in 1 mV levels from 30 mV on the far side of vth, then in 0.05 mV levels over the 1 mV either side of the first coarse crossing. The levels are a staircase in a transient (a unit staircase from a B source, scaled by a controlled source), each level reached in 0.5 ns and held for 5 ns with time steps of at most 2.5 ns, and out is read at the end of each hold. The staircase is a smooth function of time instead of a PWL source, because every PWL corner is a breakpoint that cuts the time step, and a sample at tt_27c took 21.6 s with PWL steps and 7.6 s with the smooth ones, to the same offset. The crossing is interpolated between the two settled levels around it, as a DC sweep's measure would be.
 
-A DC sweep was the first form. At the -40 C corners of the tt, ff, sf and fs models (and at ff up to about 10 C) Newton failed at nearly every sweep point, on the schematic and on the extracted cell. In a probe a lone L = 0.15 um nfet with its gate above 1.5 V and a 1 Mohm load failed the same way at ff_n40c, and converged at 27 C, at L = 0.5 um or with a 1 kohm load, so the saturated driver stages are the likely cause. On the schematic gmin stepping recovers each point in milliseconds, but on the extracted cell gmin stepping failed and source stepping took about 2 s a point, so one offset sample at sf_n40c took minutes. The transient's own time steps converge there. tests/test_staircase.py compares the staircase with the DC sweep on the schematic at tt_27c and sf_n40c, where both must agree within one fine step (0.05 mV). On the extracted cell at tt_27c with mismatch seed 1 the staircase gave -3.9745 mV and the DC sweep -3.975 mV. At sf_n40c with the same seed a PWL staircase with 0.1 ns edges and 1 ns steps gave -7.877 mV and the smooth one -7.851 mV. These were single ngspice runs of probe decks made from the sign-off's run folder outside the project's commands, and the decks are not committed.
+Each of the four staircases (coarse and fine, rising and falling) starts from an operating point of its own. The transient pauses (`stop when`) at the first time point past vdd/2, the level of the crossing is taken from the crossing time, and the transient is resumed only to the end of that level, where out is read. Every level after the crossing level was simulated to no purpose before, which was about half of the staircase. Every operating point of both decks is solved with `option gminsteps=0`, so that a Newton failure goes straight to source stepping. At sf_n40c on the extracted cell the operating point at vin = 0.9 V took 2,097 iterations by way of a failed dynamic and a completed true gmin stepping and 1,086 by source stepping, with the supply current equal to nine digits (one ngspice run each on the sign-off's run folder of commit 7d7cae9, outside the project's commands).
 
-A trip point more than 30 mV from vth leaves the coarse staircase without a crossing, so its measure fails and the run is void, and the row fails instead of reading a figure.
+The four searches were also tried as one transient from one operating point, each later level reached from the one before it. That form read a wrong offset for some samples (-10.35 against -10.93 mV at tt_27c, seed 3), because a 2.5 ns time step could then span the ramp into the next level and the output's edge, so the interpolated reading at the end of a hold mixed two levels. A staircase that starts at t = 0 takes its 2.5 ns steps on the level boundaries until its crossing, which is what keeps the reading exact, so that form was not kept.
+
+A search whose span holds no crossing sets a flag, the searches after it are skipped, and the deck prints systematic_offset_mv (detector) or offset_mv (offset) as +1000 mV when the trip point lies above the span and -1000 mV when it lies below, with flagged_trip_searches = 1. The row then fails, and the figure is never a plausible wrong value. The same holds when a fine search finds out already past vdd/2 at its operating point, which a hysteresis wider than the fine search's 1 mV margin would cause. The detector deck goes on to its transients, so the delays of a deck whose trip search ran off are still read. Before, such a deck stopped on an undefined variable (fine_start) in the long_feedback_inverter fault's decks at ff_n40c and sf_n40c, and the sign-off read nothing from them. tests/test_trip_search.py runs both decks on a stand-in comparator without kit models: trip points of +3.3, -12.7 and ±29 mV are found within one fine step, a hysteresis of ±0.4 mV about +3 mV is averaged to +3 mV, a hysteresis of ±2 mV is flagged, trip points of ±31 and ±200 mV print the flag on their own side, and the detector deck still writes every waveform after a flagged search.
+
+A DC sweep was the first form. At the -40 C corners of the tt, ff, sf and fs models (and at ff up to about 10 C) Newton failed at nearly every sweep point, on the schematic and on the extracted cell. In a probe a lone L = 0.15 um nfet with its gate above 1.5 V and a 1 Mohm load failed the same way at ff_n40c, and converged at 27 C, at L = 0.5 um or with a 1 kohm load, so the saturated driver stages are the likely cause. On the schematic gmin stepping recovers each point in milliseconds, but on the extracted cell gmin stepping failed and source stepping took about 2 s a point, so one offset sample at sf_n40c took minutes. The transient's own time steps converge there. tests/test_staircase.py compares the staircase with the DC sweep on the schematic at tt_27c and sf_n40c, where both must agree within one fine step (0.05 mV).
 
 ### Transients
 
-The sine of each transient starts from rest at its zero phase 0.2 ns after the DC operating point. The print step is 5 ps and the internal step at most 15 ps. On the extracted cell at tt_27c an internal step of at most 15 ps moved the 20 delays by 0.6 to 1.8 ps (all earlier) and the dispersion from 115.42 ps to 115.17 ps against a 5 ps step, and cut the deck from 323 s to 259 s (one run each, side by side with the sign-off's fault runs, so the times are loaded ones). A delay case stops half an input period after its last judged cycle plus the 3 ns search window, so that the fall of the last cycle is seen. A toggle case stops half a period after the rising crossing that closes its fifth judged period. The deck writes v(vin) and v(load) of each transient with `wrdata`, and the post script (`python -m neetrip.post`) finds the crossings with the window and the edge attribution of neetrip/edges.py. A transient whose output misses or adds an edge, is not low at rest or switches before the input prints the 3 ns window for each of its delays and counts in flagged_transients. The post script computes every figure before it prints the first, so a missing or garbled waveform or log prints nothing and exits non-zero, and the run fails.
+The sine of each transient starts from rest at its zero phase 0.2 ns after the DC operating point. The print step is 5 ps and the internal step at most 15 ps. Before its transients the deck sets `option xmu=0.45 trtol=40`, which damps the trapezoidal rule slightly (0.5 is the undamped rule) and lets the truncation error of the load's lumped ladder set fewer steps. On the extracted cell this took a deck from 44,216 to 25,898 Newton iterations at tt_27c and from 79,864 to 44,731 at sf_n40c, and moved no delay by more than 3.2 ps at tt_27c, ss_n40c, sf_n40c, ff_n40c and fs_85c (one ngspice run each of the deck made from the sign-off's run folders of commit 7d7cae9, outside the project's commands). The whole sign-off's figures against those of commit 7d7cae9 are under CI budget. xmu = 0.4 with trtol = 20 and steps of up to 20 ps cut the iterations further but moved a delay at sf_n40c by 6.7 ps, more than the 5 ps print step, so it was not taken.
+
+A delay case stops half an input period after its last judged cycle plus the 3 ns search window, so that the fall of the last cycle is seen. A toggle case stops half a period after the rising crossing that closes its fifth judged period. The 50 mV delay case at 1 GHz and the 1 GHz toggle case are the same sine from rest, so the deck runs the toggle's 6.7 ns transient once and writes it to both files. The delay case judges its third cycle, whose edges lie before 4 ns, where the longer run's time steps are the same as those of a 5.7 ns one. The deck writes v(vin) and v(load) of each transient with `wrdata`, and the post script (`python -m neetrip.post`) finds the crossings with the window and the edge attribution of neetrip/edges.py. A transient whose output misses or adds an edge, is not low at rest or switches before the input prints the 3 ns window for each of its delays and counts in flagged_transients. The post script computes every figure before it prints the first, so a missing or garbled waveform or log prints nothing and exits non-zero, and the run fails.
 
 Both decks set `.option klu`. On the first-cut extracted cell an 8.2 ns transient at tt_27c took 44 s with the default sparse solver and 20 s with KLU and gave the same delay to 0.1 ps (one ngspice run each of a probe deck, not committed).
 
