@@ -4,10 +4,16 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import benches, circuit, edges, load, simulate
+from .errors import ToolError
 
 START = 0.2e-9
 STEP = 5e-12
 AMPLITUDES_MV = (40, 70, 120, 220)
+
+# trip search: its span either side of vth, and its grids as multiples of the coarse and of the fine step
+SPAN = 0.1
+COARSE_GRIDS = (20, 5, 1)
+FINE_GRIDS = (5, 1)
 
 
 def transient(name, amplitude, frequency, cycles, toggle=False):
@@ -43,6 +49,33 @@ def transients(spec, overdrives_mv=None, frequencies_mhz=None):
     return cases
 
 
+def trip_sweeps(offset_sweep, vth):
+    """The rising and falling trip searches, each a list of grids from the widest step down to the fine one.
+
+    In the kit's HSPICE mode every DC point is solved from a fresh operating point, so the value at a point does not
+    depend on the points swept before it. Each grid after the first covers only the bracket of the crossing found on
+    the grid before, on points of a full sweep at its own step, so the coarse crossing and the fine window are those
+    of a full coarse sweep.
+    """
+    coarse = offset_sweep.coarse_step_mv * 1e-3
+    fine = offset_sweep.fine_step_mv * 1e-3
+    wide = coarse * COARSE_GRIDS[0]
+    if abs(2 * SPAN / wide - round(2 * SPAN / wide)) > 1e-9:
+        raise ToolError(f"the trip search's {wide * 1e3:g} mV grid does not divide its {2 * SPAN * 1e3:g} mV span")
+    sweeps = []
+    for name, start, sign in (("rising", vth - SPAN, 1), ("falling", vth + SPAN, -1)):
+        levels = [{"name": f"{name}_{index}", "step": f"{sign * coarse * factor:g}", "origin": None}
+                  for index, factor in enumerate(COARSE_GRIDS)]
+        levels[-1]["name"] = f"coarse_{name}"
+        fine_levels = [{"name": f"{name}_{len(levels) + index}", "step": f"{sign * fine * factor:g}", "origin": None}
+                       for index, factor in enumerate(FINE_GRIDS)]
+        fine_levels[0]["origin"] = f"coarse_{name} {'-' if sign > 0 else '+'} {coarse:g}"
+        fine_levels[-1]["name"] = f"trip_{name}"
+        sweeps.append({"name": name, "start": f"{start:.4f}", "stop": f"{start + sign * 2 * SPAN:.4f}",
+                       "levels": levels + fine_levels})
+    return sweeps
+
+
 def render(spec, corner, netlist, vcm, seed, cases, title, source_shift=0.0):
     """source_shift moves the threshold source alone, while delays and the sweeps keep vth as their reference."""
     conditions = spec.conditions
@@ -51,15 +84,7 @@ def render(spec, corner, netlist, vcm, seed, cases, title, source_shift=0.0):
     for offset_mv in conditions.static_current.vin_from_vth_mv:
         side = "below" if offset_mv < 0 else "above"
         static.append({"name": f"i_{side}_{abs(offset_mv):g}mv", "vin": f"{vth + offset_mv * 1e-3:.6f}"})
-    coarse = conditions.offset_sweep.coarse_step_mv * 1e-3
-    fine = conditions.offset_sweep.fine_step_mv * 1e-3
-    low, high = vth - 0.1, vth + 0.1
-    sweeps = [
-        {"name": "rising", "start": f"{low:.4f}", "stop": f"{high:.4f}", "coarse": f"{coarse:g}",
-         "coarse_abs": f"{coarse:g}", "fine": f"{fine:g}"},
-        {"name": "falling", "start": f"{high:.4f}", "stop": f"{low:.4f}", "coarse": f"{-coarse:g}",
-         "coarse_abs": f"{coarse:g}", "fine": f"{-fine:g}"},
-    ]
+    sweeps = trip_sweeps(conditions.offset_sweep, vth)
     section = corner.process + ("_mm" if seed is not None else "")
     return simulate.TEMPLATES.get_template("detector_schematic.sp.j2").render(
         title=title, library=simulate.kit_library(), section=section, seed=seed, temp=corner.temp,

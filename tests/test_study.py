@@ -118,5 +118,30 @@ def test_measure_refuses_a_missing_waveform(tmp_path):
 def test_source_shift_moves_only_the_threshold_source(tmp_path):
     deck = study.render(SPEC, SPEC.corner("tt_27c"), tmp_path / "cell.spice", 0.9, None, [], "t", source_shift=-0.005)
     assert "Vth vth 0 0.915000" in deck
-    assert "dc vin 0.8200 1.0200 0.001" in deck
+    assert "dc vin 0.8200 1.0200 0.02" in deck
     assert "alter vin dc=0.820000" in deck
+
+
+def test_trip_search_narrows_from_the_whole_span_to_the_fine_step():
+    rising, falling = study.trip_sweeps(SPEC.conditions.offset_sweep, 0.92)
+    assert (rising["start"], rising["stop"], falling["start"], falling["stop"]) == ("0.8200", "1.0200", "1.0200", "0.8200")
+    assert [level["step"] for level in rising["levels"]] == ["0.02", "0.005", "0.001", "0.00025", "5e-05"]
+    assert [level["step"] for level in falling["levels"]] == ["-0.02", "-0.005", "-0.001", "-0.00025", "-5e-05"]
+    assert [level["name"] for level in rising["levels"]][2:] == ["coarse_rising", "rising_3", "trip_rising"]
+    assert [level["origin"] for level in falling["levels"]] == [None, None, None, "coarse_falling + 0.001", None]
+
+
+def test_trip_search_whose_grid_does_not_divide_the_span_is_refused(monkeypatch):
+    monkeypatch.setattr(study, "COARSE_GRIDS", (30, 5, 1))
+    with pytest.raises(ToolError, match="does not divide"):
+        study.trip_sweeps(SPEC.conditions.offset_sweep, 0.92)
+
+
+def test_trip_search_without_a_crossing_fails(tmp_path):
+    from neetrip import circuit
+    _, devices = circuit.load_sizes(SIZES)
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(circuit.write_netlist(SIZES, devices))
+    deck = study.render(SPEC, SPEC.corner("tt_27c"), netlist, 0.9, None, [], "t", source_shift=0.3)
+    with pytest.raises(ToolError, match="rising_0"):
+        simulate.run_job(simulate.Job("none", tmp_path / "run", deck))
