@@ -35,14 +35,21 @@ def cases(spec, overdrive_mv, frequencies_mhz):
 
 
 def render(spec, corner, netlist, case, title):
+    return render_cases(spec, corner, netlist, [case], title)
+
+
+def render_cases(spec, corner, netlist, cases, title):
+    """One deck that runs each case in turn, each transient from its own operating point into its own file."""
+    if not cases:
+        raise ToolError("delays: a deck needs at least one case")
     vcm, vth = benches.threshold(spec)
     return simulate.TEMPLATES.get_template("delay.sp.j2").render(
         title=title, library=simulate.kit_library(), section=corner.process, temp=corner.temp, vdd=corner.vdd,
         netlist=Path(netlist).resolve(), cell=circuit.CELL, vth=f"{vth:.6f}", vcm=f"{vcm:.4f}",
-        amplitude=f"{case.amplitude:.4f}", frequency=f"{case.frequency:g}", start=f"{benches.START:g}",
-        load=load.spice_lines(load.ladder(spec.load)), step=f"{benches.STEP:g}",
-        transient_max=f"{benches.TRANSIENT_MAX:g}", case=case.name,
-        stop=benches.stop_text(case))
+        start=f"{benches.START:g}", load=load.spice_lines(load.ladder(spec.load)), step=f"{benches.STEP:g}",
+        transient_max=f"{benches.TRANSIENT_MAX:g}",
+        cases=[{"name": case.name, "amplitude": f"{case.amplitude:.4f}", "frequency": f"{case.frequency:g}",
+                "stop": benches.stop_text(case)} for case in cases])
 
 
 def measure(spec, corner, result, case, netlist_name):

@@ -41,6 +41,22 @@ def test_deck_carries_the_bench_transient_on_the_given_netlist(tmp_path):
     assert "Cswitch load 0 2.5e-12" in lines and "Cswitch load 0 2.5e-12" in bench.splitlines()
 
 
+def test_deck_of_several_cases_runs_each_from_its_own_operating_point(tmp_path):
+    chosen = delays.cases(SPEC, 20, [100, 1000]) + delays.cases(SPEC, 200, [600])
+    deck = delays.render_cases(SPEC, SPEC.corner("tt_27c"), tmp_path / "cell.spice", chosen, "a title")
+    single = delays.render(SPEC, SPEC.corner("tt_27c"), tmp_path / "cell.spice", chosen[0], "a title")
+    assert deck.count(".lib ") == 1
+    assert "Vin vin 0 dc 0.9000 sin(0.9000 0.0400 1e+08 2e-10)" in deck.splitlines()
+    assert "alter @vin[sin] = [ 0.9000 0.0400 1e+09 2e-10 ]" in deck.splitlines()
+    assert "alter @vin[sin] = [ 0.9000 0.2200 6e+08 2e-10 ]" in deck.splitlines()
+    transients = [line for line in deck.splitlines() if line.startswith("tran ")]
+    assert transients[0] in single and len(transients) == 3 and not any(" uic" in line for line in transients)
+    for case in chosen:
+        assert deck.count(f"wrdata {case.name}.txt v(vin) v(load)") == 1
+    with pytest.raises(ToolError, match="at least one case"):
+        delays.render_cases(SPEC, SPEC.corner("tt_27c"), tmp_path / "cell.spice", [], "a title")
+
+
 def item(netlist, case, values, cpu=1.0, flag=False, corner="tt_27c"):
     return Measurement(netlist, corner, case, values, flag, cpu)
 

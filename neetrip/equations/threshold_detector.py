@@ -718,13 +718,13 @@ def bench_jobs(spec, sizes_path, devices, extracted, delay_corners, offset_corne
         netlists["extracted"] = Path(extracted)
     cases = [case for overdrive in overdrives_mv for case in delay_runs.cases(spec, overdrive, frequencies_mhz)]
     jobs, keys = [], []
+    # one deck a netlist and corner holds every delay case, so that the models load once for them
     for name, path in netlists.items():
         for corner in delay_corners:
-            for case in cases:
-                tag = f"{name}_{corner.name}_{case.name}"
-                title = f"{case.name} of the detector bench on the {name} netlist at {corner.name}, written by neetrip"
-                jobs.append(simulate.Job(tag, folder / tag, delay_runs.render(spec, corner, path, case, title)))
-                keys.append(("delay", name, corner, case))
+            tag = f"{name}_{corner.name}_delays"
+            title = f"delay transients of the detector bench on the {name} netlist at {corner.name}, written by neetrip"
+            jobs.append(simulate.Job(tag, folder / tag, delay_runs.render_cases(spec, corner, path, cases, title)))
+            keys.append(("delay", name, corner, cases))
     for corner in offset_corners:
         tag = f"trip_{corner.name}"
         title = f"trip search of the schematic at {corner.name}, written by neetrip"
@@ -745,7 +745,7 @@ def read_benches(spec, jobs_keys, results):
     delays, offsets, samples = [], {}, {}
     for (kind, name, corner, extra), result in zip(jobs_keys, results):
         if kind == "delay":
-            delays.append(delay_runs.measure(spec, corner, result, extra, name))
+            delays += [delay_runs.measure(spec, corner, result, case, name) for case in extra]
         elif kind == "trip":
             offsets[corner.name] = trip_offset(result, vth)
         else:

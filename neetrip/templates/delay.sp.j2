@@ -7,7 +7,7 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vth vth 0 {{ vth }}
-Vin vin 0 dc {{ vcm }} sin({{ vcm }} {{ amplitude }} {{ frequency }} {{ start }})
+Vin vin 0 dc {{ vcm }} sin({{ vcm }} {{ cases[0].amplitude }} {{ cases[0].frequency }} {{ start }})
 Xdut vin vth out vdd vss {{ cell }}
 {% for line in load %}{{ line }}
 {% endfor %}
@@ -15,8 +15,10 @@ Xdut vin vth out vdd vss {{ cell }}
 set wr_singlescale
 set wr_vecnames
 save vin out load
-tran {{ step }} {{ stop }} 0 {{ transient_max }}
-wrdata {{ case }}.txt v(vin) v(load)
-quit
+{% for case in cases %}{% if not loop.first %}alter @vin[sin] = [ {{ vcm }} {{ case.amplitude }} {{ case.frequency }} {{ start }} ]
+{% endif %}tran {{ step }} {{ case.stop }} 0 {{ transient_max }}
+wrdata {{ case.name }}.txt v(vin) v(load)
+{% if not loop.last %}destroy all
+{% endif %}{% endfor %}quit
 .endc
 .end
