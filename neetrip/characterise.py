@@ -1,6 +1,7 @@
 """Unit-device characterisation: DC sweeps per corner and the gm/ID tables read from them."""
 
 import bisect
+import dataclasses
 from dataclasses import dataclass, field
 import json
 import math
@@ -54,28 +55,33 @@ class Grid:
         return np.round(np.arange(count) * self.vgs_step, 9)
 
 
-def device_name(kind, length):
-    return f"{kind[0]}{round(length * 1000)}"
+def device_name(kind, length, suffix=""):
+    return f"{kind[0]}{round(length * 1000)}{suffix}"
 
 
-def instance(kind, length):
+def width_suffix(finger_width):
+    """Tells the devices and files of one finger width apart in a deck that holds several."""
+    return f"_w{finger_width:g}".replace(".", "p")
+
+
+def instance(kind, length, suffix=""):
     """The BSIM4 instance inside the kit's subcircuit, as ngspice names it."""
-    return f"m.x{device_name(kind, length)}.m{circuit.MODELS[kind]}"
+    return f"m.x{device_name(kind, length, suffix)}.m{circuit.MODELS[kind]}"
 
 
-def columns(kind, length):
+def columns(kind, length, suffix=""):
     """Vector names of one device in the sweep files: the ammeter current, then the operating point."""
-    name = device_name(kind, length)
-    return [f"i(v{name})"] + [f"@{instance(kind, length)}[{key}]" for key in OPERATING]
+    name = device_name(kind, length, suffix)
+    return [f"i(v{name})"] + [f"@{instance(kind, length, suffix)}[{key}]" for key in OPERATING]
 
 
-def pair_column(kind, length):
+def pair_column(kind, length, suffix=""):
     """The drain junction of a two-finger companion, whose one drain diffusion has two gate edges.
 
     The junction's gate-edge part grows with the finger count and the rest with the count of
     diffusions, and the companion tells the two apart.
     """
-    return f"@m.x{device_name(kind, length)}p.m{circuit.MODELS[kind]}[capbd]"
+    return f"@m.x{device_name(kind, length, suffix)}p.m{circuit.MODELS[kind]}[capbd]"
 
 
 # the drain and body sources, written beside the devices so that each file shows the bias it was taken at
@@ -90,26 +96,51 @@ def table_path(root, corner, finger_width=FINGER_WIDTH):
     return root / f"w{finger_width:g}um" / f"{corner}.npz"
 
 
-def sweep_file(vds_index, vsb_index):
-    return f"sweep_d{vds_index}_b{vsb_index}.txt"
+def sweep_file(vds_index, vsb_index, suffix=""):
+    return f"sweep_d{vds_index}_b{vsb_index}{suffix}.txt"
 
 
-def render(corner, grid=Grid(), section=None, title=None):
-    devices, saves = [], list(BIAS)
-    for kind in KINDS:
-        gate, drive, bulk = ("gs", "ds", "bn") if kind == "nfet" else ("gp", "dp", "sb")
-        for length in grid.lengths:
-            name = device_name(kind, length)
-            device = circuit.Device(name, "characterise", kind, f"d{name}", gate, "0", bulk,
-                                    grid.finger_width, length, 1)
-            pair = circuit.Device(f"{name}p", "characterise", kind, drive, gate, "0", bulk,
-                                  2 * grid.finger_width, length, 2)
-            devices.append({"name": name, "drive": drive, "line": circuit.device_line(device),
-                            "pair": circuit.device_line(pair)})
-            saves += columns(kind, length) + [pair_column(kind, length)]
-    sweeps = [{"vds": f"{vds:g}", "vsb": f"{vsb:g}", "file": sweep_file(i, j)}
+def width_grids(grid, widths):
+    """One grid per finger width, with the suffix of its devices and files; a single width has none."""
+    if not widths:
+        raise GridError("a deck needs at least one finger width")
+    if len({round(width, 6) for width in widths}) != len(widths):
+        raise GridError(f"finger widths named twice: {', '.join(f'{width:g}' for width in widths)}")
+    grids = [dataclasses.replace(grid, finger_width=float(width)) for width in widths]
+    if len(grids) == 1:
+        return [(grids[0], "")]
+    return [(each, width_suffix(each.finger_width)) for each in grids]
+
+
+def render(corner, grid=Grid(), section=None, title=None, widths=None):
+    """One deck of the corner; with widths, every finger width has its own devices and sweep files in it.
+
+    The kit's models are binned by width, so each width is a device of its own rather than an alter of one.
+    """
+    chosen = width_grids(grid, [grid.finger_width] if widths is None else widths)
+    # one save line a device: with a single line for nine widths, the operating-point vectors of some devices
+    # were not recorded and read the last point's value throughout
+    devices, saves, files = [], [BIAS], []
+    for each, suffix in chosen:
+        names = list(BIAS)
+        for kind in KINDS:
+            gate, drive, bulk = ("gs", "ds", "bn") if kind == "nfet" else ("gp", "dp", "sb")
+            for length in each.lengths:
+                name = device_name(kind, length, suffix)
+                device = circuit.Device(name, "characterise", kind, f"d{name}", gate, "0", bulk,
+                                        each.finger_width, length, 1)
+                pair = circuit.Device(f"{name}p", "characterise", kind, drive, gate, "0", bulk,
+                                      2 * each.finger_width, length, 2)
+                devices.append({"name": name, "drive": drive, "line": circuit.device_line(device),
+                                "pair": circuit.device_line(pair)})
+                saves.append(columns(kind, length, suffix) + [pair_column(kind, length, suffix)])
+                names += saves[-1]
+        files.append({"suffix": suffix, "columns": names})
+    sweeps = [{"vds": f"{vds:g}", "vsb": f"{vsb:g}",
+               "files": [{"name": sweep_file(i, j, file["suffix"]), "columns": file["columns"]} for file in files]}
               for i, vds in enumerate(grid.vds) for j, vsb in enumerate(grid.vsb)]
-    title = title or (f"nfet_01v8 and pfet_01v8 at {corner.name}, {grid.finger_width:g} um fingers, "
+    fingers = ", ".join(f"{each.finger_width:g}" for each, _ in chosen)
+    title = title or (f"nfet_01v8 and pfet_01v8 at {corner.name}, {fingers} um fingers, "
                       "written by neetrip characterise")
     return simulate.TEMPLATES.get_template("characterise.sp.j2").render(
         title=title, library=simulate.kit_library(), section=section or corner.process, temp=f"{corner.temp:g}",
@@ -196,28 +227,36 @@ def derive(raw, kind, finger_width):
     return values
 
 
-def collect(folder, grid, source):
-    """All sweep files of one run folder as arrays indexed by length, vds, vsb and vgs."""
+def collect(folder, grid, source, suffix=""):
+    """All sweep files of one width in a run folder as arrays indexed by length, vds, vsb and vgs."""
     vgs = grid.vgs
     shape = (len(grid.lengths), len(grid.vds), len(grid.vsb), len(vgs))
     arrays = {f"{kind}.{quantity}": np.empty(shape) for kind in KINDS for quantity in QUANTITIES}
     names = BIAS + [name for kind in KINDS for length in grid.lengths
-                    for name in columns(kind, length) + [pair_column(kind, length)]]
+                    for name in columns(kind, length, suffix) + [pair_column(kind, length, suffix)]]
     for i, vds in enumerate(grid.vds):
         for j, vsb in enumerate(grid.vsb):
-            path = Path(folder) / sweep_file(i, j)
+            path = Path(folder) / sweep_file(i, j, suffix)
             sweep = read_sweep(path, names, vgs, source)
             for name, value in zip(BIAS, (vds, vsb)):
                 if not np.allclose(sweep[name], value, atol=1e-6):
                     raise ToolError(f"{source}: {path.name} holds {name} at {sweep[name][0]:g} V, not {value:g} V")
             for kind in KINDS:
                 for k, length in enumerate(grid.lengths):
-                    device = columns(kind, length)
+                    device = columns(kind, length, suffix)
                     raw = {"i": sweep[device[0]]}
                     raw.update({key: sweep[name] for key, name in zip(OPERATING, device[1:])})
                     for quantity, value in derive(raw, kind, grid.finger_width).items():
                         arrays[f"{kind}.{quantity}"][k, i, j] = value
-                    arrays[f"{kind}.cjd2"][k, i, j] = sweep[pair_column(kind, length)]
+                    arrays[f"{kind}.cjd2"][k, i, j] = sweep[pair_column(kind, length, suffix)]
+
+    # an operating-point vector that ngspice did not record reads one value along the whole sweep
+    for kind in KINDS:
+        flat = np.argwhere(np.ptp(arrays[f"{kind}.gm"], axis=-1) == 0)
+        if len(flat):
+            k, i, j = flat[0]
+            raise ToolError(f"{source}: {kind} gm of the {grid.lengths[k]:g} um device in {sweep_file(i, j, suffix)} "
+                            "does not vary with vgs, so its vector was not recorded")
     return arrays
 
 
@@ -412,6 +451,17 @@ def check_grid(grid):
         raise GridError("the vgs sweep of the grid is empty")
 
 
+def save_table(result, corner, grid, path, version, section=None, suffix=""):
+    arrays = collect(result.folder, grid, corner.name, suffix)
+    provenance = {"corner": corner.name, "section": section or corner.process, "temp": corner.temp,
+                  "models": str(simulate.kit_library()), "simulator": version,
+                  "finger_width_um": grid.finger_width, "units": UNITS,
+                  "generator": "neetrip characterise",
+                  "voltages": "vgs, vds and vsb; magnitudes for the pfet"}
+    Table(grid, arrays, provenance).save(path)
+    return path
+
+
 def run(corners, work, out, grid=Grid(), executor=None, workers=None, progress=print, section=None):
     """One ngspice run per corner, side by side; returns the table paths in the order of the corners."""
     check_grid(grid)
@@ -420,17 +470,27 @@ def run(corners, work, out, grid=Grid(), executor=None, workers=None, progress=p
             for corner in corners]
     version = ngspice_version()
     results = simulate.run_all(jobs, executor=executor, workers=workers, progress=progress)
-    paths = []
+    return [save_table(result, corner, grid, out / f"{corner.name}.npz", version, section)
+            for corner, result in zip(corners, results)]
+
+
+def run_widths(corners, work, root, widths, grid=Grid(), executor=None, workers=None, progress=print):
+    """One ngspice run per corner for every finger width, so that the models load once a corner.
+
+    The tables are written where table_path puts them under root; returns them by corner name and width.
+    """
+    chosen = width_grids(grid, widths)
+    for each, _ in chosen:
+        check_grid(each)
+    work = Path(work)
+    jobs = [simulate.Job(corner.name, work / corner.name, render(corner, grid, widths=widths)) for corner in corners]
+    version = ngspice_version()
+    results = simulate.run_all(jobs, executor=executor, workers=workers, progress=progress)
+    paths = {}
     for corner, result in zip(corners, results):
-        arrays = collect(result.folder, grid, corner.name)
-        provenance = {"corner": corner.name, "section": section or corner.process, "temp": corner.temp,
-                      "models": str(simulate.kit_library()), "simulator": version,
-                      "finger_width_um": grid.finger_width, "units": UNITS,
-                      "generator": "neetrip characterise",
-                      "voltages": "vgs, vds and vsb; magnitudes for the pfet"}
-        path = out / f"{corner.name}.npz"
-        Table(grid, arrays, provenance).save(path)
-        paths.append(path)
+        for each, suffix in chosen:
+            path = table_path(root, corner.name, each.finger_width)
+            paths[(corner.name, each.finger_width)] = save_table(result, corner, each, path, version, suffix=suffix)
     return paths
 
 

@@ -140,7 +140,8 @@ class Campaign:
     """The tables and the benches of the three comparisons, run side by side on the scheduler.
 
     Every table is built once on the reduced length grid and kept in one folder, whichever comparison asked
-    for it first, because the comparisons build identical decks for the corners and widths they share.
+    for it first, because the comparisons build identical decks for the corners and widths they share. The
+    widths asked for together at a corner share one deck, so that the models load once for them.
     """
 
     def __init__(self, scheduler, folder):
@@ -151,6 +152,7 @@ class Campaign:
         _, self.devices = circuit.load_sizes(SIZES)
         self.lock = threading.Lock()
         self.built = {}
+        self.decks = {}
         self.started = {}
         # blocking waits only, the work itself runs on the pool
         self.builders = ThreadPoolExecutor(max_workers=2 * WORKERS)
@@ -164,17 +166,22 @@ class Campaign:
         return runs + [(corner.name, width) for corner in SPEC.corners if corner.name not in detector.DELAY_CORNERS
                        for width in offset_widths(self.devices)]
 
-    def build(self, name, width):
-        grid = characterise.Grid(lengths=REDUCED_LENGTHS, finger_width=width)
-        out = characterise.table_path(self.tables, "corner", width).parent
-        characterise.run([SPEC.corner(name)], self.folder / f"work{width:g}", out, grid, executor=self.early,
-                         progress=None)
+    def build(self, name, widths, count):
+        grid = characterise.Grid(lengths=REDUCED_LENGTHS)
+        characterise.run_widths([SPEC.corner(name)], self.folder / f"work{count}", self.tables, widths, grid,
+                                executor=self.early, progress=None)
 
     def order(self, runs):
         with self.lock:
-            for run in runs:
-                if run not in self.built:
-                    self.built[run] = self.builders.submit(self.build, *run)
+            missing = {}
+            for name, width in runs:
+                if (name, width) not in self.built and width not in missing.setdefault(name, []):
+                    missing[name].append(width)
+            for name, widths in missing.items():
+                if widths:
+                    count = self.decks[name] = self.decks.get(name, 0) + 1
+                    future = self.builders.submit(self.build, name, widths, count)
+                    self.built.update({(name, width): future for width in widths})
             return [self.built[run] for run in runs]
 
     def wait(self, runs):
@@ -289,12 +296,16 @@ def early_start(request):
     if not wanted and not needed & {"reduced_tables", "detector_tables"}:
         return
     campaign = request.getfixturevalue("campaign")
+
+    # every table first and at once, so that each corner's widths share one deck
+    runs = []
+    if {"comparator", "vi"} & set(wanted) or "reduced_tables" in needed:
+        runs += campaign.reduced_builds()
+    if "detector" in wanted or "detector_tables" in needed:
+        runs += campaign.detector_builds()
+    campaign.order(runs)
     for name in wanted:
         campaign.start(name)
-    if "reduced_tables" in needed:
-        campaign.order(campaign.reduced_builds())
-    if "detector_tables" in needed:
-        campaign.order(campaign.detector_builds())
 
 
 @pytest.fixture(scope="session")

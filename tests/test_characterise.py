@@ -277,6 +277,27 @@ def test_deck_names_its_corner_and_loads_the_models_once():
             assert "w=4 " in line and "nf=1 " in line and "ad=" in line and "ps=" in line
 
 
+def test_deck_of_several_widths_keeps_each_width_apart():
+    deck = characterise.render(SPEC.corner("tt_27c"), SMALL, widths=[0.42, 4.0])
+    assert deck.count(".lib ") == 1
+    assert "0.42, 4 um fingers" in deck.splitlines()[0]
+    for width, suffix in ((0.42, "_w0p42"), (4.0, "_w4")):
+        for kind in characterise.KINDS:
+            for length in SMALL.lengths:
+                name = characterise.device_name(kind, length, suffix)
+                line = next(line for line in deck.splitlines() if line.startswith(f"X{name} "))
+                assert f"w={width:g} " in line
+                assert f"\nsave {' '.join(characterise.columns(kind, length, suffix))} " in deck
+        assert deck.count(f"wrdata sweep_d0_b0{suffix}.txt v(ds) v(sb) ") == 1
+    assert deck.count("dc vgs 0 1.8 0.01") == len(SMALL.vds) * len(SMALL.vsb)
+
+
+@pytest.mark.parametrize("widths, words", [([], "at least one"), ([4.0, 2.0, 4.0], "named twice")])
+def test_deck_of_no_width_or_a_width_named_twice_is_refused(widths, words):
+    with pytest.raises(GridError, match=words):
+        characterise.render(SPEC.corner("tt_27c"), SMALL, widths=widths)
+
+
 def test_a_run_that_fails_names_its_corner(tmp_path):
     with pytest.raises(ToolError, match="tt_27c"):
         characterise.run([SPEC.corner("tt_27c")], tmp_path / "work", tmp_path / "tables", SMALL,
@@ -308,6 +329,28 @@ def test_command_refuses_an_unknown_corner(capsys):
     with contextlib.chdir(ROOT):
         assert cli.main(["characterise", "specs/threshold_detector.yaml", "--corners", "nokit_27c"]) == 1
     assert "nokit_27c" in capsys.readouterr().err
+
+
+def test_an_operating_point_that_does_not_vary_fails(tmp_path):
+    grid = Grid(lengths=(0.15, 0.5), vds=(0.45, 0.9), vsb=(0.0, 1.0), vgs_stop=0.02, vgs_step=0.01)
+    suffix = characterise.width_suffix(4.5)
+    names = characterise.BIAS + [name for kind in characterise.KINDS for length in grid.lengths
+                                 for name in characterise.columns(kind, length, suffix)
+                                 + [characterise.pair_column(kind, length, suffix)]]
+    for i, vds in enumerate(grid.vds):
+        for j, vsb in enumerate(grid.vsb):
+            rows = [" ".join(["%g" % vgs, "%g" % vds, "%g" % vsb] + ["%g" % (1e-6 * (1 + vgs))] * (len(names) - 2))
+                    for vgs in grid.vgs]
+            (tmp_path / characterise.sweep_file(i, j, suffix)).write_text(" v-sweep " + " ".join(names) + "\n"
+                                                                          + "\n".join(rows) + "\n")
+    characterise.collect(tmp_path, grid, "tt_27c", suffix)
+    column = names.index(characterise.columns("pfet", 0.5, suffix)[1]) + 1
+    path = tmp_path / characterise.sweep_file(1, 1, suffix)
+    lines = path.read_text().splitlines()
+    lines[1:] = [" ".join(words[:column] + ["3e-4"] + words[column + 1:]) for words in map(str.split, lines[1:])]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ToolError, match="tt_27c: pfet gm of the 0.5 um device in sweep_d1_b1_w4p5.txt does not vary"):
+        characterise.collect(tmp_path, grid, "tt_27c", suffix)
 
 
 def test_a_sweep_at_the_wrong_bias_fails(tmp_path):

@@ -18,12 +18,12 @@ Ebn bn 0 sb 0 -1
 .control
 set wr_singlescale
 set wr_vecnames
-save {{ saves | join(" ") }}
-{% for sweep in sweeps %}alter vds dc={{ sweep.vds }}
+{% for group in saves %}save {{ group | join(" ") }}
+{% endfor %}{% for sweep in sweeps %}alter vds dc={{ sweep.vds }}
 alter vsb dc={{ sweep.vsb }}
 dc vgs {{ vgs.start }} {{ vgs.stop }} {{ vgs.step }}
-wrdata {{ sweep.file }} {{ saves | join(" ") }}
-destroy all
+{% for file in sweep.files %}wrdata {{ file.name }} {{ file.columns | join(" ") }}
+{% endfor %}destroy all
 {% endfor %}quit
 .endc
 .end
