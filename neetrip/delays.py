@@ -47,7 +47,7 @@ def render_cases(spec, corner, netlist, cases, title):
         title=title, library=simulate.kit_library(), section=corner.process, temp=corner.temp, vdd=corner.vdd,
         netlist=Path(netlist).resolve(), cell=circuit.CELL, vth=f"{vth:.6f}", vcm=f"{vcm:.4f}",
         start=f"{benches.START:g}", load=load.spice_lines(load.ladder(spec.load)), step=f"{benches.STEP:g}",
-        transient_max=f"{benches.TRANSIENT_MAX:g}",
+        transient_max=f"{benches.TRANSIENT_MAX:g}", transient_options=benches.TRANSIENT_OPTIONS,
         cases=[{"name": case.name, "amplitude": f"{case.amplitude:.4f}", "frequency": f"{case.frequency:g}",
                 "stop": benches.stop_text(case)} for case in cases])
 

@@ -38,6 +38,7 @@ def test_deck_carries_the_bench_transient_on_the_given_netlist(tmp_path):
     bench = benches.render(SPEC, "detector")
     transient = next(line for line in deck.splitlines() if line.startswith("tran "))
     assert transient in bench
+    assert f"option {benches.TRANSIENT_OPTIONS}" in lines and f"option {benches.TRANSIENT_OPTIONS}" in bench.splitlines()
     assert "Cswitch load 0 2.5e-12" in lines and "Cswitch load 0 2.5e-12" in bench.splitlines()
 
 

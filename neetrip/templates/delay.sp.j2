@@ -14,6 +14,7 @@ Xdut vin vth out vdd vss {{ cell }}
 .control
 set wr_singlescale
 set wr_vecnames
+option {{ transient_options }}
 save vin out load
 {% for case in cases %}{% if not loop.first %}alter @vin[sin] = [ {{ vcm }} {{ case.amplitude }} {{ case.frequency }} {{ start }} ]
 {% endif %}tran {{ step }} {{ case.stop }} 0 {{ transient_max }}

@@ -368,6 +368,25 @@ The fault runs were not read deck by deck. In the run of commit c5660ef the long
 
 The same rows were simulated on the schematic (not the extracted cell) with `neetrip study` at 0.9 V of common mode, in study/comparator/inv2_stage_4_4_small_followers_study.md (the committed sizes). There the worst delay at 20 mV is 0.701 ns (ss_n40c), the worst dispersion 324 ps (sf_n40c), the largest static current 1.864 mA (ff_85c, 20 mV below vth), and both toggle figures are 1 at every corner. These are no sign-off figures. study/common_mode.md holds the schematic of the committed sizes at 0.6, 0.9 and 1.0 V.
 
+### Figures with the cheaper decks
+
+The decks were made cheaper at commit 43ff81e (Trip search, Transients and CI budget). Its whole sign-off, run on a clean clone on this machine's 8 cores beside other work, was compared row by row with that of commit 7d7cae9, the last with the old decks, run the same way. Every figure but one stayed within its reading's resolution, which is taken as the 5 ps print step for a delay and the dispersion, 0.05 mV (the fine step) for an offset and its sigma, and the printed digits for the static currents and toggles. The verdict was SIGNOFF OPEN in both.
+
+| Row | Largest change at any corner | Corner | 7d7cae9 | 43ff81e |
+|---|---|---|---|---|
+| delay_20mv | -2.5 ps | sf_n40c | 0.549933 ns | 0.547446 ns |
+| dispersion | +2.5 ps | ss_n40c | 2268.3 ps | 2270.8 ps |
+| offset_sigma | -0.076 mV | tt_27c | 2.9616 mV | 2.8856 mV |
+| supply_current | none | | | |
+| toggle_500mhz, toggle_1ghz | none | | | |
+| systematic_offset | +0.028 mV | ss_n40c | -6.878 mV | -6.851 mV |
+| energy_per_decision | +0.0023 pJ | ff_27c | 0.9655 pJ | 0.9678 pJ |
+| range_error | +0.076 cm | ss_n40c | 68.002 cm | 68.078 cm |
+
+The one change past its resolution is the offset sigma at tt_27c, and it comes from one sample. With mismatch seed 15 the cell's output went above vdd/2 at the fine level of 911.715 mV and came back to -0.014 V before the end of that level, so the old deck interpolated between two settled levels that were both below vdd/2, by a factor of -134, and read the rising trip point 6.7 mV low (offset -11.67 mV). The new deck passes over a crossing that does not hold to the end of its level and reads -8.27 mV from the next level, which holds. The other 159 samples moved by at most 0.024 mV. The pulse at one constant input is the comparator's own, which neetrip:design:phase_margin already lists.
+
+With the cheaper decks the long_feedback_inverter fault's detector decks at ff_n40c and sf_n40c, whose trip search finds no crossing within 30 mV of vth, print the flag value and go on to their transients, so the sign-off reads 3 ns there as at the other 13 corners. The fault stays uncaught while the clean cell fails delay_20mv at ss_n40c. The half_input_pair fault gave 4.323 to 4.776 mV, as before.
+
 ## CI budget
 
 CI runs `bash .ci/run` in a fresh clone and must end within 60 minutes. The script checks the tools and PDK_ROOT, installs whichever of make, python3-venv and time from Debian is missing (with --no-remove, so an install that would remove a package fails), builds the virtual environment, runs `make test`, `make check` (the comparator's impedance ratio and phase margin at 15 corners) and `make views`, and then runs the whole sign-off. It prints the wall seconds of each check from report.json, the CPU seconds of the whole sign-off, signoff/pending and the wall time of each stage. CI fails when a test fails or none is collected, when a build fails, and when the sign-off exits non-zero. A guard stops the sign-off if it would run past the 60 minutes.
