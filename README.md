@@ -212,9 +212,9 @@ A missing edge is predicted where the stored charge never reaches the trip charg
 
 | Bench | Runs |
 |---|---|
-| delay transients | the detector testbench's 12 delay cases at tt_27c, ss_n40c, sf_n40c and fs_85c (`--bench-corners`), on the schematic and on the extracted netlist |
-| trip search | the rising and falling DC sweeps of the schematic detector deck without mismatch, at every corner |
-| mismatch samples | the same sweeps with the kit's mismatch models, seeds 1 to 40 (`--samples`), at tt_27c and sf_n40c (`--sigma-corners`), for the design and for the four inputs at half width |
+| delay transients | the detector testbench's 12 delay cases at tt_27c, ss_n40c, sf_n40c and fs_85c (`--bench-corners`), on the schematic and on the extracted netlist, one deck for each netlist and corner with a transient of its own for each case |
+| trip search | the rising and falling DC searches of the schematic detector deck without mismatch, at every corner: the span swept on a 20 mV grid, then on 5, 1, 0.25 and 0.05 mV grids over the bracket of the crossing found on the grid before, each point solved afresh as in the full sweep, so the crossing is the full sweep's own |
+| mismatch samples | the same searches with the kit's mismatch models, seeds 1 to 40 (`--samples`), at tt_27c and sf_n40c (`--sigma-corners`), for the design and for the four inputs at half width |
 
 In the run of `neetrip equations delay specs/threshold_detector.yaml --extracted build/extracted/threshold_detector.spice --jobs 8` on the sizes of commit c5660ef (study/delay.md, 2,641 CPU seconds of benches), 174 of 187 figures lie within 1.5 times their bench, every systematic offset within 1.5 mV of the trip search, and the sigma within 4 % of the 40 samples (2.72 against 2.64 mV at tt_27c, 2.84 against 2.81 mV at sf_n40c, and 3.79 against 3.86 and 3.88 against 3.96 mV with the half-width pair). The 13 misses are listed in signoff/pending as neetrip:equations:delay_figures: five on the schematic (the 20 mV, 1 GHz case at ss_n40c, predicted without an edge, and three dispersions), which tests/test_threshold_detector_benches.py holds as expected failures, and eight on the extracted cell (the slower third cycle at 200 mV at three corners, and the 20 mV, 1 GHz case at fs_85c, predicted without an edge), which no test holds because CI runs no extracted transient outside the sign-off.
 
@@ -389,30 +389,38 @@ With the cheaper decks the long_feedback_inverter fault's detector decks at ff_n
 
 ## CI budget
 
-CI runs `bash .ci/run` in a fresh clone and must end within 60 minutes. The script checks the tools and PDK_ROOT, installs whichever of make, python3-venv and time from Debian is missing (with --no-remove, so an install that would remove a package fails), builds the virtual environment, runs `make test`, `make check` (the comparator's impedance ratio and phase margin at 15 corners) and `make views`, and then runs the whole sign-off. It prints the wall seconds of each check from report.json, the CPU seconds of the whole sign-off, signoff/pending and the wall time of each stage. CI fails when a test fails or none is collected, when a build fails, and when the sign-off exits non-zero. A guard stops the sign-off if it would run past the 60 minutes.
+CI runs `bash .ci/run` in a fresh clone and must end within 60 minutes on a machine of 2 cores as well as on one of 8. The script checks the tools and PDK_ROOT, installs whichever of make, python3-venv and time from Debian is missing (with --no-remove, so an install that would remove a package fails), builds the virtual environment, runs `make test`, `make check` (the comparator's impedance ratio and phase margin at 15 corners) and `make views`, and then runs the whole sign-off. CI fails when a test fails or none is collected, when a build fails, when the sign-off exits non-zero, and when the sign-off report or a run ledger cannot be read.
 
-The checks run side by side, so report.json records wall seconds for each check and CI measures CPU seconds for the whole sign-off only. The sign-off runs the testbenches of the clean cell with as many ngspice jobs as there are cores, and each fault's own sign-off with two, so the faults check takes longest.
+The script prints the wall seconds and the busy CPU seconds of each stage, the wall seconds of each check from report.json, the CPU seconds of the whole sign-off, the CPU seconds of the test and check stages' ngspice runs summed by kind, and signoff/pending. A stage's CPU seconds are the busy time of the whole machine over the stage, read from /proc/stat, because the tests' workers come from a fork server whose children's usage never reaches the shell, so they count other work on a shared machine too. The ngspice runs are counted from each run's own resource usage, which neetrip/simulate.py writes to the ledger that NEETRIP_RUN_LEDGER names and `python -m neetrip.ledger` sums by kind of run. A guard stops the sign-off if it would run past the 60 minutes, and its message names every stage that took longer than its allowance (tests 1,200 s, checks 300 s, sign-off 1,740 s and a few seconds for the rest).
 
-The table comes from two CI runs on clean clones: commit 922275f with all 8 cores, and commit 8e4a317 (the same design and testbenches) held to two cores with `taskset -c 0,1`. Under taskset the sign-off still saw eight cores and started as many ngspice jobs on the two.
+### Where the CPU goes
 
-| Check | Wall seconds, 8 cores | Wall seconds, 2 cores |
-|---|---|---|
-| lock | 0.0 | 0.0 |
-| drc | 3.0 | 3.2 |
-| lvs | 1.3 | 1.4 |
-| pex | 3.6 | 5.2 |
-| lef | 0.1 | 0.1 |
-| spec | 345.7 | 1009.1 |
-| rebuilt | 0.1 | 0.1 |
-| goals | 0.0 (no goal) | 0.0 (no goal) |
-| faults | 450.5 | 810.6 |
-| whole sign-off | 797 (4,361 CPU seconds) | 1,820 (3,584 CPU seconds) |
-| whole CI run | 870 | 1,897 |
+«STAGES»
 
-On 8 cores the CI run took 16 s to install, 55 s of tests (288 passed and the one expected failure), 2 s to build the views and 796 s of sign-off. On two cores it took 31.6 minutes, within the 55 minutes that the two-core budget allows. The CI runs of commits b40b210 and c8d351b on the machine of that time had spent 9,294 and 10,481 CPU seconds in the sign-off, with one detector deck taking 170 to 381 s. Run alone on one core today, the first-cut detector deck takes 55.6 s at tt_27c and the reworked one 58.2 s (doc/layout_parasitics.md), so the machine and not the layout rework made the difference.
+The sign-off's checks run side by side, with as many ngspice jobs as the machine has cores for the clean cell's benches and two for each fault's own sign-off. The CPU seconds of each bench were measured with `signoff sim signoff/threshold_detector.toml BENCH -j 4` under `time` on clean clones of commit 7d7cae9 (the old decks) and commit 43ff81e (the new ones), and on copies of each with a fault's patch applied, two runs side by side with other work on the machine. These are the sign-off's own runs of the extracted cell, and sums over all corners and samples.
 
-The CI run of commit 54a3fc2 on a clean clone with all 8 cores and an empty HOME, with the comparator resized at commit c5660ef, took 22 s to install, 147 s of tests (399 passed and 14 expected failures), 48 s of comparator checks (186 CPU seconds of ngspice), 2 s to build the views and 1,086 s of sign-off (5,253 CPU seconds; spec 344.7 s and faults 740.2 s of wall time), 1,305 s in all. The faults check took 740.2 s against 450.5 s in the table; which fault's decks took the extra time was not measured.
+«BENCHES»
 
-The CI run of commit 26bd640 on a clean clone with all 8 cores and an empty HOME, which added the delay equations' tests, took 18 s to install, 526 s of tests (467 passed and 19 expected failures), 43 s of comparator checks, 2 s to build the views and 902 s of sign-off (4,363 CPU seconds; spec 278.7 s and faults 622.7 s of wall time), 1,491 s in all. Of the tests, tests/test_threshold_detector_benches.py takes most: its tables at 15 corners, its equations and its 223 detector runs (48 delay transients, 15 trip searches and 160 mismatch samples) took 432 s in a pytest run of it with the short tests of tests/test_threshold_detector.py on the otherwise idle machine, on the working tree just before commit 237f0e9, which differs from it only in the targets of the cold corners and an unused import, neither of which the test reaches.
+The tests' ngspice runs, from the run ledger of the test stage (the old figures from the clean clone of commit 7d7cae9 run with the ledger added, the new ones from «TESTRUN»):
 
-Two earlier whole sign-off runs on this machine set the cuts. With DC sweeps for the trip search the first was stopped after 20 minutes, with its -40 C detector decks still in their sweeps. With a PWL staircase and a 5 ps internal step the second (the working tree of commit fd665de) took 68 minutes of wall time and 352 CPU minutes.
+«TESTS»
+
+### What was made cheaper
+
+The detector deck now takes about 57 % of its CPU seconds and the offset deck about 83 %, so the decks together miss the aim of 40 % (neetrip:ci:deck_cost). The saving comes from the transients' Newton iterations (Transients) and from the trip searches' levels after each crossing (Trip search), and the 50 mV, 1 GHz case no longer runs twice. What remains is set by three costs that the decks cannot remove without changing a measure:
+
+- At -40 C every operating point fails plain Newton and needs gmin stepping. One operating point of an offset sample at sf_n40c took 3.7 s of CPU against 0.8 s for loading the models and the cell, so the four searches' operating points are most of that sample's 8 to 9 s, and the 40 samples at sf_n40c are about half of the offset bench. Source stepping failed at two of the four and left them to ngspice's transient fallback, which the sign-off notes as a possibly unsettled node, so the searches keep ngspice's own order. A single operating point for all four searches read wrong offsets (Trip search).
+- The load ladder rings after every output edge, and the trapezoidal rule must follow it, because a damped rule that halved the iterations again moved delays by up to 6.7 ps.
+- Each of the 13 transients solves the same operating point again, which at the -40 C corners costs about as much as its transient, because ngspice has no way to start a transient from a stored operating point other than by initial conditions on every node.
+
+The test stage's ngspice CPU fell to «TESTRATIO» of its old figure with every comparison kept:
+
+- The schematic's trip searches (15 corners and 160 mismatch samples, one process each as before) sweep the span on a 20 mV grid and then ever finer grids over the bracket of the crossing, because in the kit's HSPICE mode (`ngbehavior=hsa`) every DC point is solved afresh, so the points and the trip point are those of the full sweep. All 175 gave the same trip points as before to the 7 printed digits.
+- The 48 schematic delay transients run as one deck for each corner, each case with its own transient from its own operating point, and their waveforms are byte-identical to before.
+- The characterisation tables that the tests build come from one deck for each corner that holds every finger width, with one device for each width and length. The tables agree with the old ones within 3.5e-5 relative, the largest at a subthreshold current density of 2.7e-13 A/um, and within 1e-7 where the current is above 1 nA.
+
+These figures of the tests come from a ledger run of the test stage on this machine beside other work, at commit 2b6c4ed (3,088 against 1,412 CPU seconds of ngspice).
+
+### History
+
+The issue that asked for this work measured commit 7d7cae9 on a clean clone on 8 cores at 3,422 s (tests 882 s, checks 92 s, sign-off 2,415 s, of which spec 905 s and faults 1,508 s) and 12,974 CPU seconds. The clean clone of the same commit on this machine, beside the work on this change, took 1,729 s: 19 s to install, 504 s of tests (629 passed and 19 expected failures), 49 s of checks, 1 s to build the views and 1,156 s of sign-off (4,643 CPU seconds; spec 377.5 s and faults 777.5 s of wall time). Earlier cuts, recorded in the history of this file, set the 5 ps print step, the smooth staircase and KLU.
