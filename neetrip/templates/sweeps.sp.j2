@@ -1,6 +1,6 @@
-{% macro search(sweep, start, step, stop, levels) -%}
-alter vin dc={{ start }}
-alter @vin[sin] = [ {{ start }} 0 {{ first_frequency }} {{ start_time }} ]
+{% macro search(sweep, first_level, step, stop, levels) -%}
+alter vin dc={{ first_level }}
+alter @vin[sin] = [ {{ first_level }} 0 {{ first_frequency }} {{ start }} ]
 alter @estair[gain]={{ step }}
 delete all
 stop when v(out) {{ sweep.past }} {{ half }}
@@ -44,7 +44,7 @@ while pending gt 0
     meas tran out_before find v(out) at=$&before
     meas tran out_after find v(out) at=$&after
     if out_after {{ sweep.held }} {{ half }}
-      let found = {{ start }} + (level - 1 + ({{ half }} - out_before) / (out_after - out_before)) * {{ step }}
+      let found = {{ first_level }} + (level - 1 + ({{ half }} - out_before) / (out_after - out_before)) * {{ step }}
       let pending = 0
     end
   end
@@ -64,8 +64,9 @@ while pending gt 0
 end
 {%- endmacro %}
 * trip point: each search runs from its own operating point to the end of the first level at which out
-* crosses vdd/2 and stays across it, where the transient is left; a search without a crossing in its span sets the flag and ends the rest, and the
-* results are shell variables because each transient's vectors stay in its own plot
+* crosses vdd/2 and stays across it, where its transient is left; a search without such a crossing in its
+* span sets the flag and ends the rest; the results are shell variables, because each transient's vectors
+* stay in its own plot
 set flag = 0
 {% for sweep in sweeps %}
 

@@ -282,11 +282,11 @@ The sign-off runs two short testbenches on the extracted cell. `neetrip benches 
 
 The trip point is the input at which out crosses vdd/2, the mean of a rising and a falling search. Each search steps vin in 1 mV levels from 30 mV on the far side of vth, then in 0.05 mV levels over the 1 mV either side of the first coarse crossing. The levels are a staircase in a transient (a unit staircase from a B source, scaled by a controlled source), each level reached in 0.5 ns and held for 5 ns with time steps of at most 2.5 ns, and out is read at the end of each hold. The staircase is a smooth function of time instead of a PWL source, because every PWL corner is a breakpoint that cuts the time step, and a sample at tt_27c took 21.6 s with PWL steps and 7.6 s with the smooth ones, to the same offset. The crossing is interpolated between the two settled levels around it, as a DC sweep's measure would be.
 
-Each of the four staircases (coarse and fine, rising and falling) starts from an operating point of its own. The transient pauses (`stop when`) at the first time point past vdd/2, the level of the crossing is taken from the crossing time, and the transient is resumed only to the end of that level, where out is read. Every level after the crossing level was simulated to no purpose before, which was about half of the staircase. Every operating point of both decks is solved with `option gminsteps=0`, so that a Newton failure goes straight to source stepping. At sf_n40c on the extracted cell the operating point at vin = 0.9 V took 2,097 iterations by way of a failed dynamic and a completed true gmin stepping and 1,086 by source stepping, with the supply current equal to nine digits (one ngspice run each on the sign-off's run folder of commit 7d7cae9, outside the project's commands).
+Each of the four staircases (coarse and fine, rising and falling) starts from an operating point of its own. The transient pauses (`stop when`) at the first time point past vdd/2, the level of the crossing is taken from the crossing time, and the transient is resumed only to the end of that level, where out is read. Every level after the crossing level was simulated to no purpose before, which was about half of the staircase. If out has come back across vdd/2 by the end of that level, the search goes on to the next crossing, so the level read is the first that holds out across vdd/2, as a DC sweep's settled points would (Figures with the cheaper decks). Every operating point of both decks is solved with `option gminsteps=0`, so that a Newton failure goes straight to source stepping. At sf_n40c on the extracted cell the operating point at vin = 0.9 V took 2,097 iterations by way of a failed dynamic and a completed true gmin stepping and 1,086 by source stepping, with the supply current equal to nine digits (one ngspice run each on the sign-off's run folder of commit 7d7cae9, outside the project's commands).
 
 The four searches were also tried as one transient from one operating point, each later level reached from the one before it. That form read a wrong offset for some samples (-10.35 against -10.93 mV at tt_27c, seed 3), because a 2.5 ns time step could then span the ramp into the next level and the output's edge, so the interpolated reading at the end of a hold mixed two levels. A staircase that starts at t = 0 takes its 2.5 ns steps on the level boundaries until its crossing, which is what keeps the reading exact, so that form was not kept.
 
-A search whose span holds no crossing sets a flag, the searches after it are skipped, and the deck prints systematic_offset_mv (detector) or offset_mv (offset) as +1000 mV when the trip point lies above the span and -1000 mV when it lies below, with flagged_trip_searches = 1. The row then fails, and the figure is never a plausible wrong value. The same holds when a fine search finds out already past vdd/2 at its operating point, which a hysteresis wider than the fine search's 1 mV margin would cause. The detector deck goes on to its transients, so the delays of a deck whose trip search ran off are still read. Before, such a deck stopped on an undefined variable (fine_start) in the long_feedback_inverter fault's decks at ff_n40c and sf_n40c, and the sign-off read nothing from them. tests/test_trip_search.py runs both decks on a stand-in comparator without kit models: trip points of +3.3, -12.7 and ±29 mV are found within one fine step, a hysteresis of ±0.4 mV about +3 mV is averaged to +3 mV, a hysteresis of ±2 mV is flagged, trip points of ±31 and ±200 mV print the flag on their own side, and the detector deck still writes every waveform after a flagged search.
+A search whose span holds no crossing sets a flag, the searches after it are skipped, and the deck prints systematic_offset_mv (detector) or offset_mv (offset) as +1000 mV when the trip point lies above the span and -1000 mV when it lies below, with flagged_trip_searches = 1. The row then fails, and the figure is never a plausible wrong value. The same holds when a fine search finds out already past vdd/2 at its operating point, which a hysteresis wider than the fine search's 1 mV margin would cause. The detector deck goes on to its transients, so the delays of a deck whose trip search ran off are still read. Before, such a deck stopped on an undefined variable (fine_start) in the long_feedback_inverter fault's decks at ff_n40c and sf_n40c, and the sign-off read nothing from them. tests/test_trip_search.py runs both decks on a stand-in comparator without kit models: trip points of +3.3, -12.7 and ±29 mV are found within one fine step, a hysteresis of ±0.4 mV about +3 mV is averaged to +3 mV, a hysteresis of ±2 mV is flagged, trip points of ±31 and ±200 mV print the flag on their own side, and the detector deck still writes every waveform after a flagged search. A stand-in that pulses for 1.5 ns at one coarse level is read as flagged instead of +7 mV, because the 2.5 ns step that resolves its pulse spans the next level's ramp and the crossing is put in the level before; the case stands as an expected failure (neetrip:benches:trip_search_step_across_a_level).
 
 A DC sweep was the first form. At the -40 C corners of the tt, ff, sf and fs models (and at ff up to about 10 C) Newton failed at nearly every sweep point, on the schematic and on the extracted cell. In a probe a lone L = 0.15 um nfet with its gate above 1.5 V and a 1 Mohm load failed the same way at ff_n40c, and converged at 27 C, at L = 0.5 um or with a 1 kohm load, so the saturated driver stages are the likely cause. On the schematic gmin stepping recovers each point in milliseconds, but on the extracted cell gmin stepping failed and source stepping took about 2 s a point, so one offset sample at sf_n40c took minutes. The transient's own time steps converge there. tests/test_staircase.py compares the staircase with the DC sweep on the schematic at tt_27c and sf_n40c, where both must agree within one fine step (0.05 mV).
 
