@@ -53,7 +53,7 @@ The table lists the findings DR-1 to DR-17 of the design review of the threshold
      - high
      - About 460 ngspice runs of about 10 s each on an extracted netlist of 200 to 400 devices, plus five rebuilds, came to about 117 CPU minutes, which is more than 60 minutes of wall time on two cores.
      - One detector deck per corner instead of three benches, offset samples at four corners, wide fingers to cut the device count, and a budget measured from the first landing. No row, corner or fault is dropped to fit.
-     - The per-check wall seconds and the whole sign-off's CPU seconds that CI prints, entered in the CI budget table of the README. The first complete whole run with the testbenches (a PWL staircase, on the working tree of commit fd665de) took 68 minutes on 8 cores (352 CPU minutes), because each fault's sign-off runs with two ngspice jobs. After the trip search moved from a DC sweep to a smooth staircase transient and the delay transients to a 15 ps internal step, the CI run of commit b40b210 took 31 minutes on 8 cores, of which the sign-off took 1,788 s and 155 CPU minutes. Two cores would then have needed about 78 minutes. On the present machine the CI run of commit 922275f took 870 s on 8 cores (797 s and 4,361 CPU seconds of sign-off), and a CI run of commit 8e4a317 held to two cores with `taskset -c 0,1` took 1,897 s, 31.6 minutes, with 1,820 s and 3,584 CPU seconds of sign-off, inside the 55 minutes. The sign-off saw eight cores there and started as many ngspice jobs on the two. One detector deck had taken 170 to 381 s in the run of b40b210 with other runs beside it, while today the first-cut deck run alone on one core takes 55.6 s at tt_27c and the reworked one 58.2 s, so the machine rather than the layout made the difference.
+     - The per-check wall seconds and the whole sign-off's CPU seconds that CI prints, entered in the CI budget table of the README. The first complete whole run with the testbenches (a PWL staircase, on the working tree of commit fd665de) took 68 minutes on 8 cores (352 CPU minutes), because each fault's sign-off runs with two ngspice jobs. After the trip search moved from a DC sweep to a smooth staircase transient and the delay transients to a 15 ps internal step, the CI run of commit b40b210 took 31 minutes on 8 cores, of which the sign-off took 1,788 s and 155 CPU minutes. Two cores would then have needed about 78 minutes. On the present machine the CI run of commit 922275f took 870 s on 8 cores (797 s and 4,361 CPU seconds of sign-off), and a CI run of commit 8e4a317 held to two cores with `taskset -c 0,1` took 1,897 s, 31.6 minutes, with 1,820 s and 3,584 CPU seconds of sign-off, inside the 55 minutes. The sign-off saw eight cores there and started as many ngspice jobs on the two. One detector deck had taken 170 to 381 s in the run of b40b210 with other runs beside it, while today the first-cut deck run alone on one core takes 55.6 s at tt_27c and the reworked one 58.2 s, so the machine rather than the layout made the difference. With the cheaper decks of commit 43ff81e and the cheaper tests, the CI run of commit c32e48f on a clean clone took 778 s on 8 cores (4,322 busy CPU seconds) and that of commit 4790ab9 held to two cores took 2,454 s, 40.9 minutes (README, CI budget).
      - closed
    * - DR-8
      - medium

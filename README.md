@@ -395,15 +395,51 @@ The script prints the wall seconds and the busy CPU seconds of each stage, the w
 
 ### Where the CPU goes
 
-«STAGES»
+The stage times come from two runs of `bash .ci/run` with CI=true on clean clones with an empty HOME, on this machine with nothing else of note running: commit c32e48f with all 8 cores, and commit 4790ab9, whose decks differ from it in comment lines only, held to two cores with `taskset -c 0,1`. Both gave SIGNOFF OPEN with the same figures as the whole sign-off of commit 43ff81e. Under taskset the sign-off and the tests still saw eight cores and started as many ngspice jobs on the two.
+
+| Stage | Wall s, 8 cores | Busy CPU s, 8 cores | Wall s, 2 cores | Busy CPU s, 2 cores |
+|---|---|---|---|---|
+| install | 17 | 20 | 19 | 18 |
+| tests (666 passed, 20 expected failures) | 176 | 1,362 | 864 | 1,730 |
+| checks | 43 | 165 | 97 | 195 |
+| views | 2 | 1 | 2 | 2 |
+| sign-off | 540 | 2,774 | 1,472 | 2,845 |
+| whole run | 778 | 4,322 | 2,454 | 4,790 |
+
+| Check of the sign-off | Wall s, 8 cores | Wall s, 2 cores |
+|---|---|---|
+| drc, lvs, pex, lef, rebuilt | 8.7 | 11.1 |
+| spec | 173.5 | 754.1 |
+| faults | 365.5 | 716.3 |
+| whole sign-off | 540 (2,746 CPU s of its processes) | 1,471 (2,833 CPU s of its processes) |
+
+On two cores the run ended after 40.9 minutes, inside the 60, with the sign-off's guard at 2,498 s against the 1,472 s it took. The tests' ngspice runs took 1,174 CPU seconds on 8 cores and 1,518 on two, where eight workers shared two cores.
 
 The sign-off's checks run side by side, with as many ngspice jobs as the machine has cores for the clean cell's benches and two for each fault's own sign-off. The CPU seconds of each bench were measured with `signoff sim signoff/threshold_detector.toml BENCH -j 4` under `time` on clean clones of commit 7d7cae9 (the old decks) and commit 43ff81e (the new ones), and on copies of each with a fault's patch applied, two runs side by side with other work on the machine. These are the sign-off's own runs of the extracted cell, and sums over all corners and samples.
 
-«BENCHES»
+| Bench of the sign-off | CPU s, old decks (7d7cae9) | CPU s, new decks (43ff81e) | New against old |
+|---|---|---|---|
+| detector, clean cell (spec) | 1,374 | 780 | 57 % |
+| offset, clean cell (spec) | 824 | 685 | 83 % |
+| detector, long_feedback_inverter fault | 1,164 | 717 | 62 % |
+| offset, half_input_pair fault | 826 | 692 | 84 % |
+| all four | 4,188 | 2,874 | 69 % |
 
-The tests' ngspice runs, from the run ledger of the test stage (the old figures from the clean clone of commit 7d7cae9 run with the ledger added, the new ones from «TESTRUN»):
+The tests' ngspice runs, from the run ledger of the test stage (the old figures from the clean clone of commit 7d7cae9 run with the ledger added, the new ones from the clean-clone CI run of commit c32e48f on 8 cores below):
 
-«TESTS»
+| Runs of the test stage | Runs, old | CPU s, old | Runs, new | CPU s, new |
+|---|---|---|---|---|
+| mismatch samples of the half-width input pair (tt_27c, sf_n40c) | 80 | 1,006 | 80 | 354 |
+| mismatch samples of the design (tt_27c, sf_n40c) | 80 | 963 | 80 | 352 |
+| characterisation tables | 93 | 489 | 16 | 277 |
+| schematic delay transients | 48 | 209 | 4 | 17 |
+| trip searches without mismatch (15 corners) | 15 | 124 | 15 | 57 |
+| V-I converter benches | 9 | 33 | 9 | 30 |
+| comparator benches | 12 | 45 | 12 | 40 |
+| single runs of other tests | 14 | 56 | 26 | 48 |
+| all | 351 | 2,925 | 242 | 1,174 |
+
+The check stage's 45 comparator runs took 182 CPU seconds before and 160 after, with the same decks.
 
 ### What was made cheaper
 
@@ -413,14 +449,14 @@ The detector deck now takes about 57 % of its CPU seconds and the offset deck ab
 - The load ladder rings after every output edge, and the trapezoidal rule must follow it, because a damped rule that halved the iterations again moved delays by up to 6.7 ps.
 - Each of the 13 transients solves the same operating point again, which at the -40 C corners costs about as much as its transient, because ngspice has no way to start a transient from a stored operating point other than by initial conditions on every node.
 
-The test stage's ngspice CPU fell to «TESTRATIO» of its old figure with every comparison kept:
+The test stage's ngspice CPU fell to 40 % of its old figure with every comparison kept:
 
 - The schematic's trip searches (15 corners and 160 mismatch samples, one process each as before) sweep the span on a 20 mV grid and then ever finer grids over the bracket of the crossing, because in the kit's HSPICE mode (`ngbehavior=hsa`) every DC point is solved afresh, so the points and the trip point are those of the full sweep. All 175 gave the same trip points as before to the 7 printed digits.
 - The 48 schematic delay transients run as one deck for each corner, each case with its own transient from its own operating point, and their waveforms are byte-identical to before.
 - The characterisation tables that the tests build come from one deck for each corner that holds every finger width, with one device for each width and length. The tables agree with the old ones within 3.5e-5 relative, the largest at a subthreshold current density of 2.7e-13 A/um, and within 1e-7 where the current is above 1 nA.
 
-These figures of the tests come from a ledger run of the test stage on this machine beside other work, at commit 2b6c4ed (3,088 against 1,412 CPU seconds of ngspice).
+A ledger run of the test stage alone on this machine beside other work, at commit 2b6c4ed, gave 3,088 against 1,412 CPU seconds of ngspice.
 
 ### History
 
-The issue that asked for this work measured commit 7d7cae9 on a clean clone on 8 cores at 3,422 s (tests 882 s, checks 92 s, sign-off 2,415 s, of which spec 905 s and faults 1,508 s) and 12,974 CPU seconds. The clean clone of the same commit on this machine, beside the work on this change, took 1,729 s: 19 s to install, 504 s of tests (629 passed and 19 expected failures), 49 s of checks, 1 s to build the views and 1,156 s of sign-off (4,643 CPU seconds; spec 377.5 s and faults 777.5 s of wall time). Earlier cuts, recorded in the history of this file, set the 5 ps print step, the smooth staircase and KLU.
+The issue that asked for this work measured commit 7d7cae9 on a clean clone on 8 cores at 3,422 s (tests 882 s, checks 92 s, sign-off 2,415 s, of which spec 905 s and faults 1,508 s) and 12,974 CPU seconds. A clean clone of the same commit, with only the run ledger of neetrip/simulate.py added, took 1,729 s on this machine beside the work on this change: 19 s to install, 504 s of tests (629 passed and 19 expected failures), 49 s of checks, 1 s to build the views and 1,156 s of sign-off (4,643 CPU seconds; spec 377.5 s and faults 777.5 s of wall time). Earlier cuts, recorded in the history of this file, set the 5 ps print step, the smooth staircase and KLU.
