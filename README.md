@@ -395,7 +395,7 @@ The script prints the wall seconds and the busy CPU seconds of each stage, the w
 
 ### Where the CPU goes
 
-The stage times come from two runs of `bash .ci/run` with CI=true on clean clones with an empty HOME, on this machine with nothing else of note running: commit c32e48f with all 8 cores, and commit 4790ab9, whose decks differ from it in comment lines only, held to two cores with `taskset -c 0,1`. Both gave SIGNOFF OPEN with the same figures as the whole sign-off of commit 43ff81e. Under taskset the sign-off and the tests still saw eight cores and started as many ngspice jobs on the two.
+The stage times come from two runs of `bash .ci/run` with CI=true on clean clones with an empty HOME, on this machine with nothing else of note running: commit c32e48f with all 8 cores, and commit 4790ab9, whose decks differ from it in comment lines only, held to two cores with `taskset -c 0,1`. Both gave SIGNOFF OPEN with the same figures as the whole sign-off of commit 43ff81e. Under taskset the tests still start their fixed count of eight workers, which share the two cores.
 
 | Stage | Wall s, 8 cores | Busy CPU s, 8 cores | Wall s, 2 cores | Busy CPU s, 2 cores |
 |---|---|---|---|---|
