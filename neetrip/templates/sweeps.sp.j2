@@ -2,7 +2,10 @@
 alter vin dc={{ first_level }}
 alter @vin[sin] = [ {{ first_level }} 0 {{ first_frequency }} {{ start }} ]
 alter @estair[gain]={{ step }}
+* delete all drops the saved vectors too, so they are named again before the transient, which would
+* otherwise save every node of the extracted cell
 delete all
+save vin out
 stop when v(out) {{ sweep.past }} {{ half }}
 tran {{ stair.print }} {{ stop }} 0 {{ stair.tmax }}
 let first = mean(v(out) * (time le 0)) * length(time)
