@@ -451,8 +451,8 @@ The detector deck now takes about 57 % of its CPU seconds and the offset deck ab
 
 The test stage's ngspice CPU fell to 40 % of its old figure with every comparison kept:
 
-- The schematic's trip searches (15 corners and 160 mismatch samples, one process each as before) sweep the span on a 20 mV grid and then ever finer grids over the bracket of the crossing, because in the kit's HSPICE mode (`ngbehavior=hsa`) every DC point is solved afresh, so the points and the trip point are those of the full sweep. All 175 gave the same trip points as before to the 7 printed digits.
-- The 48 schematic delay transients run as one deck for each corner, each case with its own transient from its own operating point, and their waveforms are byte-identical to before.
+- The schematic's trip searches (15 corners and 160 mismatch samples, one process each as before) sweep the span on a 20 mV grid and then ever finer grids over the bracket of the crossing, because in the kit's HSPICE mode (`ngbehavior=hsa`) every DC point is solved afresh, so the points and the trip point are those of the full sweep. In a run of commit 2b6c4ed all 175 gave the same trip points as before to the 7 printed digits.
+- The 48 schematic delay transients run as one deck for each corner, each case with its own transient from its own operating point. In a run of commit 2b6c4ed their waveforms were byte-identical to those of one deck per case. The decks have since taken the sign-off bench's transient options (`option xmu=0.45 trtol=40 gminsteps=0`), so their delays move as the sign-off's did, by a few picoseconds, which was not measured on the schematic.
 - The characterisation tables that the tests build come from one deck for each corner that holds every finger width, with one device for each width and length. The tables agree with the old ones within 3.5e-5 relative, the largest at a subthreshold current density of 2.7e-13 A/um, and within 1e-7 where the current is above 1 nA.
 
 A ledger run of the test stage alone on this machine beside other work, at commit 2b6c4ed, gave 3,088 against 1,412 CPU seconds of ngspice.
