@@ -292,7 +292,7 @@ A DC sweep was the first form. At the -40 C corners of the tt, ff, sf and fs mod
 
 ### Transients
 
-The sine of each transient starts from rest at its zero phase 0.2 ns after the DC operating point. The print step is 5 ps and the internal step at most 15 ps. Before its transients the deck sets `option xmu=0.45 trtol=40`, which damps the trapezoidal rule slightly (0.5 is the undamped rule) and lets the truncation error of the load's lumped ladder set fewer steps. On the extracted cell this took a deck from 44,216 to 25,898 Newton iterations at tt_27c and from 79,864 to 44,731 at sf_n40c, and moved no delay by more than 3.2 ps at tt_27c, ss_n40c, sf_n40c, ff_n40c and fs_85c (one ngspice run each of the deck made from the sign-off's run folders of commit 7d7cae9, outside the project's commands). The whole sign-off's figures against those of commit 7d7cae9 are under CI budget. xmu = 0.4 with trtol = 20 and steps of up to 20 ps cut the iterations further but moved a delay at sf_n40c by 6.7 ps, more than the 5 ps print step, so it was not taken.
+The sine of each transient starts from rest at its zero phase 0.2 ns after the DC operating point. The print step is 5 ps and the internal step at most 15 ps. Before its transients the deck sets `option xmu=0.45 trtol=40 gminsteps=0`, which damps the trapezoidal rule slightly (0.5 is the undamped rule), lets the truncation error of the load's lumped ladder set fewer steps and sends the transients' operating points straight to source stepping. On the extracted cell, in a deck with these options and an earlier form of the trip search, this took the deck from 44,216 to 25,898 Newton iterations at tt_27c and from 79,864 to 44,731 at sf_n40c, and moved no delay by more than 3.2 ps at tt_27c, ss_n40c, sf_n40c, ff_n40c and fs_85c (one ngspice run each of the deck made from the sign-off's run folders of commit 7d7cae9, outside the project's commands). The whole sign-off's figures against those of commit 7d7cae9 are under CI budget. xmu = 0.4 with trtol = 20 and steps of up to 20 ps cut the iterations further but moved a delay at sf_n40c by 6.7 ps, more than the 5 ps print step, so it was not taken.
 
 A delay case stops half an input period after its last judged cycle plus the 3 ns search window, so that the fall of the last cycle is seen. A toggle case stops half a period after the rising crossing that closes its fifth judged period. The 50 mV delay case at 1 GHz and the 1 GHz toggle case are the same sine from rest, so the deck runs the toggle's 6.7 ns transient once and writes it to both files. The delay case judges its third cycle, whose edges lie before 4 ns, where the longer run's time steps are the same as those of a 5.7 ns one. The deck writes v(vin) and v(load) of each transient with `wrdata`, and the post script (`python -m neetrip.post`) finds the crossings with the window and the edge attribution of neetrip/edges.py. A transient whose output misses or adds an edge, is not low at rest or switches before the input prints the 3 ns window for each of its delays and counts in flagged_transients. The post script computes every figure before it prints the first, so a missing or garbled waveform or log prints nothing and exits non-zero, and the run fails.
 
