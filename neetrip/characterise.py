@@ -1,6 +1,7 @@
 """Unit-device characterisation: DC sweeps per corner and the gm/ID tables read from them."""
 
 import bisect
+from collections.abc import Mapping
 import dataclasses
 from dataclasses import dataclass, field
 import json
@@ -268,6 +269,29 @@ def ngspice_version():
     raise ToolError("ngspice -v printed no version")
 
 
+class LazyArrays(Mapping):
+    """The arrays of a table file, each read from the file when it is asked for."""
+
+    def __init__(self, path, names):
+        self.path = Path(path)
+        self.names = list(names)
+
+    def __getitem__(self, name):
+        if name not in self.names:
+            raise KeyError(name)
+        try:
+            with np.load(self.path, allow_pickle=False) as data:
+                return data[f"table.{name}"]
+        except (OSError, KeyError, ValueError) as error:
+            raise ToolError(f"{self.path} cannot be read again: {error}") from None
+
+    def __iter__(self):
+        return iter(self.names)
+
+    def __len__(self):
+        return len(self.names)
+
+
 @dataclass
 class Table:
     """gm/ID tables of one corner; pfet voltages are magnitudes (source to gate, drain and bulk)."""
@@ -285,7 +309,9 @@ class Table:
                  **{f"table.{key}": value for key, value in self.arrays.items()})
 
     @classmethod
-    def load(cls, path):
+    def load(cls, path, lazy=False):
+        """The table of a file; a lazy table reads each array from the file when asked and keeps none, for a
+        process that keeps only the slices it uses."""
         path = Path(path)
         if not path.is_file():
             raise ToolError(f"no table {path}; run neetrip characterise first")
@@ -296,7 +322,8 @@ class Table:
                 grid = Grid(tuple(float(v) for v in data["lengths"]), tuple(float(v) for v in data["vds"]),
                             tuple(float(v) for v in data["vsb"]), float(vgs[-1]), round(step, 9),
                             float(data["finger_width"]))
-                arrays = {key[len("table."):]: data[key] for key in data.files if key.startswith("table.")}
+                names = [key[len("table."):] for key in data.files if key.startswith("table.")]
+                arrays = LazyArrays(path, names) if lazy else {name: data[f"table.{name}"] for name in names}
                 provenance = json.loads(str(data["provenance"]))
         except (OSError, KeyError, ValueError, IndexError) as error:
             raise ToolError(f"{path} is not a neetrip table: {error}") from None

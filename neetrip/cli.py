@@ -288,7 +288,7 @@ def size(args):
     candidates, best, corrections, benchmark, totals = sizing.run(
         spec, args.sizes, args.tables, args.extracted, args.schematic, folder, Path.cwd(), command,
         candidates=args.candidates, seed=args.seed, population=args.population, generations=args.generations,
-        jobs=args.jobs, margins=margins, weights=weights, variables=variables, stop_excess=args.stop_excess)
+        jobs=args.jobs, margins=margins, weights=weights, variables=variables)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(best.sizes_path, out)
@@ -301,6 +301,8 @@ def size(args):
 
 
 def main(argv=None):
+    from . import size as sizing_defaults
+
     parser = argparse.ArgumentParser(prog="neetrip", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -316,10 +318,13 @@ def main(argv=None):
     command.add_argument("spec", help="specification YAML")
     command.add_argument("--sizes", default="designs/threshold_detector/sizes.yaml", help="start sizes, confirmed "
                          "as the first candidate")
-    command.add_argument("--candidates", type=int, default=8, help="candidates confirmed at most, the start included")
+    command.add_argument("--candidates", type=int, default=sizing_defaults.CANDIDATES, help="candidates confirmed at "
+                         "most, the start included")
     command.add_argument("--seed", type=int, default=1, help="seed of the search; round N uses seed + N")
-    command.add_argument("--population", type=int, default=1, help="members per variable in the search")
-    command.add_argument("--generations", type=int, default=4, help="generations of each search at most")
+    command.add_argument("--population", type=int, default=sizing_defaults.POPULATION, help="members per variable in "
+                         "the search")
+    command.add_argument("--generations", type=int, default=sizing_defaults.GENERATIONS, help="generations of each "
+                         "search at most")
     command.add_argument("--jobs", type=int, default=None, help="processes at once (default: one per core)")
     command.add_argument("--tables", default="build/tables", help="folder of the characterisation tables")
     command.add_argument("--extracted", default=f"build/extracted/{circuit.CELL}.spice", help="extraction of the "
@@ -333,8 +338,6 @@ def main(argv=None):
                          "the default (delay_20mv_ps, dispersion_ps, static_current_ma, sigma_mv, area_um2)")
     command.add_argument("--weight", action="append", metavar="TERM=VALUE", help="a weight of the objective other "
                          "than the default")
-    command.add_argument("--stop-excess", type=float, default=0.0, help="a point's scoring stops at the corner where "
-                         "its summed excess passes this (default: at the first failing corner)")
     command.add_argument("--work", default="build/size", help="folder of the candidates, their runs and the report")
     command.add_argument("--out", default="build/size/sizes.yaml", help="the best confirmed candidate")
     command.set_defaults(run=size)

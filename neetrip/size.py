@@ -34,11 +34,18 @@ class Variable:
     skew: tuple = ()
 
 
+# lengths of the characterisation grid, for the converter's tails and inputs
+LENGTHS = (0.15, 0.18, 0.25, 0.3, 0.35, 0.5, 1.0)
+
 VARIABLES = (
     Variable("pmos inputs", ("mp_ref", "mp_sig"), "fingers", (6, 20), 4.0, (0, 1)),
     Variable("nmos inputs", ("mn_ref", "mn_sig"), "fingers", (2, 10), 4.0, (0, 0)),
-    Variable("pmos tail", ("mp_tail",), "fingers", (8, 24), 8.0),
-    Variable("nmos tail", ("mn_tail",), "fingers", (8, 24), 8.0),
+    Variable("pmos input length", ("mp_ref", "mp_sig"), "length", LENGTHS),
+    Variable("nmos input length", ("mn_ref", "mn_sig"), "length", LENGTHS),
+    Variable("pmos tail", ("mp_tail",), "fingers", (1, 24), 8.0),
+    Variable("nmos tail", ("mn_tail",), "fingers", (1, 24), 8.0),
+    Variable("pmos tail length", ("mp_tail",), "length", LENGTHS),
+    Variable("nmos tail length", ("mn_tail",), "length", LENGTHS),
     Variable("feedback inverter pmos", ("mp_inv",), "fingers", (1, 8), 4.0),
     Variable("feedback inverter nmos", ("mn_inv",), "fingers", (1, 6), 4.0),
     Variable("nmos follower", ("mn_follow",), "width", (0.42, 1.0, 2.0)),
@@ -70,11 +77,11 @@ def decode(variables, x):
             count = int(round(math.exp(math.log(low) + value * (math.log(high) - math.log(low)))))
             skew = variable.skew or (0,) * len(variable.devices)
             for name, extra in zip(variable.devices, skew):
-                sizes[name] = {"nf": count + extra, "w": (count + extra) * variable.finger_width}
+                sizes.setdefault(name, {}).update(nf=count + extra, w=(count + extra) * variable.finger_width)
         else:
             choice = variable.values[min(int(value * len(variable.values)), len(variable.values) - 1)]
             for name in variable.devices:
-                sizes[name] = {"l": choice} if variable.what == "length" else {"w": choice, "nf": 1}
+                sizes.setdefault(name, {}).update({"l": choice} if variable.what == "length" else {"w": choice, "nf": 1})
     return sizes
 
 
@@ -98,8 +105,7 @@ def encode(variables, devices):
             x.append((matches[0] + 0.5) / len(variable.values))
         for name, change in decode([variable], [x[-1]]).items():
             device = by_name[name]
-            if any(abs(getattr(device, key) - value) > 1e-6 for key, value in change.items()) or \
-                    (variable.what == "length" and device.nf != 1):
+            if any(abs(getattr(device, key) - value) > 1e-6 for key, value in change.items()):
                 raise ToolError(f"{name} ({device.w:g}/{device.l:g} um in {device.nf} fingers) is not a point of "
                                 f"the variable {variable.name}")
     return np.array(x)
@@ -233,6 +239,11 @@ RATIO_GOAL = 10.0
 TRIP_SIGMAS = 3.0
 
 # weights of the objective's terms; the least margin wins over current, which wins over offset and area
+# the excess of a corner whose equations have no solution, and of a point that cannot be drawn; both lie above
+# what a solved corner's rows add up to in most points
+UNSOLVED = 10.0
+UNDRAWABLE = 1000.0
+
 WEIGHTS = {"least margin": 4.0, "current at ff_85c": 1.0, "systematic offset": 0.5, "area": 0.3,
            "impedance ratio": 0.3}
 INFEASIBLE = 100.0
@@ -273,7 +284,7 @@ def violations(spec, by_corner, devices, corrections, sigma_corners):
     result = {}
     for name, found in by_corner.items():
         if not found.figures:
-            result[("equations", name)] = 1.0
+            result[("equations", name)] = UNSOLVED
             continue
         for figure in ("delay_20mv_ps", "dispersion_ps", "static_current_ma"):
             value = corrections.corrected(figure, name, found.figures[figure])
@@ -320,13 +331,13 @@ def objective_terms(spec, by_corner, devices, corrections):
             "impedance ratio": min(found.figures["impedance_ratio"] for found in by_corner.values()) / RATIO_GOAL}
 
 
-def score(spec, by_corner, devices, corrections, sigma_corners, unevaluated=0, weights=WEIGHTS):
-    """Objective where every constraint holds; otherwise a penalty above any objective, growing with the
-    excess and with the corners left unevaluated after the first that failed."""
+def score(spec, by_corner, devices, corrections, sigma_corners, weights=WEIGHTS):
+    """Objective where every constraint holds at every corner; otherwise a penalty above any objective that
+    grows with the summed excess of every row at every corner."""
     excess = violations(spec, by_corner, devices, corrections, sigma_corners)
     total = sum(excess.values())
-    if total > 0 or unevaluated:
-        return INFEASIBLE * (1 + total + unevaluated)
+    if total > 0:
+        return INFEASIBLE * (1 + total)
     terms = objective_terms(spec, by_corner, devices, corrections)
     return (-weights["least margin"] * terms["least margin"] + weights["current at ff_85c"] * terms["current at ff_85c"]
             + weights["systematic offset"] * terms["systematic offset"] + weights["area"] * terms["area"]
@@ -336,24 +347,20 @@ def score(spec, by_corner, devices, corrections, sigma_corners, unevaluated=0, w
 # evaluation in the search's workers
 
 _TABLES = {}
-# corners whose tables a worker keeps: every width of one corner takes about 0.2 GB, and eight workers that each
-# kept all 15 corners ran the machine out of memory
-KEPT_CORNERS = 3
 
 
 def corner_tables(root, corner, widths):
-    """The tables of a corner, loaded once per worker process while the corner is among the last few used."""
+    """The tables of a corner, opened once per worker process. They are read lazily, so that a worker keeps only
+    the slices of the lengths and quantities that its equations use (every width of one corner read whole takes
+    about 0.2 GB)."""
     key = (str(root), corner)
-    kept = _TABLES.pop(key, {})
-    _TABLES[key] = kept
-    while len(_TABLES) > KEPT_CORNERS:
-        del _TABLES[next(iter(_TABLES))]
+    kept = _TABLES.setdefault(key, {})
     tables = object.__new__(vi.Tables)
     tables.corner = corner
     tables.by_width = {}
     for width in sorted({round(width, 6) for width in widths}):
         if width not in kept:
-            kept[width] = vi.Tables(root, corner, [width]).by_width[width]
+            kept[width] = vi.Tables(root, corner, [width], lazy=True).by_width[width]
         tables.by_width[width] = kept[width]
     return tables
 
@@ -369,7 +376,6 @@ class Problem:
     sigma_corners: tuple
     corrections: Corrections
     weights: dict = field(default_factory=lambda: dict(WEIGHTS))
-    stop_excess: float = 0.0
 
 
 def timed_figures(spec, devices, tables_root, corner, wiring, spread, charge=1.0):
@@ -421,39 +427,24 @@ def charge_factor(spec, devices, tables_root, corner, wiring, target_ps):
 
 
 def evaluate(problem, x):
-    """Score of one point: the held corners in order, stopping where the summed excess of the corners scored so
-    far passes the problem's stop_excess (at the first failing corner with the default of zero)."""
+    """Score of one point on the extracted prediction at every corner of the problem, each scored in full."""
     try:
         devices = apply(problem.devices, decode(problem.variables, x))
     except (ToolError, circuit.SizesError):
-        return INFEASIBLE * (2 + len(problem.corners))
+        return INFEASIBLE * (1 + UNDRAWABLE)
     by_corner = {}
-    for index, corner in enumerate(problem.corners):
+    for corner in problem.corners:
         found, _ = timed_figures(problem.spec, devices, problem.tables_root, corner, problem.wiring,
                                  corner.name in problem.sigma_corners,
                                  problem.corrections.factors.get(("charge", corner.name), 1.0))
         by_corner[corner.name] = found
-        if not found.figures:
-            return INFEASIBLE * (2 + len(problem.corners) - index)
-        left = len(problem.corners) - index - 1
-        excess = sum(violations(problem.spec, by_corner, devices, problem.corrections,
-                                problem.sigma_corners).values())
-        if excess > problem.stop_excess:
-            return INFEASIBLE * (1 + excess + left)
     return score(problem.spec, by_corner, devices, problem.corrections, problem.sigma_corners,
                  weights=problem.weights)
 
 
 # search
 
-ORDER = ("ss_n40c", "sf_n40c", "fs_85c", "ff_85c", "tt_27c")
 SIGMA_CORNERS = ("tt_27c", "ss_n40c", "sf_n40c", "ff_85c")
-
-
-def held_order(spec, names):
-    """Corners in the order the search evaluates them: those most often failing first."""
-    ranked = [name for name in ORDER if name in names] + [name for name in names if name not in ORDER]
-    return [spec.corner(name) for name in ranked]
 
 
 @dataclass
@@ -931,6 +922,12 @@ def record_of(spec, command, number_, confirmation, misses, extracted_corners, s
 
 # the sizing loop
 
+# defaults of a sizing run: the start and two searched candidates, each search of POPULATION members per
+# variable over GENERATIONS generations
+CANDIDATES = 3
+POPULATION = 3
+GENERATIONS = 12
+
 @dataclass
 class Candidate:
     number: int
@@ -985,9 +982,9 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def run(spec, start_path, tables_root, extracted, schematic, folder, root, command, candidates=8, seed=1,
-        population=1, generations=4, jobs=None, progress=print, margins=MARGINS, weights=WEIGHTS,
-        variables=VARIABLES, stop_excess=0.0):
+def run(spec, start_path, tables_root, extracted, schematic, folder, root, command, candidates=CANDIDATES, seed=1,
+        population=POPULATION, generations=GENERATIONS, jobs=None, progress=print, margins=MARGINS, weights=WEIGHTS,
+        variables=VARIABLES):
     """The start confirmed, then rounds of search and confirmation until a candidate meets every binding row with
     its margin or the count of candidates is reached."""
     folder = Path(folder)
@@ -996,7 +993,6 @@ def run(spec, start_path, tables_root, extracted, schematic, folder, root, comma
     stages = data["driver_stages"]
     wiring = cc.extracted_wiring(extracted, schematic)
     corrections = Corrections(margins=dict(margins))
-    held = [name for name in ORDER]
     x_next = encode(variables, start)
     done, seen = [], {}
     benchmark = {}
@@ -1006,42 +1002,40 @@ def run(spec, start_path, tables_root, extracted, schematic, folder, root, comma
             if number_ == 1:
                 devices, origin, found = start, f"start ({Path(start_path).as_posix()})", None
             else:
-                problem = Problem(spec, start, variables, Path(tables_root), wiring, held_order(spec, held),
-                                  SIGMA_CORNERS, corrections, dict(weights), stop_excess)
+                problem = Problem(spec, start, variables, Path(tables_root), wiring, list(spec.corners),
+                                  SIGMA_CORNERS, corrections, dict(weights))
                 if progress:
                     progress(f"candidate {number_}: search over {len(variables)} variables at "
-                             f"{', '.join(held)}, seed {seed + number_}")
+                             f"{len(spec.corners)} corners, seed {seed + number_}")
                 found = search(Scorer(problem), x_next, seed + number_, population, generations, pool, progress)
                 devices = apply(start, decode(variables, found.x))
                 origin = f"search, seed {seed + number_}"
             key = circuit.size_hash(size_entries(devices))
             candidate = Candidate(number_, origin, devices, folder / f"candidate{number_}.yaml", search=found)
-            began = time.monotonic()
-            candidate.predicted_schematic, equation_cpu = every_corner(spec, devices, tables_root, None, pool)
-            if number_ == 1:
-                benchmark = {"wall": time.monotonic() - began, "cpu": equation_cpu}
-                if progress:
-                    progress(f"equations of one candidate at {len(spec.corners)} corners: {benchmark['wall']:.1f} s "
-                             f"wall, {equation_cpu:.1f} s CPU")
-            predicted, _ = every_corner(spec, devices, tables_root, wiring, pool)
-            candidate.equation_misses = equation_misses(spec, predicted, devices, corrections)
-            failing = sorted({item.split(" at ")[1] for item in candidate.equation_misses} - {"*"} - set(held))
-            held += failing
             if key in seen:
                 previous = seen[key]
                 if progress:
-                    progress(f"candidate {number_} repeats candidate {previous.number}; its confirmation is reused")
-                candidate.confirmation, candidate.rows = previous.confirmation, previous.rows
-                candidate.misses, candidate.predicted_extracted = previous.misses, previous.predicted_extracted
+                    progress(f"candidate {number_} repeats candidate {previous.number}; its equations and "
+                             f"confirmation are reused")
+                for name in ("predicted_schematic", "predicted_extracted", "equation_misses", "confirmation", "rows",
+                             "misses"):
+                    setattr(candidate, name, getattr(previous, name))
             else:
-                write_sizes(candidate.sizes_path, devices, stages,
-                            {"writer": "neetrip size", "unconfirmed": True})
+                began = time.monotonic()
+                candidate.predicted_schematic, equation_cpu = every_corner(spec, devices, tables_root, None, pool)
+                if number_ == 1:
+                    benchmark = {"wall": time.monotonic() - began, "cpu": equation_cpu}
+                    if progress:
+                        progress(f"equations of one candidate at {len(spec.corners)} corners: "
+                                 f"{benchmark['wall']:.1f} s wall, {equation_cpu:.1f} s CPU")
+                write_sizes(candidate.sizes_path, devices, stages, {"writer": "neetrip size", "unconfirmed": True})
                 if progress:
                     progress(f"candidate {number_} ({origin}): confirming")
                 candidate.confirmation = confirm(spec, candidate.sizes_path, devices, folder / f"candidate{number_}",
                                                  pool, root, progress=progress)
-                wiring = candidate.confirmation.wiring
-                candidate.predicted_extracted, _ = every_corner(spec, devices, tables_root, wiring, pool)
+                candidate.predicted_extracted, _ = every_corner(spec, devices, tables_root,
+                                                                candidate.confirmation.wiring, pool)
+                candidate.equation_misses = equation_misses(spec, candidate.predicted_extracted, devices, corrections)
                 candidate.rows = comparisons(spec, candidate.predicted_schematic, candidate.predicted_extracted,
                                              candidate.confirmation)
                 corrections = merged(corrections, learn(candidate.rows, area_estimate(devices),
@@ -1049,6 +1043,7 @@ def run(spec, start_path, tables_root, extracted, schematic, folder, root, comma
                 charges = learn_charges(spec, devices, tables_root, candidate.confirmation, pool)
                 corrections = with_charges(corrections, charges)
                 candidate.misses = unmet(spec, candidate.confirmation, margins)
+            wiring = candidate.confirmation.wiring
             record = record_of(spec, command, number_, candidate.confirmation, candidate.misses, EXTRACTED_CORNERS,
                                SIGMA_CORNERS, SAMPLES, margins)
             write_sizes(candidate.sizes_path, devices, stages, record)

@@ -71,11 +71,11 @@ def test_search_repeats_itself_with_the_same_seed():
 
 
 def test_the_scorer_of_a_sizing_problem_pickles(tmp_path):
-    problem = size.Problem(SPEC, DEVICES, size.VARIABLES, tmp_path, {"cin": 1e-15}, size.held_order(SPEC, size.ORDER),
+    problem = size.Problem(SPEC, DEVICES, size.VARIABLES, tmp_path, {"cin": 1e-15}, list(SPEC.corners),
                            size.SIGMA_CORNERS, size.Corrections({("delay_20mv_ps", "ss_n40c"): 1.2}))
     copy = pickle.loads(pickle.dumps(size.Scorer(problem)))
     assert copy.problem.devices == DEVICES
-    assert [corner.name for corner in copy.problem.corners] == list(size.ORDER)
+    assert [corner.name for corner in copy.problem.corners] == [corner.name for corner in SPEC.corners]
     assert copy.problem.corrections == problem.corrections
 
 
@@ -776,8 +776,8 @@ def test_timed_figures_without_tables_fail(no_tables):
 
 
 def test_a_search_point_without_tables_fails(no_tables):
-    problem = size.Problem(SPEC, DEVICES, size.VARIABLES, no_tables, None, size.held_order(SPEC, size.ORDER),
-                           size.SIGMA_CORNERS, size.Corrections())
+    problem = size.Problem(SPEC, DEVICES, size.VARIABLES, no_tables, None, list(SPEC.corners), size.SIGMA_CORNERS,
+                           size.Corrections())
     with pytest.raises(ToolError, match="no table"):
         size.Scorer(problem)(size.encode(size.VARIABLES, DEVICES))
 
@@ -924,7 +924,7 @@ def test_a_charge_factor_replaces_the_delay_factors_of_its_corner():
 
 # evaluation of a search point on stand-in figures
 
-HELD = ("ss_n40c", "sf_n40c", "fs_85c")
+CORNERS = [corner.name for corner in SPEC.corners]
 # the delay bound after its margin is 1250 ps, so these fail by 0.3 and 2.0
 SLIGHT, BAD = 1625.0, 3750.0
 
@@ -943,42 +943,54 @@ def timed_stand_in(monkeypatch):
     return values
 
 
-def evaluated(stop_excess, corrections=None):
-    problem = size.Problem(SPEC, DEVICES, size.VARIABLES, Path("tables"), None, size.held_order(SPEC, HELD),
-                           size.SIGMA_CORNERS, corrections or size.Corrections(), stop_excess=stop_excess)
+def evaluated(corrections=None):
+    problem = size.Problem(SPEC, DEVICES, size.VARIABLES, Path("tables"), None, list(SPEC.corners),
+                           size.SIGMA_CORNERS, corrections or size.Corrections())
     return size.evaluate(problem, size.encode(size.VARIABLES, DEVICES))
 
 
-@pytest.mark.parametrize("stop_excess, scored, excess", [(0.0, 1, 0.3), (1.0, 2, 2.3), (10.0, 3, 2.3)])
-def test_the_search_stops_where_the_summed_excess_passes_its_limit(timed_stand_in, stop_excess, scored, excess):
-    timed_stand_in.delays = {"ss_n40c": SLIGHT, "sf_n40c": BAD}
-    value = evaluated(stop_excess)
-    assert [name for name, _, _ in timed_stand_in.calls] == list(HELD[:scored])
-    assert value == pytest.approx(size.INFEASIBLE * (1 + excess + len(HELD) - scored))
+def test_every_corner_is_scored_after_one_that_fails(timed_stand_in):
+    timed_stand_in.delays = {CORNERS[0]: SLIGHT, CORNERS[-1]: BAD}
+    assert evaluated() == pytest.approx(size.INFEASIBLE * (1 + 0.3 + 2.0))
+    assert [name for name, _, _ in timed_stand_in.calls] == CORNERS
 
 
-def test_a_corner_failing_by_more_than_one_scores_above_stopping_before_it(timed_stand_in):
-    # a corner left unscored counts 1 in the penalty, so scoring one that fails by 2 can only raise it
-    timed_stand_in.delays = {"ss_n40c": SLIGHT, "sf_n40c": BAD}
-    stopped = evaluated(0.0)
-    timed_stand_in.calls.clear()
-    scored_on = evaluated(1.0)
-    assert len(timed_stand_in.calls) == 2
-    assert scored_on > stopped >= size.INFEASIBLE
+@pytest.mark.parametrize("corner", [CORNERS[1], CORNERS[-1]])
+def test_a_delay_just_past_its_bound_at_a_later_corner_fails_the_point(timed_stand_in, corner):
+    timed_stand_in.delays = {corner: 1249.0}
+    assert evaluated() < size.INFEASIBLE
+    timed_stand_in.delays = {corner: 1251.0}
+    assert evaluated() == pytest.approx(size.INFEASIBLE * (1 + 1251.0 / 1250.0 - 1))
 
 
-def test_a_point_that_meets_the_first_corner_is_scored_on_the_next(timed_stand_in):
-    timed_stand_in.delays = {"sf_n40c": SLIGHT}
-    assert evaluated(0.0) == pytest.approx(size.INFEASIBLE * (1 + 0.3 + 1))
-    assert [name for name, _, _ in timed_stand_in.calls] == list(HELD[:2])
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_point_with_less_summed_excess_wins_in_either_order(timed_stand_in, order):
+    # the first point fails the first corner a little and a late corner badly, which scoring that stopped at
+    # the first failing corner never saw; the second fails one middle corner by 2
+    points = [{CORNERS[0]: SLIGHT, CORNERS[-1]: 7500.0}, {CORNERS[3]: BAD}][::order]
+    scores = []
+    for delays in points:
+        timed_stand_in.delays = delays
+        scores.append(evaluated())
+    hidden, plain = scores[::order]
+    assert plain < hidden
+    assert hidden == pytest.approx(size.INFEASIBLE * (1 + 0.3 + 5.0))
 
 
 def test_evaluate_passes_each_corner_its_charge_factor(timed_stand_in):
-    timed_stand_in.delays = {name: 1300.0 for name in HELD}
+    timed_stand_in.delays = {name: 1300.0 for name in CORNERS}
     corrections = size.Corrections({("charge", "ss_n40c"): 1.5, ("charge", "fs_85c"): 0.7,
-                                    ("charge", "tt_27c"): 2.0, ("delay_20mv_ps", "sf_n40c"): 0.9})
-    assert evaluated(10.0, corrections) >= size.INFEASIBLE
-    assert timed_stand_in.calls == [("ss_n40c", True, 1.5), ("sf_n40c", True, 1.0), ("fs_85c", False, 0.7)]
+                                    ("delay_20mv_ps", "sf_n40c"): 0.9})
+    assert evaluated(corrections) >= size.INFEASIBLE
+    charges = {"ss_n40c": 1.5, "fs_85c": 0.7}
+    assert timed_stand_in.calls == [(name, name in size.SIGMA_CORNERS, charges.get(name, 1.0)) for name in CORNERS]
+
+
+def test_a_point_that_cannot_be_drawn_scores_above_every_drawable_one(timed_stand_in, monkeypatch):
+    timed_stand_in.delays = {name: BAD for name in CORNERS}
+    drawable = evaluated()
+    monkeypatch.setattr(size, "apply", lambda devices, sizes: (_ for _ in ()).throw(ToolError("no")))
+    assert evaluated() > drawable
 
 
 def test_corner_figures_scale_the_converter_current(stand_ins, monkeypatch):
@@ -1003,21 +1015,18 @@ def test_timed_figures_pass_the_charge_on(monkeypatch):
     assert seen == [0.6] and found.corner == "tt_27c" and seconds >= 0
 
 
-def test_a_worker_keeps_the_tables_of_its_last_few_corners(monkeypatch):
+def test_a_worker_opens_each_corner_once_and_lazily(monkeypatch):
     loads = []
 
     class Loaded:
-        def __init__(self, root, corner, widths):
-            loads.append(corner)
+        def __init__(self, root, corner, widths, lazy=False):
+            loads.append((corner, lazy))
             self.by_width = {round(widths[0], 6): object()}
 
     monkeypatch.setattr(size.vi, "Tables", Loaded)
     monkeypatch.setattr(size, "_TABLES", {})
-    names = [f"corner{index}" for index in range(size.KEPT_CORNERS + 1)]
-    for name in names:
-        size.corner_tables("tables", name, [4.0])
-    size.corner_tables("tables", names[-1], [4.0])
-    assert loads == names
-    size.corner_tables("tables", names[0], [4.0])
-    assert loads == names + [names[0]]
-    assert len(size._TABLES) == size.KEPT_CORNERS
+    names = [corner.name for corner in SPEC.corners]
+    for _ in range(2):
+        for name in names:
+            size.corner_tables("tables", name, [4.0])
+    assert loads == [(name, True) for name in names]

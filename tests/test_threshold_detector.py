@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from neetrip import circuit, delays, simulate, spec as specification
+from neetrip import circuit, delays, load, simulate, spec as specification
 from neetrip.equations import threshold_detector as detector, vi_converter as vi
 from neetrip.errors import MeasureError, ToolError
 
@@ -215,14 +215,45 @@ def test_a_trip_beyond_the_amplitude_fails():
 
 def test_charge_follows_a_resistor_like_comparator():
     tau, current = 100e-12, 10e-6
-    time, charge = detector.charge_transient(lambda v: current, lambda q: q / tau, 0.0, 1e9, 40e-3, 300e-12)
+    drawn = ([-1.0, 1.0], [current, current])
+    absorbed = ([0.0, 1e-12], [0.0, 1e-12 / tau])
+    time, charge = detector.charge_transient(drawn, absorbed, 0.0, 1e9, 40e-3, 300e-12)
     index = int(np.argmin(abs(time - 150e-12)))
-    assert charge[index] == pytest.approx(current * tau * (1 - math.exp(-time[index] / tau)), rel=0.01)
+    assert charge[index] == pytest.approx(current * tau * (1 - math.exp(-time[index] / tau)), rel=1e-6)
 
 
 def test_no_drawn_current_stores_no_charge():
-    _, charge = detector.charge_transient(lambda v: 0.0, lambda q: q / 100e-12, 0.0, 1e9, 40e-3, 100e-12)
+    _, charge = detector.charge_transient(([-1.0, 1.0], [0.0, 0.0]), ([0.0, 1e-12], [0.0, 1e-2]), 0.0, 1e9, 40e-3,
+                                          100e-12)
     assert np.all(charge == 0.0)
+
+
+def test_a_curve_of_one_point_cannot_be_integrated():
+    with pytest.raises(ToolError, match="two finite points"):
+        detector.charge_transient(([0.0], [1e-6]), ([0.0, 1e-12], [0.0, 1e-2]), 0.0, 1e9, 40e-3, 100e-12)
+
+
+def test_a_stage_of_constant_current_ramps_its_node():
+    # a 10 uA source into 20 fF from 0 V crosses 0.9 V after 1.8 ns, and the load behind a 1 H wire never moves
+    grid = np.linspace(0.0, 1.8, 46)
+    currents = np.full((1, 46, 46), 10e-6)
+    ladder = load.Ladder(1.0, 0.1, 1.0, 1e-12, 4, 1e-12)
+    crossings = detector.driver_transient(grid, currents, [20e-15], [0.0], ladder, ([0.0, 1e-8], [0.0, 0.0]), 1.8,
+                                          2.5e-9)
+    assert crossings[0] == pytest.approx(1.8e-9, rel=1e-6)
+    assert crossings[1] is None
+
+
+def test_a_falling_node_crosses_in_its_own_sense():
+    grid = np.linspace(0.0, 1.8, 46)
+    currents = np.full((1, 46, 46), -10e-6)
+    ladder = load.Ladder(1.0, 0.1, 1.0, 1e-12, 4, 1e-12)
+    crossings = detector.driver_transient(grid, currents, [20e-15], [1.8], ladder, ([0.0, 1e-8], [0.0, 0.0]), 1.8,
+                                          1.0e-9)
+    assert crossings[0] is None
+    crossings = detector.driver_transient(grid, currents, [20e-15], [1.8], ladder, ([0.0, 1e-8], [0.0, 0.0]), 1.8,
+                                          2.5e-9)
+    assert crossings[0] == pytest.approx(1.8e-9, rel=1e-6)
 
 
 def test_first_reach_interpolates_between_samples():

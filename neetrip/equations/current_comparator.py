@@ -9,7 +9,7 @@ from scipy.optimize import brentq
 
 from .. import characterise, circuit, load, simulate
 from ..errors import ToolError
-from . import vi_converter as vi
+from . import kernel, vi_converter as vi
 from .vi_converter import at
 
 COMPARATOR = ("mp_inv", "mn_inv", "mn_follow", "mp_follow", "mn_feedback", "mp_feedback")
@@ -71,9 +71,11 @@ def widths(devices):
 
 def feedback_node(tables, comparator, vdd, cin):
     """fb where the feedback inverter's current meets the feedback pair's, with the input node at cin."""
-    def balance(value):
-        return vi.residual(tables, comparator, "fb", {"vdd": vdd, "vss": 0.0, "cin": cin, "fb": value}, clamp=True)
-    return vi.root(balance, 0.0, vdd, f"fb with the input node at {cin:.4f} V")
+    bound = kernel.bind(tables, comparator)
+    voltages = bound.voltages(vdd=vdd, cin=cin)
+    status, value = kernel.feedback_node(bound.circuit, voltages)
+    kernel.check(status, f"fb with the input node at {cin:.4f} V")
+    return float(value)
 
 
 def into_input(tables, comparator, vdd, cin, fb, clamp=True):
@@ -83,10 +85,11 @@ def into_input(tables, comparator, vdd, cin, fb, clamp=True):
 
 def alone(tables, comparator, vdd, current):
     """Input node and fb of the comparator alone, with a current driven into its input node."""
-    def balance(cin):
-        return current + into_input(tables, comparator, vdd, cin, feedback_node(tables, comparator, vdd, cin))
-    cin = vi.root(balance, 0.0, vdd, f"the comparator's input node at {current * 1e6:.1f} uA")
-    return cin, feedback_node(tables, comparator, vdd, cin)
+    bound = kernel.bind(tables, comparator)
+    voltages = bound.voltages(vdd=vdd)
+    kernel.check(kernel.alone(bound.circuit, voltages, current),
+                 f"the comparator's input node at {current * 1e6:.1f} uA")
+    return float(voltages[kernel.CIN]), float(voltages[kernel.FB])
 
 
 def stage_output(tables, stage, vdd, gate):
@@ -94,20 +97,20 @@ def stage_output(tables, stage, vdd, gate):
     names = {device.drain for device in stage}
     if len(names) != 1:
         raise ToolError(f"{', '.join(device.name for device in stage)} share no drain")
-    node = names.pop()
-
-    def balance(value):
-        return vi.residual(tables, stage, node, {"vdd": vdd, "vss": 0.0, stage[0].gate: gate, node: value}, clamp=True)
-    return vi.root(balance, 0.0, vdd, f"{node} with its gate at {gate:.4f} V")
+    bound = kernel.bind(tables, stage)
+    voltages = bound.voltages(vdd=vdd, **{stage[0].gate: gate})
+    group = bound.group_of([device.name for device in stage])
+    kernel.check(kernel.stage_output(bound.circuit, voltages, group), f"{stage[0].drain} with its gate at {gate:.4f} V")
+    return float(voltages[bound.nets[stage[0].drain]])
 
 
 def switching_point(tables, stage, vdd):
     """The input at which an inverting stage's output equals its input."""
-    node, gate = stage[0].drain, stage[0].gate
-
-    def balance(value):
-        return vi.residual(tables, stage, node, {"vdd": vdd, "vss": 0.0, gate: value, node: value}, clamp=True)
-    return vi.root(balance, 0.0, vdd, f"the switching point of {stage[0].name}")
+    bound = kernel.bind(tables, stage)
+    group = bound.group_of([device.name for device in stage])
+    status, value = kernel.switching_point(bound.circuit, bound.voltages(vdd=vdd), group)
+    kernel.check(status, f"the switching point of {stage[0].name}")
+    return float(value)
 
 
 def switch_input(tables, comparator, vdd, fb, near):
@@ -116,17 +119,12 @@ def switch_input(tables, comparator, vdd, fb, near):
     The balance at fb need not be monotonic in the input node (the inverter pulls one way and the feedback
     pair the other), so the crossings are found on a 5 mV scan and the one nearest `near` refined.
     """
-    def balance(cin):
-        return vi.residual(tables, comparator, "fb", {"vdd": vdd, "vss": 0.0, "cin": cin, "fb": fb}, clamp=True)
-    grid = np.linspace(0.0, vdd, round(vdd / 5e-3) + 1)
-    values = [balance(value) for value in grid]
-    crossings = [index for index in range(len(grid) - 1) if values[index] * values[index + 1] <= 0]
-    if not crossings:
+    bound = kernel.bind(tables, comparator)
+    status, value = kernel.switch_input(bound.circuit, bound.voltages(vdd=vdd), fb, near)
+    if status == kernel.NO_CROSSING:
         raise ToolError(f"fb never reaches {fb:.4f} V over the input node's range")
-    index = min(crossings, key=lambda index: abs(grid[index] - near))
-    if values[index] == 0:
-        return float(grid[index])
-    return brentq(balance, grid[index], grid[index + 1], xtol=1e-9)
+    kernel.check(status, f"the input node with fb at {fb:.4f} V")
+    return float(value)
 
 
 def magnitudes(tables, devices, voltages):
@@ -163,24 +161,13 @@ class Point:
 def closed_loop(tables, devices, vdd, vin, vth):
     """The converter and the comparator together: the input node where the converter's current into it meets
     the comparator's, with fb balanced at every step."""
-    converter = vi.vi_devices(devices)
-    comparator = pick(devices, COMPARATOR)
-
-    def converter_current(cin):
-        voltages, _ = vi.solve(tables, devices, vdd, vin, vth, cin)
-        return vi.residual(tables, converter, "cin", voltages, clamp=True)
-
-    def balance(cin):
-        return converter_current(cin) + into_input(tables, comparator, vdd, cin,
-                                                   feedback_node(tables, comparator, vdd, cin))
-    cin = vi.root(balance, 0.05, vdd - 0.05, f"the input node with vin at {vin:.4f} V")
-    fb = feedback_node(tables, comparator, vdd, cin)
-    voltages, _ = vi.solve(tables, devices, vdd, vin, vth, cin)
-    voltages["fb"] = fb
-    first, second = pick(devices, FIRST_STAGE), pick(devices, SECOND_STAGE)
-    voltages["d1"] = stage_output(tables, first, vdd, fb)
-    voltages["d2"] = stage_output(tables, second, vdd, voltages["d1"])
-    return voltages
+    bound = kernel.bind(tables, vi.vi_devices(devices) + pick(devices, COMPARATOR + FIRST_STAGE + SECOND_STAGE))
+    voltages = bound.voltages(vdd=vdd, vin=vin, vth=vth)
+    kernel.check(kernel.closed_loop(bound.circuit, voltages), f"the input node with vin at {vin:.4f} V")
+    if not kernel.inside(bound, kernel.CONVERTER, vi.INTERNAL, voltages):
+        raise ToolError("the bias point lies outside the tables")
+    nets = ("vdd", "vss", "vin", "vth", "cin") + vi.INTERNAL + ("fb", "d1", "d2")
+    return {net: float(voltages[bound.nets[net]]) for net in nets}
 
 
 def bias_point(tables, devices, corner, state, vdd, vin, vth):
@@ -229,12 +216,16 @@ def stamp(tables, devices, point, nets, leave_out_gate=()):
 
 
 def reduce(matrix, keep):
-    """The admittance seen at the kept nets with every other net left to float (a Schur complement)."""
-    others = [number for number in range(len(matrix)) if number not in keep]
+    """The admittance seen at the kept nets with every other net left to float (a Schur complement); matrix may
+    be a stack of matrices over its first axis."""
+    matrix = np.asarray(matrix)
+    size = matrix.shape[-1]
+    others = [number for number in range(size) if number not in keep]
+    kept = matrix[..., keep, :][..., :, keep]
     if not others:
-        return matrix[np.ix_(keep, keep)]
-    inner = matrix[np.ix_(others, others)]
-    return matrix[np.ix_(keep, keep)] - matrix[np.ix_(keep, others)] @ np.linalg.solve(inner, matrix[np.ix_(others, keep)])
+        return kept
+    inner = matrix[..., others, :][..., :, others]
+    return kept - matrix[..., keep, :][..., :, others] @ np.linalg.solve(inner, matrix[..., others, :][..., :, keep])
 
 
 @dataclass
@@ -261,17 +252,15 @@ def network(tables, devices, point, sweep):
     drive = np.zeros(len(nets), dtype=complex)
     drive[index["cin"]] = 1.0
     forward = gate[index["fb"], index["cin"]]
-    result = {"converter": [], "comparator": [], "fb": [], "two_node": [], "loop": []}
-    for frequency in sweep:
-        omega = 2 * math.pi * frequency
-        outer = converter[0] + 1j * omega * converter[1]
-        inner = comparator[0] + 1j * omega * comparator[1]
-        result["converter"].append(reduce(outer[np.ix_(converter_nets, converter_nets)], [3])[0, 0])
-        pair = reduce(inner[np.ix_(comparator_nets, comparator_nets)], [0, 1])
-        result["two_node"].append(pair)
-        result["comparator"].append(pair[0, 0] - pair[0, 1] * pair[1, 0] / pair[1, 1])
-        result["fb"].append(np.linalg.solve(outer + inner, drive)[index["fb"]])
-        result["loop"].append(loop_gain(pair, result["converter"][-1], forward))
+    omega = 2 * math.pi * np.asarray(sweep, dtype=float)[:, None, None]
+    outer = converter[0] + 1j * omega * converter[1]
+    inner = comparator[0] + 1j * omega * comparator[1]
+    result = {"converter": reduce(outer[:, converter_nets][:, :, converter_nets], [3])[:, 0, 0]}
+    pair = reduce(inner[:, comparator_nets][:, :, comparator_nets], [0, 1])
+    result["two_node"] = pair
+    result["comparator"] = pair[:, 0, 0] - pair[:, 0, 1] * pair[:, 1, 0] / pair[:, 1, 1]
+    result["fb"] = np.linalg.solve(outer + inner, np.broadcast_to(drive[:, None], (len(sweep), len(nets), 1)))[:, index["fb"], 0]
+    result["loop"] = loop_gain(pair, result["converter"], forward)
     sweep = np.asarray(sweep)
     low = at(sweep, result["two_node"], LOW_FREQUENCY)
     high = at(sweep, result["two_node"], CAPACITANCE_FREQUENCY)
@@ -299,10 +288,11 @@ def loop_gain(pair, converter, forward):
     from the input node; fb returns current to the input node through the followers and the feedback pair, and
     the capacitances that join the two nodes act both ways.
     """
-    first = pair[0, 0] + converter
-    back = pair[0, 1]
-    across = pair[1, 0] - forward
-    return forward * -back / (first * pair[1, 1] - back * across)
+    pair = np.asarray(pair)
+    first = pair[..., 0, 0] + converter
+    back = pair[..., 0, 1]
+    across = pair[..., 1, 0] - forward
+    return forward * -back / (first * pair[..., 1, 1] - back * across)
 
 
 def two_pole(model, frequency):

@@ -8,12 +8,10 @@ import os
 from pathlib import Path
 
 import numpy as np
-from scipy.integrate import solve_ivp
-from scipy.optimize import brentq
 
 from .. import circuit, delays as delay_runs, load, simulate, study
 from ..errors import ToolError
-from . import current_comparator as cc, vi_converter as vi
+from . import current_comparator as cc, kernel, vi_converter as vi
 
 # the kit's threshold mismatch coefficients (sw_mm_vth0 of nfet_01v8 and pfet_01v8), in V um
 PELGROM = {"nfet": 3.356e-3, "pfet": 5.856e-3}
@@ -102,35 +100,34 @@ class Trip:
 
 def converter_current(tables, devices, vdd, vin, vth, held):
     """Current from the converter into the comparator's input node held at a voltage, and the converter's nodes."""
-    voltages, _ = vi.solve(tables, devices, vdd, vin, vth, held)
+    voltages = vi.solve_voltages(tables, devices, vdd, vin, vth, held)
     return vi.residual(tables, vi.vi_devices(devices), "cin", voltages, clamp=True), voltages
 
 
 def comparator_trip(tables, devices, vdd, near):
     """The first driver stage's switching point, the input node where fb reaches it, and the current that the
     converter must deliver there."""
-    switch = cc.switching_point(tables, cc.pick(devices, cc.FIRST_STAGE), vdd)
-    comparator = cc.pick(devices, cc.COMPARATOR)
-    cin = cc.switch_input(tables, comparator, vdd, switch, near)
-    return switch, cin, -cc.into_input(tables, comparator, vdd, cin, switch)
+    bound = kernel.bind(tables, cc.pick(devices, cc.COMPARATOR + cc.FIRST_STAGE))
+    status, switch, cin, needed = kernel.comparator_trip(bound.circuit, bound.voltages(vdd=vdd), near)
+    if status == kernel.NO_CROSSING:
+        raise ToolError(f"fb never reaches {switch:.4f} V over the input node's range")
+    kernel.check(status, "the comparator's trip")
+    return switch, cin, needed
 
 
 def trip(tables, devices, vdd, vth, near):
     """The input at which the converter delivers the current that puts fb at the first driver stage's switching
     point, the comparator's input node held where that happens."""
-    switch, cin, needed = comparator_trip(tables, devices, vdd, near)
-
-    def balance(vin):
-        return converter_current(tables, devices, vdd, vin, vth, cin)[0] - needed
-
-    low, high = vth - TRIP_SPAN, vth + TRIP_SPAN
-    at_low, at_high = balance(low), balance(high)
-    if at_low * at_high > 0:
-        raise ToolError(f"no trip point within {TRIP_SPAN * 1e3:g} mV of vth ({at_low * 1e6:.3g} and "
-                        f"{at_high * 1e6:.3g} uA past the needed current at either end)")
-    vin = brentq(balance, low, high, xtol=1e-8)
-    _, voltages = converter_current(tables, devices, vdd, vin, vth, cin)
-    return Trip(vin, switch, cin, needed, voltages["vbias"])
+    bound = kernel.bind(tables, mismatch_devices(devices))
+    status, vin, switch, cin, needed, vbias = kernel.trip(bound.circuit, bound.voltages(vdd=vdd, vth=vth), near,
+                                                          TRIP_SPAN)
+    if status == kernel.NO_SIGN_CHANGE and math.isfinite(needed):
+        raise ToolError(f"no trip point within {TRIP_SPAN * 1e3:g} mV of vth ({vin * 1e6:.3g} and "
+                        f"{vbias * 1e6:.3g} uA past the needed current at either end)")
+    if status == kernel.NO_CROSSING:
+        raise ToolError(f"fb never reaches {switch:.4f} V over the input node's range")
+    kernel.check(status, "the trip point")
+    return Trip(vin, switch, cin, needed, vbias)
 
 
 def mismatch_devices(devices):
@@ -145,13 +142,18 @@ def sensitivities(tables, devices, vdd, vth, near, found):
     trip moves by that change over the balance's slope in vin.
     """
     comparator_names = set(cc.COMPARATOR + cc.FIRST_STAGE)
-    nominal = (found.switch_v, found.switch_cin, found.current)
+    bound = kernel.bind(tables, mismatch_devices(devices))
+    voltages = bound.voltages(vdd=vdd, vth=vth)
 
     def balance(shifts, vin):
-        shifted = Shifted(tables, shifts)
-        moved = comparator_trip(shifted, devices, vdd, near) if comparator_names & set(shifts) else nominal
-        _, cin, needed = moved
-        return converter_current(shifted, devices, vdd, vin, vth, cin)[0] - needed
+        shifted = bound.shifted(shifts) if shifts else bound
+        cin, needed = found.switch_cin, found.current
+        if comparator_names & set(shifts):
+            status, _, cin, needed = kernel.comparator_trip(shifted.circuit, voltages, near)
+            kernel.check(status, "the comparator's trip with a threshold shift")
+        status, value = kernel.held_current(shifted.circuit, voltages, vin, cin)
+        kernel.check(status, "the converter with a threshold shift")
+        return value - needed
 
     slope = (balance({}, found.vin + VIN_STEP) - balance({}, found.vin - VIN_STEP)) / (2 * VIN_STEP)
     if slope == 0:
@@ -186,21 +188,20 @@ def charge_transient(drawn, absorbed, start_charge, frequency, amplitude, stop):
     """Charge stored on the input node and fb while the converter draws drawn(v) and the comparator absorbs
     absorbed(q), from the sine's start at rest; returns the time grid and the charge on it.
 
-    drawn gives the converter's current (A) at an input v above the common mode and absorbed the comparator's
-    static current at a stored charge q, both counted from rest, so that at low frequency the charge follows
-    the static curve and reaches the trip charge as the input reaches the trip point.
+    drawn holds the converter's current (A) over the input above the common mode and absorbed the
+    comparator's static current over the stored charge, both as (points, values) counted from rest and read
+    linearly, so that at low frequency the charge follows the static curve and reaches the trip charge as the
+    input reaches the trip point.
     """
-    omega = 2 * math.pi * frequency
-
-    def slope(time, state):
-        return [drawn(amplitude * math.sin(omega * time)) - absorbed(state[0])]
-
     time = np.arange(0.0, stop + CHARGE_STEP / 2, CHARGE_STEP)
-    solution = solve_ivp(slope, (0.0, time[-1]), [start_charge], t_eval=time, method="LSODA",
-                         max_step=CHARGE_STEP * 4, rtol=1e-7, atol=1e-21)
-    if not solution.success:
-        raise ToolError(f"the charge integration failed: {solution.message}")
-    return solution.t, solution.y[0]
+    arrays = [np.ascontiguousarray(values, dtype=float) for pair in (drawn, absorbed) for values in pair]
+    if any(len(values) < 2 or not np.all(np.isfinite(values)) for values in arrays):
+        raise ToolError("the charge integration needs two finite points of each curve")
+    charge = kernel.charge_transient(*arrays, float(start_charge), float(frequency), float(amplitude), CHARGE_STEP,
+                                     len(time))
+    if not np.all(np.isfinite(charge)):
+        raise ToolError("the charge integration failed: the charge left the numbers")
+    return time, charge
 
 
 def first_reach(time, values, level):
@@ -217,14 +218,12 @@ def first_reach(time, values, level):
 
 def stage_currents(tables, stages, vdd, grid):
     """Each driver stage's current into its output over its gate and output voltages, on one grid."""
-    currents = np.zeros((len(stages), len(grid), len(grid)))
-    for number, stage in enumerate(stages):
-        node, gate = stage[0].drain, stage[0].gate
-        for row, gate_value in enumerate(grid):
-            for column, value in enumerate(grid):
-                voltages = {"vdd": vdd, "vss": 0.0, gate: gate_value, node: value}
-                currents[number, row, column] = vi.residual(tables, stage, node, voltages, clamp=True)
-    return currents
+    devices = [device for stage in stages for device in stage]
+    bound = kernel.bind(tables, devices)
+    voltages = bound.voltages(vdd=vdd)
+    grid = np.asarray(grid, dtype=float)
+    return np.stack([kernel.stage_table(bound.circuit, voltages, bound.group_of([device.name for device in stage]),
+                                        grid) for stage in stages])
 
 
 def bilinear(grid, tables, first, second):
@@ -242,7 +241,7 @@ def bilinear(grid, tables, first, second):
 
 
 def driver_transient(grid, currents, capacitances, initial, ladder, gate, vdd, stop):
-    """The driver chain and the load after a gate waveform at the first stage.
+    """The driver chain and the load after a gate waveform (times, values) at the first stage.
 
     Each stage charges its node with its table current at the voltages of its gate and output; the last
     stage's node is the pin, which drives the bond wire joined to the first trace section's inductor,
@@ -250,43 +249,16 @@ def driver_transient(grid, currents, capacitances, initial, ladder, gate, vdd, s
     far end of the load first cross vdd/2 in the sense of their edge (None for a node that does not),
     until stop.
     """
-    stages = len(capacitances)
-    sections = ladder.sections
-    inductance = np.full(sections, ladder.section_l)
+    inductance = np.full(ladder.sections, ladder.section_l)
     inductance[0] += ladder.bond_h
-    load_capacitance = np.full(sections, ladder.section_c)
+    load_capacitance = np.full(ladder.sections, ladder.section_c)
     load_capacitance[-1] += ladder.switch_c
-    capacitances = np.asarray(capacitances)
-
-    def slopes(time, state):
-        nodes = state[:stages]
-        flows, far = state[stages:stages + sections], state[stages + sections:]
-        gates = np.concatenate([[gate(time)], nodes[:-1]])
-        into = bilinear(grid, currents, gates, nodes)
-        into[-1] -= flows[0]
-        before = np.concatenate([[nodes[-1]], far[:-1]])
-        after = np.concatenate([flows[1:], [0.0]])
-        return np.concatenate([into / capacitances, (before - far - ladder.section_r * flows) / inductance,
-                               (flows - after) / load_capacitance])
-
-    def far_end(_, state):
-        return state[-1] - vdd / 2
-    far_end.terminal = True
-    far_end.direction = 1
-
-    state = np.concatenate([initial, np.zeros(2 * sections)])
-    solution = solve_ivp(slopes, (0.0, stop), state, method="LSODA", events=far_end, max_step=LADDER_STEP,
-                         rtol=1e-6, atol=1e-9)
-    if not solution.success:
-        raise ToolError(f"the driver's integration failed: {solution.message}")
-    crossings = []
-    for number in range(stages):
-        wave = solution.y[number]
-        rising = initial[number] < vdd / 2
-        crossings.append(first_reach(solution.t, wave if rising else -wave, vdd / 2 if rising else -vdd / 2))
-    load_times = solution.t_events[0]
-    crossings.append(float(load_times[0]) if len(load_times) else None)
-    return crossings
+    gate_time, gate_wave = (np.ascontiguousarray(values, dtype=float) for values in gate)
+    crossings = kernel.driver_transient(np.asarray(grid, dtype=float), np.ascontiguousarray(currents, dtype=float),
+                                        np.asarray(capacitances, dtype=float), np.asarray(initial, dtype=float),
+                                        inductance, float(ladder.section_r), load_capacitance, gate_time, gate_wave,
+                                        vdd / 2, LADDER_STEP, float(stop))
+    return [float(value) if math.isfinite(value) else None for value in crossings]
 
 
 # the model of one corner
@@ -447,8 +419,10 @@ def corner_model(spec, devices, tables_root, corner, overdrives_mv, frequencies_
     # the converter's current drawn from the input node as vin rises, its output held where the comparator
     # trips; the held output moves the rest current a little, so the curve is scaled to meet the rest and the
     # trip current of the comparator
-    currents = np.array([converter_current(tables, devices, vdd, vcm + value, vth, found.switch_cin)[0]
-                         for value in CURVE])
+    bound = kernel.bind(tables, vi.vi_devices(devices))
+    currents = kernel.curve_currents(bound.circuit, bound.voltages(vdd=vdd, vth=vth), vcm + CURVE, found.switch_cin)
+    if not np.all(np.isfinite(currents)):
+        raise ToolError(f"{corner.name}: the converter's bias point is lost at some vin of its current curve")
     at_rest = float(np.interp(0.0, CURVE, currents))
     rest_current = rest.output_current
     if at_rest == found.current:
@@ -550,15 +524,10 @@ def predict_delay(model, spec, overdrive_mv, frequency_mhz, wiring=None, netlist
     terms["fb_fc"] = feedback_capacitance * model.fb_swing * 1e15
     scale = model.gm_scale[frequency_mhz]
 
-    def drawn(value):
-        return scale * float(np.interp(value, model.curve, model.drawn))
-
-    def absorbed(charge):
-        return float(np.interp(charge, stored, model.path_absorbed))
-
     vth_time = math.asin(model.above / amplitude) / omega
     stop = vth_time + window
-    time, charge = charge_transient(drawn, absorbed, 0.0, frequency, amplitude, stop)
+    time, charge = charge_transient((model.curve, scale * model.drawn), (stored, model.path_absorbed), 0.0,
+                                    frequency, amplitude, stop)
     trip_time = first_reach(time, charge, trip_charge)
     terms["stored_fc"] = float(charge.max()) * 1e15
     if trip_time is None:
@@ -568,7 +537,7 @@ def predict_delay(model, spec, overdrive_mv, frequency_mhz, wiring=None, netlist
     fb_wave = np.interp(charge, stored, model.path_fb)
     capacitances = [stage.capacitance + wiring.get(stage.node, 0.0) for stage in model.stages]
     crossings = driver_transient(model.grid, model.currents, capacitances, model.initial, load.ladder(spec.load),
-                                 lambda value: float(np.interp(value, time, fb_wave)), model.vdd, stop)
+                                 (time, fb_wave), model.vdd, stop)
     terms["nodes"] = crossings
     if crossings[-1] is None:
         return none("the load does not reach vdd/2 within the window")

@@ -9,6 +9,7 @@ from scipy.optimize import brentq
 
 from .. import characterise, circuit, simulate
 from ..errors import ToolError
+from . import kernel
 
 DEVICES = ("mp_tail", "mn_tail", "mp_ref", "mn_ref", "mp_sig", "mn_sig")
 INPUTS = ("mp_ref", "mn_ref", "mp_sig", "mn_sig")
@@ -42,7 +43,7 @@ def frequencies(sweep=SWEEP):
 class Tables:
     """The tables of one corner, one for each finger width that the devices use."""
 
-    def __init__(self, root, corner, widths):
+    def __init__(self, root, corner, widths, lazy=False):
         self.corner = corner
         self.by_width = {}
         for width in sorted(set(round(width, 6) for width in widths)):
@@ -50,7 +51,7 @@ class Tables:
             if not path.is_file():
                 raise ToolError(f"no table of {width:g} um fingers at {corner} ({path}); run neetrip characterise "
                                 f"SPEC --corners {corner} --finger-width {width:g}")
-            table = characterise.Table.load(path)
+            table = characterise.Table.load(path, lazy)
             if abs(table.grid.finger_width - width) > 1e-6 or table.provenance.get("corner") != corner:
                 raise ToolError(f"{path} holds {table.provenance.get('corner')} at {table.grid.finger_width:g} um "
                                 f"fingers, not {corner} at {width:g} um")
@@ -78,13 +79,13 @@ def drain_current(tables, device, terminals, clamp=False):
     terminals holds the drain, gate, source and bulk voltages. A gate below its source reads the table at
     vgs = 0, where the device carries only its leakage.
     """
-    (drain, gate, source, bulk), swapped = oriented(device, terminals)
-    vgs = max(gate - source, 0.0)
-    current, _ = tables.table(device).current(device.kind, device.l, vgs, drain - source, source - bulk, clamp)
-    current *= device.nf
-    if swapped:
-        current = -current
-    return current if device.kind == "nfet" else -current
+    bound = kernel.bind(tables, (device,))
+    current, ok = kernel.terminal_current(bound.circuit, 0, *(float(value) for value in terminals), clamp)
+    if not ok:
+        (drain, gate, source, bulk), _ = oriented(device, terminals)
+        tables.table(device).current(device.kind, device.l, max(gate - source, 0.0), drain - source, source - bulk)
+        raise characterise.GridError(f"{device.name} lies outside the tables")
+    return float(current)
 
 
 def terminal_voltages(device, voltages):
@@ -97,23 +98,12 @@ def slopes(tables, device, terminals):
     A step that leaves the grid (a bulk tied to its source cannot be forward biased in the tables) is
     replaced by the one-sided difference on the other side.
     """
-    centre = drain_current(tables, device, terminals)
-    result = []
-    for index in range(4):
-        values, steps = [], []
-        for sign in (1, -1):
-            moved = list(terminals)
-            moved[index] += sign * STEP
-            try:
-                values.append(drain_current(tables, device, moved))
-                steps.append(sign * STEP)
-            except characterise.GridError:
-                values.append(centre)
-                steps.append(0.0)
-        if steps[0] == steps[1]:
-            raise ToolError(f"{device.name}: no slope in terminal {index} inside the tables")
-        result.append((values[0] - values[1]) / (steps[0] - steps[1]))
-    return result
+    bound = kernel.bind(tables, (device,))
+    result, ok = kernel.terminal_slopes(bound.circuit, 0, np.asarray(terminals, dtype=float), STEP)
+    if not ok:
+        drain_current(tables, device, terminals)
+        raise ToolError(f"{device.name}: no slope in some terminal inside the tables")
+    return [float(value) for value in result]
 
 
 def residual(tables, devices, node, voltages, clamp=False):
@@ -169,6 +159,9 @@ class DeviceBias:
         return self.vgs - self.vth
 
 
+BIAS_QUANTITIES = ("vdsat", "vth", "cjd", "cjs", "cjd2", "cgso", "cgdo", "cgbo") + characterise.CHARGES
+
+
 def device_bias(tables, device, voltages):
     terminals = terminal_voltages(device, voltages)
     (drain, gate, source, bulk), swapped = oriented(device, terminals)
@@ -179,10 +172,7 @@ def device_bias(tables, device, voltages):
     # the gate slope is the same in both senses of the device
     gm = abs(terminal_slopes[1])
     curve_vgs = max(vgs, 0.0)
-    values = {}
-    for quantity in ("vdsat", "vth", "cjd", "cjs", "cjd2", "cgso", "cgdo", "cgbo") + characterise.CHARGES:
-        curve = table.along_vds(device.kind, quantity, device.l, vsb, curve_vgs)
-        values[quantity] = float(np.interp(vds, table.grid.vds, curve))
+    values = kernel.quantities_at(table, device.kind, device.l, vsb, curve_vgs, vds, BIAS_QUANTITIES)
     return DeviceBias(device.name, device.kind, current, vgs, vds, vsb, values["vdsat"], values["vth"], gm, swapped,
                       capacitance_matrix(device, values, swapped))
 
@@ -241,34 +231,25 @@ def vi_devices(devices):
     return chosen
 
 
-def solve(tables, devices, vdd, vin, vth, held):
+def solve_voltages(tables, devices, vdd, vin, vth, held):
     """vh, vl and vbias by the currents at vh, vl and vbias, with the output held.
 
     vh alone balances the PMOS tail against the two PMOS inputs at a given vbias, and vl the NMOS side,
     so each is found inside the supply, and vbias then balances the threshold inverter.
     """
-    devices = vi_devices(devices)
-    fixed = {"vdd": vdd, "vss": 0.0, "vin": vin, "vth": vth, "cin": held}
+    bound = kernel.bind(tables, vi_devices(devices))
+    voltages = bound.voltages(vdd=vdd, vin=vin, vth=vth, cin=held)
+    kernel.check(kernel.converter_solve(bound.circuit, voltages), f"the converter with vin at {vin:.4f} V")
+    if not kernel.inside(bound, kernel.CONVERTER, INTERNAL, voltages):
+        raise ToolError("the bias point lies outside the tables")
+    return {"vdd": vdd, "vss": 0.0, "vin": vin, "vth": vth, "cin": held,
+            **{net: float(voltages[bound.nets[net]]) for net in INTERNAL}}
 
-    def side(node, vbias):
-        def balance(value):
-            voltages = dict(fixed, vh=vdd, vl=0.0, vbias=vbias)
-            voltages[node] = value
-            return residual(tables, devices, node, voltages, clamp=True)
-        return root(balance, 0.0, vdd, f"{node} at vbias {vbias:.4f} V")
 
-    def threshold_inverter(vbias):
-        voltages = dict(fixed, vbias=vbias, vh=side("vh", vbias), vl=side("vl", vbias))
-        return residual(tables, devices, "vbias", voltages, clamp=True)
-
-    vbias = root(threshold_inverter, 0.0, vdd, "vbias")
-    voltages = dict(fixed, vbias=vbias, vh=side("vh", vbias), vl=side("vl", vbias))
-    try:
-        for node in INTERNAL:
-            residual(tables, devices, node, voltages)
-    except characterise.GridError as error:
-        raise ToolError(f"the bias point lies outside the tables ({error})") from None
-    return voltages, {device.name: device_bias(tables, device, voltages) for device in devices}
+def solve(tables, devices, vdd, vin, vth, held):
+    """The converter's nodes with the output held, and the bias of each of its devices."""
+    voltages = solve_voltages(tables, devices, vdd, vin, vth, held)
+    return voltages, {device.name: device_bias(tables, device, voltages) for device in vi_devices(devices)}
 
 
 def rest_voltage(tables, devices, vdd):
@@ -280,12 +261,11 @@ def rest_voltage(tables, devices, vdd):
     inverter = [device for device in devices if device.name in ("mp_inv", "mn_inv")]
     if len(inverter) != 2:
         raise ToolError("the comparator has no feedback inverter mp_inv and mn_inv")
-
-    def balance(value):
-        voltages = {"vdd": vdd, "vss": 0.0, "cin": value, "fb": value}
-        return residual(tables, inverter, "fb", voltages, clamp=True)
-
-    return root(balance, 0.0, vdd, "the feedback inverter's switching point")
+    bound = kernel.bind(tables, inverter)
+    voltages = bound.voltages(vdd=vdd)
+    status, value = kernel.node_root(bound.circuit, kernel.INVERTER, kernel.FB, voltages, 0.0, vdd, kernel.CIN)
+    kernel.check(status, "the feedback inverter's switching point")
+    return float(value)
 
 
 def rest_current(tables, devices, rest):
