@@ -609,13 +609,35 @@ def sample_jobs(spec, netlist, corners, samples, folder):
     return jobs, keys
 
 
+def delay_cases(spec):
+    """The delay transients of the detector bench at every overdrive and frequency of the figures."""
+    return [case for overdrive in spec.conditions.overdrives_mv
+            for case in delay_runs.cases(spec, overdrive, spec.conditions.frequencies_mhz)]
+
+
 def extracted_figures(spec, measurements):
-    """delay_20mv and dispersion of each corner from the delay transients; a flagged transient reads 3 ns."""
+    """delay_20mv and dispersion of each corner from the delay transients; a flagged transient reads 3 ns.
+    A corner must hold every case of delay_cases exactly once."""
+    expected = [case.name for case in delay_cases(spec)]
     by_corner = {}
     for item in measurements:
         by_corner.setdefault(item.corner, []).append(item)
     figures = {}
     for corner, items in by_corner.items():
+        names = [item.case for item in items]
+        missing = [name for name in expected if name not in names]
+        if missing:
+            raise ToolError(f"{corner}: the extracted runs hold no transient of {', '.join(missing)}")
+        stray = [name for name in dict.fromkeys(names) if name not in expected]
+        if stray:
+            raise ToolError(f"{corner}: the extracted runs hold {', '.join(stray)}, beyond the delay cases of the "
+                            "detector bench")
+        repeated = [name for name in dict.fromkeys(names) if names.count(name) > 1]
+        if repeated:
+            raise ToolError(f"{corner}: the extracted runs hold {', '.join(repeated)} more than once")
+        empty = [item.case for item in items if not item.delays]
+        if empty:
+            raise ToolError(f"{corner}: {', '.join(empty)} holds no delay")
         every = [delay for item in items for delay in item.delays]
         twenty = [delay for item in items if item.case.startswith("delay_20mv") for delay in item.delays]
         if not twenty:
@@ -657,15 +679,14 @@ def confirm(spec, sizes_path, devices, folder, pool, root, extracted_corners=EXT
     more, more_keys = sample_jobs(spec, netlist, [spec.corner(name) for name in sigma_corners], samples,
                                   folder / "runs")
     jobs, keys = jobs + more, keys + more_keys
+    chosen = delay_cases(spec)
     if progress:
         progress(f"  {len(jobs)} schematic runs, then the layout, its extraction and "
-                 f"{len(extracted_corners) * 12} extracted transients")
+                 f"{len(extracted_corners) * len(chosen)} extracted transients")
     with ThreadPoolExecutor(max_workers=1) as thread:
         running = thread.submit(run_tolerant, jobs, pool)
         _, extracted, area = extract(sizes_path, devices, folder / "layout", root)
         wiring = cc.extracted_wiring(extracted, netlist)
-        chosen = [case for overdrive in spec.conditions.overdrives_mv
-                  for case in delay_runs.cases(spec, overdrive, spec.conditions.frequencies_mhz)]
         transients, transient_keys = [], []
         for name in extracted_corners:
             corner = spec.corner(name)

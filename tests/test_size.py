@@ -1,6 +1,6 @@
 import contextlib
 import csv
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 import math
 from pathlib import Path
 import pickle
@@ -640,11 +640,20 @@ def measurement(corner, case, delays_s, flag=False):
     return delays.Measurement("extracted", corner, case, list(delays_s), flag, 1.0)
 
 
-MEASURED = [measurement("ss_n40c", "delay_20mv_100mhz", [1.10e-9, 1.30e-9]),
-            measurement("ss_n40c", "delay_20mv_1ghz", [1.20e-9]),
-            measurement("ss_n40c", "delay_200mv_1ghz", [1.40e-9]),
-            measurement("sf_n40c", "delay_20mv_600mhz", [1.00e-9]),
-            measurement("sf_n40c", "delay_50mv_600mhz", [0.90e-9])]
+def corner_runs(corner, fill_s, delays_by_case):
+    """A measurement of every delay case at one corner, each reading fill_s but those given."""
+    return [measurement(corner, case.name, delays_by_case.get(case.name, [fill_s])) for case in CASES]
+
+
+CASES = size.delay_cases(SPEC)
+MEASURED = (corner_runs("ss_n40c", 1.20e-9, {"delay_20mv_100mhz": [1.10e-9, 1.30e-9], "delay_200mv_1ghz": [1.40e-9]})
+            + corner_runs("sf_n40c", 0.95e-9, {"delay_20mv_600mhz": [1.00e-9], "delay_50mv_600mhz": [0.90e-9]}))
+
+
+def test_the_delay_cases_are_those_that_a_confirmation_runs():
+    names = [case.name for case in CASES]
+    assert len(names) == len(set(names)) == len(SPEC.conditions.overdrives_mv) * len(SPEC.conditions.frequencies_mhz)
+    assert {"delay_20mv_100mhz", "delay_20mv_1ghz", "delay_200mv_600mhz"} <= set(names)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -656,14 +665,43 @@ def test_extracted_figures_take_the_worst_20mv_delay_and_the_spread(order):
 
 
 def test_a_flagged_transient_reads_as_flagged():
-    items = MEASURED[:3] + [measurement("sf_n40c", "delay_20mv_600mhz", [3e-9], flag=True), MEASURED[4]]
+    items = [measurement("sf_n40c", item.case, [3e-9], flag=True)
+             if (item.corner, item.case) == ("sf_n40c", "delay_20mv_600mhz") else item for item in MEASURED]
     figures = size.extracted_figures(SPEC, items)
     assert figures["sf_n40c"]["flagged"] == 1 and figures["ss_n40c"]["flagged"] == 0
 
 
+@pytest.mark.parametrize("case", [case.name for case in CASES])
+@pytest.mark.parametrize("corner", ["ss_n40c", "sf_n40c"])
+def test_a_corner_missing_any_delay_case_fails(corner, case):
+    items = [item for item in MEASURED if (item.corner, item.case) != (corner, case)]
+    assert len(items) == len(MEASURED) - 1
+    with pytest.raises(ToolError, match=f"{corner}: .*{case}"):
+        size.extracted_figures(SPEC, items)
+
+
+def test_a_case_run_twice_at_a_corner_fails():
+    with pytest.raises(ToolError, match="ss_n40c: .*delay_50mv_1ghz more than once"):
+        size.extracted_figures(SPEC, MEASURED + [measurement("ss_n40c", "delay_50mv_1ghz", [1.2e-9])])
+
+
+def test_a_case_the_bench_does_not_run_fails():
+    with pytest.raises(ToolError, match="sf_n40c: .*delay_20mv_2ghz"):
+        size.extracted_figures(SPEC, MEASURED + [measurement("sf_n40c", "delay_20mv_2ghz", [1.0e-9])])
+
+
+def test_a_case_with_no_delay_fails():
+    items = [measurement("ss_n40c", item.case, []) if (item.corner, item.case) == ("ss_n40c", "delay_100mv_1ghz")
+             else item for item in MEASURED]
+    with pytest.raises(ToolError, match="ss_n40c: delay_100mv_1ghz holds no delay"):
+        size.extracted_figures(SPEC, items)
+
+
 def test_a_corner_without_a_20mv_transient_fails():
-    with pytest.raises(ToolError, match="sf_n40c"):
-        size.extracted_figures(SPEC, MEASURED[:3] + MEASURED[4:])
+    spec = replace(SPEC, conditions=replace(SPEC.conditions, overdrives_mv=(50, 100, 200)))
+    items = [measurement("sf_n40c", case.name, [1.0e-9]) for case in size.delay_cases(spec)]
+    with pytest.raises(ToolError, match="sf_n40c: no 20 mV transient"):
+        size.extracted_figures(spec, items)
 
 
 # candidates file
