@@ -248,11 +248,13 @@ def limits(spec):
 @dataclass
 class Corrections:
     """Learnt ratios of simulation to prediction by (figure, corner), additive shifts of the systematic offset,
-    and margins raised where a simulation found no edge that the equations predicted."""
+    margins raised where a simulation found no edge that the equations predicted, and notes that say in plain
+    sentences what could not be learnt and why."""
     factors: dict = field(default_factory=dict)
     shifts: dict = field(default_factory=dict)
     raised: dict = field(default_factory=dict)
     margins: dict = field(default_factory=lambda: dict(MARGINS))
+    notes: list = field(default_factory=list)
 
     def corrected(self, figure, corner, value):
         if figure == "offset_mv":
@@ -768,15 +770,31 @@ def comparisons(spec, predicted_schematic, predicted_extracted, confirmation):
     return rows
 
 
+def unread(predicted, simulated, what="value"):
+    """Why a comparison teaches nothing, as a clause; empty where both sides are finite."""
+    clauses = []
+    for side, value in (("predicted", predicted), ("simulated", simulated)):
+        if value is None or math.isnan(value):
+            clauses.append(f"the {side} {what} is not a number")
+        elif math.isinf(value):
+            clauses.append(f"the {side} {what} is infinite")
+    return " and ".join(clauses)
+
+
 def learn(rows, area_predicted, area_simulated):
-    """Corrections from one confirmation: extracted figures where they were simulated, else the schematic's."""
+    """Corrections from one confirmation: extracted figures where they were simulated, else the schematic's.
+    A figure that teaches nothing leaves a note, and the run goes on with what was learnt before."""
     corrections = Corrections()
     extracted = {(corner, figure) for corner, netlist, figure, _, _ in rows if netlist == "extracted"}
     for corner, netlist, figure, predicted, simulated in rows:
         if figure in ("delay_20mv_ps", "dispersion_ps") and netlist == "schematic" and (corner, figure) in extracted:
             continue
         if figure == "offset_mv":
-            if math.isfinite(predicted) and math.isfinite(simulated):
+            reason = unread(predicted, simulated, "offset")
+            if reason:
+                corrections.notes.append(f"No shift of the systematic offset was learnt at {corner}, because "
+                                         f"{reason}. The corner keeps any shift that an earlier candidate taught.")
+            else:
                 corrections.shifts[corner] = simulated - predicted
             continue
         if math.isfinite(predicted) and math.isnan(simulated):
@@ -785,8 +803,14 @@ def learn(rows, area_predicted, area_simulated):
         factor = learn_factor([predicted], [simulated])
         if factor is not None:
             corrections.factors[(figure, corner)] = factor
-    if area_predicted > 0:
+        else:
+            reason = unread(predicted, simulated) or f"the predicted value is {predicted:g}"
+            corrections.notes.append(f"No factor of {figure} was learnt at {corner} ({netlist}), because {reason}.")
+    if area_predicted > 0 and math.isfinite(area_simulated):
         corrections.factors[("area_um2", "*")] = area_simulated / area_predicted
+    else:
+        corrections.notes.append(f"No area factor was learnt, because the estimate is {area_predicted:g} um2 and "
+                                 f"the layout {area_simulated:g} um2.")
     return corrections
 
 
@@ -818,15 +842,20 @@ def with_charges(corrections, charges):
     for figure, name in [key for key in factors if key[0] == "charge"]:
         factors.pop(("delay_20mv_ps", name), None)
         factors.pop(("dispersion_ps", name), None)
-    return replace(corrections, factors=factors)
+    low, high = CHARGE_RANGE
+    notes = [f"No charge factor was learnt at {name}, because the equations meet the simulated 20 mV delay at no "
+             f"factor from {low:g} to {high:g} or could not be solved there. The corner keeps its earlier factors."
+             for name, factor in charges.items() if factor is None]
+    return replace(corrections, factors=factors, notes=corrections.notes + notes)
 
 
 def merged(old, new):
-    """New factors and shifts replace old ones, and raised margins add up."""
+    """New factors and shifts replace old ones, and raised margins and notes add up."""
     raised = dict(old.raised)
     for key, value in new.raised.items():
         raised[key] = raised.get(key, 0.0) + value
-    return Corrections({**old.factors, **new.factors}, {**old.shifts, **new.shifts}, raised, dict(old.margins))
+    return Corrections({**old.factors, **new.factors}, {**old.shifts, **new.shifts}, raised, dict(old.margins),
+                       old.notes + new.notes)
 
 
 def unmet(spec, confirmation, margins=MARGINS, extracted_corners=None, sigma_corners=None):
@@ -1142,4 +1171,11 @@ def report(spec, candidates, best, corrections, benchmark, totals, command, popu
         lines.append(f"| offset_mv (added, mV) | {corner} | {shift:+.2f} |")
     for (figure, corner), raised in sorted(corrections.raised.items()):
         lines.append(f"| {figure} margin raised by | {corner} | {raised:.0%} |")
+    notes = {}
+    for note in corrections.notes:
+        notes[note] = notes.get(note, 0) + 1
+    if notes:
+        lines.append("")
+        lines += [f"- {note}" + (f" This held for {count} candidates." if count > 1 else "")
+                  for note, count in notes.items()]
     return "\n".join(lines) + "\n"

@@ -138,6 +138,63 @@ def test_merged_replaces_factors_and_shifts_and_adds_raised_margins():
     assert old.raised == {key: 0.2} and old.factors[key] == 1.3
 
 
+@pytest.mark.parametrize("predicted, simulated, side", [(1.5, -0.5, None), (1.5, math.nan, "simulated"),
+                                                        (math.nan, -0.5, "predicted"), (1.5, math.inf, "simulated")])
+def test_an_offset_that_is_not_a_number_teaches_no_shift_and_says_why(predicted, simulated, side):
+    rows = [("tt_27c", "schematic", "offset_mv", predicted, simulated),
+            ("ss_n40c", "schematic", "offset_mv", 1.0, 2.0)]
+    learnt = size.learn(rows, 1800.0, 1980.0)
+    assert learnt.shifts["ss_n40c"] == pytest.approx(1.0)
+    if side is None:
+        assert learnt.shifts["tt_27c"] == pytest.approx(-2.0) and learnt.notes == []
+    else:
+        assert "tt_27c" not in learnt.shifts
+        assert len(learnt.notes) == 1
+        assert learnt.notes[0].startswith("No shift of the systematic offset was learnt at tt_27c, because the "
+                                          f"{side} offset is ")
+
+
+def test_an_offset_missing_on_both_sides_names_both():
+    learnt = size.learn([("sf_n40c", "schematic", "offset_mv", math.nan, math.nan)], 1800.0, 1980.0)
+    assert learnt.shifts == {}
+    assert "the predicted offset is not a number and the simulated offset is not a number" in learnt.notes[0]
+
+
+def test_a_factor_not_learnt_leaves_a_note():
+    rows = [("ff_85c", "schematic", "delay_20mv_ps", math.inf, 700.0),
+            ("tt_27c", "schematic", "static_current_ma", 0.0, 1.2),
+            ("tt_27c", "schematic", "dispersion_ps", 200.0, 250.0)]
+    learnt = size.learn(rows, 0.0, 1980.0)
+    assert learnt.factors == {("dispersion_ps", "tt_27c"): pytest.approx(1.25)}
+    assert learnt.notes == [
+        "No factor of delay_20mv_ps was learnt at ff_85c (schematic), because the predicted value is infinite.",
+        "No factor of static_current_ma was learnt at tt_27c (schematic), because the predicted value is 0.",
+        "No area factor was learnt, because the estimate is 0 um2 and the layout 1980 um2."]
+
+
+def test_notes_add_up_and_the_report_prints_them_under_the_corrections():
+    first = size.learn([("tt_27c", "schematic", "offset_mv", 1.5, -0.5)], 1800.0, 1980.0)
+    second = size.learn([("tt_27c", "schematic", "offset_mv", 1.5, math.nan)], 1800.0, 1980.0)
+    third = size.learn([("tt_27c", "schematic", "offset_mv", 1.5, math.nan),
+                        ("ss_n40c", "schematic", "offset_mv", math.nan, 0.5)], 1800.0, 1980.0)
+    corrections = size.merged(size.merged(first, second), third)
+    assert corrections.shifts == {"tt_27c": pytest.approx(-2.0)}
+    assert len(corrections.notes) == 3 and first.notes == []
+
+    candidate = size.Candidate(1, "start", DEVICES, Path("candidate1.yaml"), equation_misses=[], misses=[], rows=[])
+    text = size.report(SPEC, [candidate], candidate, corrections, {"wall": 1.0, "cpu": 1.0},
+                       {"wall": 1.0, "cpu": 1.0}, "neetrip size", 1, 4)
+    tail = text.split("## Corrections after the last candidate")[1].splitlines()
+    assert "| offset_mv (added, mV) | tt_27c | -2.00 |" in tail
+    notes = [line for line in tail if line.startswith("- ")]
+    assert notes == [
+        "- No shift of the systematic offset was learnt at tt_27c, because the simulated offset is not a number. "
+        "The corner keeps any shift that an earlier candidate taught. This held for 2 candidates.",
+        "- No shift of the systematic offset was learnt at ss_n40c, because the predicted offset is not a number. "
+        "The corner keeps any shift that an earlier candidate taught."]
+    assert tail.index(notes[0]) > tail.index("| offset_mv (added, mV) | tt_27c | -2.00 |")
+
+
 # verdict on a confirmation
 
 def samples_of(sigma_mv):
@@ -958,6 +1015,7 @@ def test_a_charge_factor_replaces_the_delay_factors_of_its_corner():
                            ("charge", "tt_27c"): 0.8, ("area_um2", "*"): 1.1}
     assert new.shifts == old.shifts and new.raised == old.raised and new.margins == old.margins
     assert old.factors == before and charges == {"ss_n40c": 1.5, "ff_85c": None}
+    assert len(new.notes) == 1 and "No charge factor was learnt at ff_85c" in new.notes[0] and not old.notes
 
 
 # evaluation of a search point on stand-in figures
