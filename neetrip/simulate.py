@@ -3,6 +3,7 @@
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 import math
+import multiprocessing
 import os
 from pathlib import Path
 import re
@@ -101,6 +102,12 @@ def run_job(job):
     return Result(job.name, folder, parse_figures(output, job.name), log, cpu)
 
 
+def process_pool(workers):
+    """A process pool whose workers are spawned. A fork while another thread of the caller runs can hang the child,
+    and a fork server would keep the environment of its start, not the caller's (PDK_ROOT, the run ledger)."""
+    return ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("spawn"))
+
+
 def run_all(jobs, executor=None, workers=None, progress=print):
     """Runs the jobs side by side and returns their results in the order of the jobs.
 
@@ -109,7 +116,7 @@ def run_all(jobs, executor=None, workers=None, progress=print):
     ngspice()
     own = executor is None
     if own:
-        executor = ProcessPoolExecutor(max_workers=workers or max(1, (os.cpu_count() or 2) // 2))
+        executor = process_pool(workers or max(1, (os.cpu_count() or 2) // 2))
     try:
         futures = {executor.submit(run_job, job): index for index, job in enumerate(jobs)}
         results = [None] * len(jobs)

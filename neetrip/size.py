@@ -1,6 +1,6 @@
 """Sizing search on the equations, and the ngspice confirmation of every candidate that it returns."""
 
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 import csv
 from dataclasses import dataclass, field, replace
 import math
@@ -1051,7 +1051,7 @@ def run(spec, start_path, tables_root, extracted, schematic, folder, root, comma
     done, seen = [], {}
     benchmark = {}
     began_wall, began_cpu = time.monotonic(), cpu_seconds()
-    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count()) as pool:
+    with simulate.process_pool(jobs or os.cpu_count()) as pool:
         for number_ in range(1, candidates + 1):
             if number_ == 1:
                 devices, origin, found = start, f"start ({Path(start_path).as_posix()})", None

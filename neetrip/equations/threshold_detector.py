@@ -1,7 +1,6 @@
 """Delay, dispersion, systematic offset and offset sigma of the whole detector from the converter and comparator
 equations, and the benches that check them."""
 
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 import math
 import os
@@ -1083,7 +1082,7 @@ def run(spec, sizes_path, tables_root, corners, delay_corners, sigma_corners, sa
     conditions = spec.conditions
     overdrives, frequencies = tuple(conditions.overdrives_mv), tuple(conditions.frequencies_mhz)
     wiring = cc.extracted_wiring(extracted, schematic_names) if extracted else None
-    with ProcessPoolExecutor(max_workers=workers or max(1, (os.cpu_count() or 2) // 2)) as pool:
+    with simulate.process_pool(workers or max(1, (os.cpu_count() or 2) // 2)) as pool:
         futures = [pool.submit(corner_task, spec, devices, tables_root, corner, overdrives, frequencies, wiring)
                    for corner in corners]
         benches = None
