@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -259,31 +260,57 @@ def netlist_arguments(command):
     command.add_argument("--schematic", default=f"build/views/{circuit.CELL}.spice")
 
 
-def named_values(words, known, what):
+def named_values(words, known, option):
+    """NAME=VALUE words of a repeated option, each a known name with a finite value of 0 or more."""
     values = {}
     for word in words or []:
         name, _, value = word.partition("=")
         if name not in known:
-            raise ToolError(f"no {what} named {name!r}; the names are {', '.join(known)}")
+            raise ToolError(f"{option}: no name {name!r}; the names are {', '.join(known)}")
         try:
             values[name] = float(value)
         except ValueError:
-            raise ToolError(f"the {what} {name} must be a number, not {value!r}") from None
+            raise ToolError(f"{option} {name} must be a number, not {value!r}") from None
+        if not (math.isfinite(values[name]) and values[name] >= 0):
+            raise ToolError(f"{option} {name} must be a finite number of 0 or more, not {value}")
     return values
+
+
+def at_least_one(args, options):
+    for option in options:
+        value = getattr(args, option[2:].replace("-", "_"))
+        if value is not None and value < 1:
+            raise ToolError(f"{option} must be 1 or more, not {value}")
+
+
+def missing_tables(root, corners, widths):
+    from . import characterise
+
+    paths = [characterise.table_path(root, corner.name, width) for corner in corners for width in sorted(widths)]
+    return [path for path in paths if not path.is_file()]
 
 
 def size(args):
     import shutil
     from . import size as sizing, spec as specification
 
+    # every option is checked before the search starts, because a run takes hours
+    at_least_one(args, ("--candidates", "--population", "--generations", "--jobs"))
+    if args.seed < 0:
+        raise ToolError(f"--seed must be 0 or more, not {args.seed}")
+    margins = dict(sizing.MARGINS, **named_values(args.margin, sizing.MARGINS, "--margin"))
+    weights = dict(sizing.WEIGHTS, **named_values(args.weight, sizing.WEIGHTS, "--weight"))
     spec = specification.load_spec(args.spec)
+    _, start = circuit.load_sizes(args.sizes)
     for path in (args.extracted, args.schematic):
         if not Path(path).is_file():
             raise ToolError(f"no {path}; run make views and signoff extract on the start sizes first")
+    absent = missing_tables(args.tables, spec.corners, {round(device.finger_width, 6) for device in start})
+    if absent:
+        raise ToolError(f"--tables {args.tables} lacks {len(absent)} tables of the start sizes, {absent[0]} the "
+                        "first; run make tables")
     command = "neetrip " + " ".join(args.words)
     folder = Path(args.work)
-    margins = dict(sizing.MARGINS, **named_values(args.margin, sizing.MARGINS, "margin"))
-    weights = dict(sizing.WEIGHTS, **named_values(args.weight, sizing.WEIGHTS, "weight"))
     variables = sizing.VARIABLE_SETS[args.variables]
     candidates, best, corrections, benchmark, totals = sizing.run(
         spec, args.sizes, args.tables, args.extracted, args.schematic, folder, Path.cwd(), command,
