@@ -33,8 +33,9 @@ equations: tables
 	$(NEETRIP) equations comparator $(SPEC) --sizes $(SIZES)
 	$(NEETRIP) equations delay $(SPEC) --sizes $(SIZES)
 
-# the search and its confirmations on the tables of make tables; the best candidate goes to build/size/sizes.yaml
-size: views
+# the tables, the views and the extraction of the start, then the search and its confirmations; the best candidate
+# goes to build/size/sizes.yaml
+size: tables views
 	signoff extract signoff/$(CELL).toml $(CELL)
 	$(NEETRIP) size $(SPEC) --sizes $(SIZES)
 

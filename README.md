@@ -38,7 +38,7 @@ make test
 | `make`, `make views` | Creates .venv with `python3 -m venv`, installs the package with its test extra and writes the views of designs/threshold_detector/sizes.yaml and the testbenches of specs/threshold_detector.yaml. The netlist, the Magic script and the LEF go to build/views, Magic writes the GDS to build/gds, and the testbenches go to build/benches. |
 | `make tables` | Runs `neetrip characterise` on the specification's 15 corners at every finger width of the cell and of the half-width input pair (4, 8, 2, 0.42, 1, 4.5, 5, 6 and 7.2 um) and writes the gm/ID tables to build/tables (4 um) and build/tables/wWIDTHum, and the tt_27c plots of the 4 um tables to build/plots. |
 | `make equations` | Makes the tables and runs `neetrip equations vi`, `neetrip equations comparator` and `neetrip equations delay` on the committed sizes (see the sections of equations below). |
-| `make size` | Builds the views, extracts them with `signoff extract` and runs `neetrip size` from the committed sizes on the tables of `make tables` (see Sizing). |
+| `make size` | Makes the tables and the views, extracts the views with `signoff extract` and runs `neetrip size` from the committed sizes (see Sizing). |
 | `make check` | Runs `neetrip check comparator`, the comparator's impedance ratio and phase margin on the split-net benches at the 15 corners, judged against signoff/pending. |
 | `make test` | Runs pytest in the virtual environment. |
 | `make update-views` | Builds the views and copies the netlist, the Magic script and the LEF into designs/threshold_detector/ and the testbenches into benches/, where the sign-off compares them with the built ones. |
@@ -222,13 +222,13 @@ tests/test_threshold_detector_benches.py runs the schematic comparison at the fo
 
 ## Sizing
 
-`neetrip size SPEC [--sizes START] [--candidates 8] [--seed N] [--jobs N]` sizes the converter's inputs and tails, the comparator's feedback inverter, followers and feedback pair, and the first two driver stages by SciPy's differential evolution on the equations, and confirms every candidate that the search returns in ngspice before anything else is done with it. `make size` runs it after `make views` and an extraction of the start. The start is the first candidate and is confirmed as it stands. The search, its constraints, the objective and the corrections are described in doc/optimiser.md, which also holds the runs and their candidates.
+`neetrip size SPEC [--sizes START] [--candidates 8] [--seed N] [--jobs N]` sizes the converter's inputs and tails, the comparator's feedback inverter, followers and feedback pair, and the first two driver stages by SciPy's differential evolution on the equations, and confirms every candidate that the search returns in ngspice before anything else is done with it. `make size` runs it after `make tables`, `make views` and an extraction of the start. Before any work the command refuses a count of candidates, members, generations or jobs under 1, a negative seed, a margin or weight that is negative or not a finite number, and tables missing at a corner or finger width of the start, naming the option. The start is the first candidate and is confirmed as it stands. The search, its constraints, the objective and the corrections are described in doc/optimiser.md, which also holds the runs and their candidates.
 
 | Output | Content |
 |---|---|
 | build/size/candidateN.yaml | each candidate's sizes with its confirmation record |
 | build/size/candidates.csv | every candidate's predicted and simulated figures at every corner and netlist, with their ratio |
-| build/size/report.md | the sizes, the verdicts, the predictions beside the simulations and the corrections |
+| build/size/report.md | the sizes, the verdicts, the predictions beside the simulations, and the corrections with a note for each figure that taught none and why |
 | build/size/sizes.yaml | the best confirmed candidate: fewest binding misses, then the largest least margin |
 
 The search holds delay_20mv, dispersion and the supply current at the held corners on the extracted prediction with margins of 20, 20 and 5 %, the offset sigma at tt_27c, ss_n40c, sf_n40c and ff_85c with 10 %, the trip point three offset sigmas above the common mode, the phase margin at 60 degrees and the area with 10 %. Where the objective's terms conflict, the least margin of delay, dispersion and current wins over the supply current at ff_85c, and that over the systematic offset, the area and the impedance ratio, which is carried as a term because no point of this topology meets it. The confirmation runs the detector testbench on the schematic at all 15 corners at 0.9 V and at 0.6 and 1.0 V of common mode, 40 fixed-seed mismatch samples at the four sampled corners, and the 12 delay transients on the candidate's own layout and extraction (`signoff extract`) at ss_n40c, sf_n40c and fs_85c.
