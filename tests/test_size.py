@@ -1,6 +1,6 @@
 import contextlib
 import csv
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 import math
 from pathlib import Path
 import pickle
@@ -136,6 +136,63 @@ def test_merged_replaces_factors_and_shifts_and_adds_raised_margins():
     assert both.raised == {key: pytest.approx(0.4), ("dispersion_ps", "sf_n40c"): 0.2}
     assert both.margins == old.margins
     assert old.raised == {key: 0.2} and old.factors[key] == 1.3
+
+
+@pytest.mark.parametrize("predicted, simulated, side", [(1.5, -0.5, None), (1.5, math.nan, "simulated"),
+                                                        (math.nan, -0.5, "predicted"), (1.5, math.inf, "simulated")])
+def test_an_offset_that_is_not_a_number_teaches_no_shift_and_says_why(predicted, simulated, side):
+    rows = [("tt_27c", "schematic", "offset_mv", predicted, simulated),
+            ("ss_n40c", "schematic", "offset_mv", 1.0, 2.0)]
+    learnt = size.learn(rows, 1800.0, 1980.0)
+    assert learnt.shifts["ss_n40c"] == pytest.approx(1.0)
+    if side is None:
+        assert learnt.shifts["tt_27c"] == pytest.approx(-2.0) and learnt.notes == []
+    else:
+        assert "tt_27c" not in learnt.shifts
+        assert len(learnt.notes) == 1
+        assert learnt.notes[0].startswith("No shift of the systematic offset was learnt at tt_27c, because the "
+                                          f"{side} offset is ")
+
+
+def test_an_offset_missing_on_both_sides_names_both():
+    learnt = size.learn([("sf_n40c", "schematic", "offset_mv", math.nan, math.nan)], 1800.0, 1980.0)
+    assert learnt.shifts == {}
+    assert "the predicted offset is not a number and the simulated offset is not a number" in learnt.notes[0]
+
+
+def test_a_factor_not_learnt_leaves_a_note():
+    rows = [("ff_85c", "schematic", "delay_20mv_ps", math.inf, 700.0),
+            ("tt_27c", "schematic", "static_current_ma", 0.0, 1.2),
+            ("tt_27c", "schematic", "dispersion_ps", 200.0, 250.0)]
+    learnt = size.learn(rows, 0.0, 1980.0)
+    assert learnt.factors == {("dispersion_ps", "tt_27c"): pytest.approx(1.25)}
+    assert learnt.notes == [
+        "No factor of delay_20mv_ps was learnt at ff_85c (schematic), because the predicted value is infinite.",
+        "No factor of static_current_ma was learnt at tt_27c (schematic), because the predicted value is 0.",
+        "No area factor was learnt, because the estimate is 0 um2 and the layout 1980 um2."]
+
+
+def test_notes_add_up_and_the_report_prints_them_under_the_corrections():
+    first = size.learn([("tt_27c", "schematic", "offset_mv", 1.5, -0.5)], 1800.0, 1980.0)
+    second = size.learn([("tt_27c", "schematic", "offset_mv", 1.5, math.nan)], 1800.0, 1980.0)
+    third = size.learn([("tt_27c", "schematic", "offset_mv", 1.5, math.nan),
+                        ("ss_n40c", "schematic", "offset_mv", math.nan, 0.5)], 1800.0, 1980.0)
+    corrections = size.merged(size.merged(first, second), third)
+    assert corrections.shifts == {"tt_27c": pytest.approx(-2.0)}
+    assert len(corrections.notes) == 3 and first.notes == []
+
+    candidate = size.Candidate(1, "start", DEVICES, Path("candidate1.yaml"), equation_misses=[], misses=[], rows=[])
+    text = size.report(SPEC, [candidate], candidate, corrections, {"wall": 1.0, "cpu": 1.0},
+                       {"wall": 1.0, "cpu": 1.0}, "neetrip size", 1, 4)
+    tail = text.split("## Corrections after the last candidate")[1].splitlines()
+    assert "| offset_mv (added, mV) | tt_27c | -2.00 |" in tail
+    notes = [line for line in tail if line.startswith("- ")]
+    assert notes == [
+        "- No shift of the systematic offset was learnt at tt_27c, because the simulated offset is not a number. "
+        "The corner keeps any shift that an earlier candidate taught. This held for 2 candidates.",
+        "- No shift of the systematic offset was learnt at ss_n40c, because the predicted offset is not a number. "
+        "The corner keeps any shift that an earlier candidate taught."]
+    assert tail.index(notes[0]) > tail.index("| offset_mv (added, mV) | tt_27c | -2.00 |")
 
 
 # verdict on a confirmation
@@ -640,11 +697,20 @@ def measurement(corner, case, delays_s, flag=False):
     return delays.Measurement("extracted", corner, case, list(delays_s), flag, 1.0)
 
 
-MEASURED = [measurement("ss_n40c", "delay_20mv_100mhz", [1.10e-9, 1.30e-9]),
-            measurement("ss_n40c", "delay_20mv_1ghz", [1.20e-9]),
-            measurement("ss_n40c", "delay_200mv_1ghz", [1.40e-9]),
-            measurement("sf_n40c", "delay_20mv_600mhz", [1.00e-9]),
-            measurement("sf_n40c", "delay_50mv_600mhz", [0.90e-9])]
+def corner_runs(corner, fill_s, delays_by_case):
+    """A measurement of every delay case at one corner, each reading fill_s but those given."""
+    return [measurement(corner, case.name, delays_by_case.get(case.name, [fill_s])) for case in CASES]
+
+
+CASES = size.delay_cases(SPEC)
+MEASURED = (corner_runs("ss_n40c", 1.20e-9, {"delay_20mv_100mhz": [1.10e-9, 1.30e-9], "delay_200mv_1ghz": [1.40e-9]})
+            + corner_runs("sf_n40c", 0.95e-9, {"delay_20mv_600mhz": [1.00e-9], "delay_50mv_600mhz": [0.90e-9]}))
+
+
+def test_the_delay_cases_are_those_that_a_confirmation_runs():
+    names = [case.name for case in CASES]
+    assert len(names) == len(set(names)) == len(SPEC.conditions.overdrives_mv) * len(SPEC.conditions.frequencies_mhz)
+    assert {"delay_20mv_100mhz", "delay_20mv_1ghz", "delay_200mv_600mhz"} <= set(names)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -656,14 +722,43 @@ def test_extracted_figures_take_the_worst_20mv_delay_and_the_spread(order):
 
 
 def test_a_flagged_transient_reads_as_flagged():
-    items = MEASURED[:3] + [measurement("sf_n40c", "delay_20mv_600mhz", [3e-9], flag=True), MEASURED[4]]
+    items = [measurement("sf_n40c", item.case, [3e-9], flag=True)
+             if (item.corner, item.case) == ("sf_n40c", "delay_20mv_600mhz") else item for item in MEASURED]
     figures = size.extracted_figures(SPEC, items)
     assert figures["sf_n40c"]["flagged"] == 1 and figures["ss_n40c"]["flagged"] == 0
 
 
+@pytest.mark.parametrize("case", [case.name for case in CASES])
+@pytest.mark.parametrize("corner", ["ss_n40c", "sf_n40c"])
+def test_a_corner_missing_any_delay_case_fails(corner, case):
+    items = [item for item in MEASURED if (item.corner, item.case) != (corner, case)]
+    assert len(items) == len(MEASURED) - 1
+    with pytest.raises(ToolError, match=f"{corner}: .*{case}"):
+        size.extracted_figures(SPEC, items)
+
+
+def test_a_case_run_twice_at_a_corner_fails():
+    with pytest.raises(ToolError, match="ss_n40c: .*delay_50mv_1ghz more than once"):
+        size.extracted_figures(SPEC, MEASURED + [measurement("ss_n40c", "delay_50mv_1ghz", [1.2e-9])])
+
+
+def test_a_case_the_bench_does_not_run_fails():
+    with pytest.raises(ToolError, match="sf_n40c: .*delay_20mv_2ghz"):
+        size.extracted_figures(SPEC, MEASURED + [measurement("sf_n40c", "delay_20mv_2ghz", [1.0e-9])])
+
+
+def test_a_case_with_no_delay_fails():
+    items = [measurement("ss_n40c", item.case, []) if (item.corner, item.case) == ("ss_n40c", "delay_100mv_1ghz")
+             else item for item in MEASURED]
+    with pytest.raises(ToolError, match="ss_n40c: delay_100mv_1ghz holds no delay"):
+        size.extracted_figures(SPEC, items)
+
+
 def test_a_corner_without_a_20mv_transient_fails():
-    with pytest.raises(ToolError, match="sf_n40c"):
-        size.extracted_figures(SPEC, MEASURED[:3] + MEASURED[4:])
+    spec = replace(SPEC, conditions=replace(SPEC.conditions, overdrives_mv=(50, 100, 200)))
+    items = [measurement("sf_n40c", case.name, [1.0e-9]) for case in size.delay_cases(spec)]
+    with pytest.raises(ToolError, match="sf_n40c: no 20 mV transient"):
+        size.extracted_figures(spec, items)
 
 
 # candidates file
@@ -920,6 +1015,7 @@ def test_a_charge_factor_replaces_the_delay_factors_of_its_corner():
                            ("charge", "tt_27c"): 0.8, ("area_um2", "*"): 1.1}
     assert new.shifts == old.shifts and new.raised == old.raised and new.margins == old.margins
     assert old.factors == before and charges == {"ss_n40c": 1.5, "ff_85c": None}
+    assert len(new.notes) == 1 and "No charge factor was learnt at ff_85c" in new.notes[0] and not old.notes
 
 
 # evaluation of a search point on stand-in figures
