@@ -43,7 +43,7 @@ def test_every_process_pool_of_the_package_comes_from_process_pool():
 def test_the_calls_of_the_sizing_run_reach_a_spawned_worker(tmp_path):
     tables = tmp_path / "tables"
     tables.mkdir()
-    problem = size.Problem(SPEC, DEVICES, size.VARIABLES, tables, None, size.held_order(SPEC, size.ORDER),
+    problem = size.Problem(SPEC, DEVICES, size.VARIABLES, tables, None, list(SPEC.corners),
                            size.SIGMA_CORNERS, size.Corrections(notes=["a note that travels with the problem"]))
     with simulate.process_pool(2) as pool:
         with pytest.raises(ToolError, match="no table"):
