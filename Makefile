@@ -24,18 +24,23 @@ update-views: views
 	cp build/views/$(CELL).spice build/views/$(CELL).tcl build/views/$(CELL).lef designs/$(CELL)/
 	cp build/benches/detector.sp build/benches/offset.sp benches/
 
-# every finger width of the cell and of the half-width input pair
-tables: $(NEETRIP)
-	$(NEETRIP) characterise $(SPEC) --finger-width 4,8,2,0.42,1,4.5,5,6,7.2
+# every finger width of the cell and of the half-width input pair, made again when the characterisation changes
+TABLES = build/tables/made
 
-equations: tables
+tables: $(TABLES)
+
+$(TABLES): $(SPEC) neetrip/characterise.py neetrip/templates/characterise.sp.j2 | $(NEETRIP)
+	$(NEETRIP) characterise $(SPEC) --finger-width 4,8,2,0.42,1,4.5,5,6,7.2
+	touch $@
+
+equations: $(TABLES)
 	$(NEETRIP) equations vi $(SPEC) --sizes $(SIZES)
 	$(NEETRIP) equations comparator $(SPEC) --sizes $(SIZES)
 	$(NEETRIP) equations delay $(SPEC) --sizes $(SIZES)
 
 # the tables, the views and the extraction of the start, then the search and its confirmations; the best candidate
 # goes to build/size/sizes.yaml
-size: tables views
+size: $(TABLES) views
 	signoff extract signoff/$(CELL).toml $(CELL)
 	$(NEETRIP) size $(SPEC) --sizes $(SIZES)
 

@@ -285,6 +285,17 @@ class LazyArrays(Mapping):
         except (OSError, KeyError, ValueError) as error:
             raise ToolError(f"{self.path} cannot be read again: {error}") from None
 
+    def many(self, names):
+        """Several arrays of one reading of the file."""
+        missing = [name for name in names if name not in self.names]
+        if missing:
+            raise KeyError(missing[0])
+        try:
+            with np.load(self.path, allow_pickle=False) as data:
+                return [data[f"table.{name}"] for name in names]
+        except (OSError, KeyError, ValueError) as error:
+            raise ToolError(f"{self.path} cannot be read again: {error}") from None
+
     def __iter__(self):
         return iter(self.names)
 

@@ -327,6 +327,23 @@ def size(args):
     print(f"whole run: {totals['wall']:.0f} s wall, {totals['cpu']:.0f} s CPU")
 
 
+def benchmark(args):
+    from . import size as sizing, spec as specification
+    from .equations import current_comparator, kernel
+
+    spec = specification.load_spec(args.spec)
+    _, devices = circuit.load_sizes(args.sizes)
+    wiring = current_comparator.extracted_wiring(args.extracted, args.schematic) if args.extracted else None
+    kernel.warm()
+    found = sizing.benchmark(spec, devices, Path(args.tables), wiring, args.repeats)
+    if found["unsolved"]:
+        raise ToolError(f"the equations have no solution at {', '.join(found['unsolved'])}")
+    netlist = "the extracted cell" if wiring else "the schematic"
+    print(f"equations of {args.sizes} at {len(spec.corners)} corners on {netlist}, one process: "
+          f"{found['first']:.2f} CPU s with the tables opened, then "
+          + ", ".join(f"{value:.2f}" for value in found["passes"]) + " CPU s")
+
+
 def main(argv=None):
     from . import size as sizing_defaults
 
@@ -368,6 +385,17 @@ def main(argv=None):
     command.add_argument("--work", default="build/size", help="folder of the candidates, their runs and the report")
     command.add_argument("--out", default="build/size/sizes.yaml", help="the best confirmed candidate")
     command.set_defaults(run=size)
+
+    command = commands.add_parser("benchmark", help="time the sizing search's equations of one candidate at every "
+                                  "corner")
+    command.add_argument("spec", help="specification YAML")
+    command.add_argument("--sizes", default="designs/threshold_detector/sizes.yaml", help="sizes file")
+    command.add_argument("--tables", default="build/tables", help="folder of the characterisation tables")
+    command.add_argument("--extracted", default=f"build/extracted/{circuit.CELL}.spice", help="extracted netlist "
+                         "whose wiring the search holds; an empty value times the schematic")
+    command.add_argument("--schematic", default=f"build/views/{circuit.CELL}.spice")
+    command.add_argument("--repeats", type=int, default=3, help="passes after the first")
+    command.set_defaults(run=benchmark)
 
     command = commands.add_parser("benches", help="write the short sign-off benches of a specification")
     command.add_argument("spec")

@@ -387,6 +387,28 @@ def timed_figures(spec, devices, tables_root, corner, wiring, spread, charge=1.0
     return found, time.process_time() - start
 
 
+def benchmark(spec, devices, tables_root, wiring, repeats=3):
+    """CPU seconds of the equations of one candidate at every corner in one process, as a search's worker
+    scores a point: the first pass opens the tables and reads the slices it needs, and each later pass drops
+    the kernels' bindings so that it pays for them as a new point would."""
+    def one_pass():
+        start = time.process_time()
+        found = {corner.name: timed_figures(spec, devices, tables_root, corner, wiring,
+                                            corner.name in SIGMA_CORNERS)[0] for corner in spec.corners}
+        return time.process_time() - start, found
+
+    first, found = one_pass()
+    later = []
+    for _ in range(repeats):
+        for kept in _TABLES.values():
+            for table in kept.values():
+                table.__dict__.pop("_bound", None)
+        seconds, _ = one_pass()
+        later.append(seconds)
+    return {"first": first, "passes": later, "unsolved": sorted(name for name, item in found.items()
+                                                               if not item.figures)}
+
+
 # the charge factor is sought over this range, in this many halvings of its logarithm
 CHARGE_RANGE = (0.25, 4.0)
 CHARGE_STEPS = 10

@@ -265,6 +265,12 @@ class Campaign:
             pool.shutdown(wait=True, cancel_futures=True)
 
 
+def pytest_sessionstart(session):
+    # compiled once here, so that the workers load the kernels from the disk cache instead of each compiling them
+    from neetrip.equations import kernel
+    kernel.warm()
+
+
 @pytest.fixture(scope="session")
 def scheduler():
     # workers come from a fork server, because the campaign submits from several threads, and a worker forked

@@ -724,11 +724,10 @@ def _curves(table, kind, length):
             raise ToolError(f"length = {length:g} lies outside the grid, {lengths[0]:g} to {lengths[-1]:g}")
         index = min(max(int(np.searchsorted(lengths, length, side="right")) - 1, 0), len(lengths) - 2)
         weight = min(max((length - lengths[index]) / (lengths[index + 1] - lengths[index]), 0.0), 1.0)
-        pair = []
-        for quantity in ("id", "gds"):
-            array = table.arrays[f"{kind}.{quantity}"]
-            pair.append(np.ascontiguousarray((1 - weight) * array[index] + weight * array[index + 1]))
-        cached[key] = tuple(pair)
+        keys = [f"{kind}.id", f"{kind}.gds"]
+        arrays = table.arrays.many(keys) if hasattr(table.arrays, "many") else [table.arrays[key] for key in keys]
+        cached[key] = tuple(np.ascontiguousarray((1 - weight) * array[index] + weight * array[index + 1])
+                            for array in arrays)
     return cached[key]
 
 
@@ -845,8 +844,9 @@ def _quantities(table, kind, length, names):
         lengths = [float(value) for value in table.grid.lengths]
         index = min(max(int(np.searchsorted(lengths, length, side="right")) - 1, 0), len(lengths) - 2)
         weight = min(max((length - lengths[index]) / (lengths[index + 1] - lengths[index]), 0.0), 1.0)
-        cached[key] = np.stack([(1 - weight) * table.arrays[f"{kind}.{name}"][index]
-                                + weight * table.arrays[f"{kind}.{name}"][index + 1] for name in names])
+        keys = [f"{kind}.{name}" for name in names]
+        arrays = table.arrays.many(keys) if hasattr(table.arrays, "many") else [table.arrays[key] for key in keys]
+        cached[key] = np.stack([(1 - weight) * array[index] + weight * array[index + 1] for array in arrays])
     return cached[key]
 
 
@@ -877,3 +877,35 @@ def quantities_at(table, kind, length, vsb, vgs, vds, names):
         i, fi = _segment(vds_axis, vds)
         values = (1 - fi) * curves[:, i] + fi * curves[:, i + 1]
     return dict(zip(names, (float(value) for value in values)))
+
+
+def warm():
+    """Compile every kernel on a small stand-in circuit, so that the compiled code is cached on disk before
+    process pools start and their workers load it instead of each compiling its own."""
+    currents = np.zeros((1, 5, 2, 3))
+    circuit = (currents, currents.copy(), np.array([0.0, 1.0]), np.array([0.1, 0.45, 0.9, 1.35, 1.8]),
+               np.array([0.0, 0.9, 1.8]), np.zeros((1, 6), dtype=np.int64), np.array([[1.0, 0.0]]),
+               np.zeros((STAGES + 4, 1), dtype=np.int64))
+    voltages = np.zeros(len(NETS))
+    voltages[VDD] = 1.8
+    terminal_slopes(circuit, 0, np.array([0.9, 0.9, 0.0, 0.0]), 5e-3)
+    closed_loop(circuit, voltages.copy())
+    alone(circuit, voltages.copy(), 1e-6)
+    trip(circuit, voltages.copy(), 0.9, 0.2)
+    curve_currents(circuit, voltages.copy(), np.array([0.9, 0.95]), 0.9)
+    stage_table(circuit, voltages.copy(), FIRST_STAGE, np.linspace(0.0, 1.8, 3))
+    node_root(circuit, INVERTER, FB, voltages.copy(), 0.0, 1.8, CIN)
+    switching_point(circuit, voltages.copy(), FIRST_STAGE)
+    stage_output(circuit, voltages.copy(), FIRST_STAGE)
+    switch_input(circuit, voltages.copy(), 0.9, 0.9)
+    feedback_node(circuit, voltages.copy())
+    held_current(circuit, voltages.copy(), 0.9, 0.9)
+    converter_solve(circuit, voltages.copy())
+    residual(circuit, COMPARATOR, CIN, voltages, False)
+    drain_current(circuit, 0, voltages, True)
+    terminal_current(circuit, 0, 0.9, 0.9, 0.0, 0.0, True)
+    line = np.array([0.0, 1.0])
+    charge_transient(line, line, line, line, 0.0, 1e9, 0.04, 1e-12, 3)
+    grid = np.linspace(0.0, 1.8, 3)
+    driver_transient(grid, np.zeros((1, 3, 3)), np.array([1e-15]), np.array([0.0]), np.ones(4), 0.1, np.ones(4),
+                     line, line, 0.9, 1e-12, 2e-12)
