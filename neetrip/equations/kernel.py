@@ -597,6 +597,20 @@ def stage_table(circuit, voltages, group, grid):
     return result
 
 
+@njit(cache=True)
+def comparator_table(circuit, voltages, grid_input, grid_feedback):
+    """The comparator's currents into its input node (first) and fb (second) over both nodes' grids."""
+    work = voltages.copy()
+    result = np.empty((2, grid_input.shape[0], grid_feedback.shape[0]))
+    for row in range(grid_input.shape[0]):
+        work[CIN] = grid_input[row]
+        for column in range(grid_feedback.shape[0]):
+            work[FB] = grid_feedback[column]
+            result[0, row, column], _ = residual(circuit, COMPARATOR, CIN, work, True)
+            result[1, row, column], _ = residual(circuit, COMPARATOR, FB, work, True)
+    return result
+
+
 # integrations of the delay model
 
 @njit(cache=True)
@@ -633,6 +647,55 @@ def charge_transient(drawn_x, drawn_y, absorbed_x, absorbed_y, start_charge, fre
         value += step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
         charge[index] = value
     return charge
+
+
+@njit(cache=True)
+def _plane(first_grid, second_grid, table, first, second):
+    first_step, second_step = first_grid[1] - first_grid[0], second_grid[1] - second_grid[0]
+    first_last, second_last = first_grid.shape[0] - 1, second_grid.shape[0] - 1
+    first = min(max(first, first_grid[0]), first_grid[first_last])
+    second = min(max(second, second_grid[0]), second_grid[second_last])
+    row = min(int((first - first_grid[0]) / first_step), first_last - 1)
+    column = min(int((second - second_grid[0]) / second_step), second_last - 1)
+    across = (first - first_grid[row]) / first_step
+    down = (second - second_grid[column]) / second_step
+    return ((1 - across) * (1 - down) * table[row, column] + across * (1 - down) * table[row + 1, column]
+            + (1 - across) * down * table[row, column + 1] + across * down * table[row + 1, column + 1])
+
+
+@njit(cache=True)
+def _comparator_slopes(time, level, feedback, omega, amplitude, lag, rest_current, scale, curve, drawn, conductance,
+                       rest_input, grid_input, grid_feedback, currents, inverse):
+    value = amplitude * math.sin(omega * (time - lag)) if time > lag else 0.0
+    into_input = (rest_current - scale * _interp(value, curve, drawn) - conductance * (level - rest_input)
+                  + _plane(grid_input, grid_feedback, currents[0], level, feedback))
+    into_feedback = _plane(grid_input, grid_feedback, currents[1], level, feedback)
+    return (inverse[0, 0] * into_input + inverse[0, 1] * into_feedback,
+            inverse[1, 0] * into_input + inverse[1, 1] * into_feedback)
+
+
+@njit(cache=True)
+def comparator_transient(start_input, start_feedback, frequency, amplitude, lag, rest_current, scale, curve, drawn,
+                         conductance, rest_input, grid_input, grid_feedback, currents, inverse, step, count):
+    """The input node and fb at count points step apart, by fourth-order Runge-Kutta, as the converter drives
+    them through the comparator's own currents."""
+    omega = 2 * math.pi * frequency
+    input_node = np.empty(count)
+    feedback_node = np.empty(count)
+    level, feedback = start_input, start_feedback
+    input_node[0], feedback_node[0] = level, feedback
+    arguments = (omega, amplitude, lag, rest_current, scale, curve, drawn, conductance, rest_input, grid_input,
+                 grid_feedback, currents, inverse)
+    for index in range(1, count):
+        time = (index - 1) * step
+        a1, b1 = _comparator_slopes(time, level, feedback, *arguments)
+        a2, b2 = _comparator_slopes(time + step / 2, level + step / 2 * a1, feedback + step / 2 * b1, *arguments)
+        a3, b3 = _comparator_slopes(time + step / 2, level + step / 2 * a2, feedback + step / 2 * b2, *arguments)
+        a4, b4 = _comparator_slopes(time + step, level + step * a3, feedback + step * b3, *arguments)
+        level += step / 6 * (a1 + 2 * a2 + 2 * a3 + a4)
+        feedback += step / 6 * (b1 + 2 * b2 + 2 * b3 + b4)
+        input_node[index], feedback_node[index] = level, feedback
+    return input_node, feedback_node
 
 
 @njit(cache=True)
