@@ -213,16 +213,48 @@ def test_a_trip_beyond_the_amplitude_fails():
         detector.crossing_shift(6e-3, 20e-3, 25e-3, 100e6)
 
 
-def test_charge_follows_a_resistor_like_comparator():
-    tau, current = 100e-12, 10e-6
-    time, charge = detector.charge_transient(lambda v: current, lambda q: q / tau, 0.0, 1e9, 40e-3, 300e-12)
+def resistor_comparator(conductance, points=11):
+    """A comparator that returns conductance times the input node's rise to the input node, and holds fb."""
+    grid = np.linspace(0.0, 1.0, points)
+    currents = np.zeros((2, points, points))
+    currents[0] = -conductance * grid[:, None]
+    return grid, currents
+
+
+def test_the_input_node_charges_through_a_resistor_like_comparator():
+    tau, current, capacitance = 100e-12, 10e-6, 50e-15
+    grid, currents = resistor_comparator(capacitance / tau)
+    time, level, feedback = detector.comparator_transient(
+        lambda v, node: current, grid, grid, currents, np.diag([capacitance, 20e-15]), (0.0, 0.5), 1e9, 40e-3,
+        0.0, 300e-12)
     index = int(np.argmin(abs(time - 150e-12)))
-    assert charge[index] == pytest.approx(current * tau * (1 - math.exp(-time[index] / tau)), rel=0.01)
+    expected = current * tau / capacitance * (1 - math.exp(-time[index] / tau))
+    assert level[index] == pytest.approx(expected, rel=0.01)
+    assert np.all(feedback == pytest.approx(0.5))
 
 
-def test_no_drawn_current_stores_no_charge():
-    _, charge = detector.charge_transient(lambda v: 0.0, lambda q: q / 100e-12, 0.0, 1e9, 40e-3, 100e-12)
-    assert np.all(charge == 0.0)
+def test_the_converter_follows_the_input_late_by_its_lag():
+    grid, currents = resistor_comparator(0.0)
+    seen = []
+    detector.comparator_transient(lambda v, node: seen.append(v) or 0.0, grid, grid, currents,
+                                  np.diag([50e-15, 20e-15]), (0.0, 0.5), 1e9, 40e-3, 50e-12, 40e-12)
+    assert all(value == 0.0 for value in seen)
+
+
+def test_coupling_moves_fb_with_the_input_node():
+    capacitance, coupling, current = 50e-15, 5e-15, 10e-6
+    grid, currents = resistor_comparator(0.0)
+    matrix = np.array([[capacitance, -coupling], [-coupling, 20e-15]])
+    time, level, feedback = detector.comparator_transient(
+        lambda v, node: current, grid, grid, currents, matrix, (0.0, 0.5), 1e9, 40e-3, 0.0, 100e-12)
+    assert feedback[-1] - 0.5 == pytest.approx(level[-1] * coupling / 20e-15, rel=1e-3)
+
+
+def test_plane_is_exact_on_a_linear_table():
+    first, second = np.linspace(0.0, 1.0, 5), np.linspace(0.0, 2.0, 9)
+    table = 3 * first[:, None] - 2 * second[None, :]
+    assert detector.plane(first, second, table, 0.37, 1.21) == pytest.approx(3 * 0.37 - 2 * 1.21)
+    assert detector.plane(first, second, table, 1.5, -1.0) == pytest.approx(3.0)
 
 
 def test_first_reach_interpolates_between_samples():

@@ -11,19 +11,10 @@ with contextlib.chdir(ROOT):
     SPEC = specification.load_spec("specs/threshold_detector.yaml")
 SIZES = ROOT / "designs/threshold_detector/sizes.yaml"
 
-# the schematic's figures beyond their tolerance in the run of neetrip equations delay recorded in doc/delay.md
-MISSES = {
-    ("delay", "ss_n40c", "schematic, 20 mV, 1000 MHz, first crossing"): "no edge predicted against 648 ps: fb falls "
-    "back with the stored charge before the driver lifts the load, where the bench's driver answers",
-    ("delay", "ss_n40c", "schematic, 20 mV, 1000 MHz, third crossing"): "no edge predicted against 637 ps, as the "
-    "first crossing",
-    ("dispersion", "ss_n40c", "schematic"): "no edge predicted at 20 mV and 1 GHz against 198 ps",
-    ("dispersion", "tt_27c", "schematic"): "99 ps against 149 ps: the model's 20 mV, 100 MHz delay is 88 ps long "
-    "and the difference of two delays doubles its relative error",
-    ("dispersion", "fs_85c", "schematic"): "414 ps against 239 ps: the model's 20 mV, 100 MHz delay is 162 ps long, "
-    "about 50 ps of it from the systematic offset (+2.95 mV against +1.87 mV from the trip search, at 48 ps per mV "
-    "there)",
-}
+# the schematic's figures beyond their tolerance in the run of neetrip equations delay that the delay model's
+# document records,
+# none since the comparator's two nodes are integrated apart
+MISSES = {}
 
 
 @pytest.fixture(scope="module")

@@ -33,7 +33,7 @@ TRIP_SPAN = 0.2
 
 # the converter's current is tabulated over vin above the common mode: finely where the small sines peak
 CURVE = np.concatenate([np.arange(-0.010, 0.060, 0.002), np.arange(0.060, 0.2501, 0.010)])
-# the stored charge is sampled in steps of
+# the input node and fb are sampled in steps of
 CHARGE_STEP = 0.5e-12
 # the driver and the load are integrated in steps of at most this
 LADDER_STEP = 1e-12
@@ -182,25 +182,46 @@ def crossing_shift(offset, above, amplitude, frequency):
     return (math.asin((above + offset) / amplitude) - math.asin(above / amplitude)) / (2 * math.pi * frequency)
 
 
-def charge_transient(drawn, absorbed, start_charge, frequency, amplitude, stop):
-    """Charge stored on the input node and fb while the converter draws drawn(v) and the comparator absorbs
-    absorbed(q), from the sine's start at rest; returns the time grid and the charge on it.
+def plane(first_grid, second_grid, table, first, second):
+    """A table over two uniform grids read at one point, bilinear, clamped to the grids' edges."""
+    first_step, second_step = first_grid[1] - first_grid[0], second_grid[1] - second_grid[0]
+    first = min(max(first, first_grid[0]), first_grid[-1])
+    second = min(max(second, second_grid[0]), second_grid[-1])
+    row = min(int((first - first_grid[0]) / first_step), len(first_grid) - 2)
+    column = min(int((second - second_grid[0]) / second_step), len(second_grid) - 2)
+    across = (first - first_grid[row]) / first_step
+    down = (second - second_grid[column]) / second_step
+    return ((1 - across) * (1 - down) * table[row, column] + across * (1 - down) * table[row + 1, column]
+            + (1 - across) * down * table[row, column + 1] + across * down * table[row + 1, column + 1])
 
-    drawn gives the converter's current (A) at an input v above the common mode and absorbed the comparator's
-    static current at a stored charge q, both counted from rest, so that at low frequency the charge follows
-    the static curve and reaches the trip charge as the input reaches the trip point.
+
+def comparator_transient(converter, grid_input, grid_feedback, currents, capacitance, start, frequency, amplitude,
+                         lag, stop):
+    """The input node and fb while the converter drives the comparator, from the sine's start at rest; returns
+    the time grid and both nodes on it.
+
+    converter(v, cin) gives the converter's current into the input node at an input v above the common mode,
+    which it follows lag seconds late (the input is at rest until then), currents the comparator's currents into the input node and fb over the two grids, and capacitance the
+    2 by 2 matrix of the two nodes. Neither node is held to the comparator's static path, so fb can lag the
+    input node and overshoot the static path past the trip, as the inverter's gain and fb's capacitance make it.
     """
     omega = 2 * math.pi * frequency
+    inverse = np.linalg.inv(capacitance)
 
-    def slope(time, state):
-        return [drawn(amplitude * math.sin(omega * time)) - absorbed(state[0])]
+    def slopes(time, state):
+        level, feedback = state
+        value = amplitude * math.sin(omega * (time - lag)) if time > lag else 0.0
+        into = (converter(value, level)
+                + plane(grid_input, grid_feedback, currents[0], level, feedback),
+                plane(grid_input, grid_feedback, currents[1], level, feedback))
+        return inverse @ np.array(into)
 
     time = np.arange(0.0, stop + CHARGE_STEP / 2, CHARGE_STEP)
-    solution = solve_ivp(slope, (0.0, time[-1]), [start_charge], t_eval=time, method="LSODA",
-                         max_step=CHARGE_STEP * 4, rtol=1e-7, atol=1e-21)
+    solution = solve_ivp(slopes, (0.0, time[-1]), list(start), t_eval=time, method="LSODA",
+                         max_step=CHARGE_STEP * 4, rtol=1e-7, atol=1e-9)
     if not solution.success:
-        raise ToolError(f"the charge integration failed: {solution.message}")
-    return solution.t, solution.y[0]
+        raise ToolError(f"the comparator's integration failed: {solution.message}")
+    return solution.t, solution.y[0], solution.y[1]
 
 
 def first_reach(time, values, level):
@@ -291,8 +312,10 @@ def driver_transient(grid, currents, capacitances, initial, ladder, gate, vdd, s
 
 # the model of one corner
 
-# points of the comparator's static path from rest to the largest sine's current
-PATH_POINTS = 41
+# the comparator's currents are tabulated over the input node and fb in steps of vdd / (points - 1)
+COMPARATOR_POINTS = (181, 91)
+# the converter's output conductance is taken over this step of the input node either side of the trip
+OUTPUT_STEP = 2e-3
 # driver currents are tabulated over gate and output voltage in steps of vdd / (GRID_POINTS - 1)
 GRID_POINTS = 46
 
@@ -324,18 +347,23 @@ class Offsets:
 @dataclass
 class CornerModel(Offsets):
     """The offsets of one corner with what its delays need: the rest point, the node capacitances, the
-    converter's current over vin, the comparator's static path and the driver."""
+    converter's current over vin and its output conductance, the comparator's currents over its two nodes and
+    the driver."""
     vdd: float
     rest_cin: float
     rest_fb: float
+    rest_current: float
     c_input: float
     c_feedback: float
+    c_coupling: float
     curve: np.ndarray
     drawn: np.ndarray
     gm_scale: dict
-    path_absorbed: np.ndarray
-    path_cin: np.ndarray
-    path_fb: np.ndarray
+    gm_lag: dict
+    output_conductance: float
+    grid_input: np.ndarray
+    grid_feedback: np.ndarray
+    comparator_currents: np.ndarray
     stages: list
     grid: np.ndarray
     currents: np.ndarray
@@ -443,35 +471,41 @@ def corner_model(spec, devices, tables_root, corner, overdrives_mv, frequencies_
     sweep = [cc.LOW_FREQUENCY] + [mhz * 1e6 for mhz in frequencies_mhz]
     gm = vi.response(*vi.matrices(held, devices, tables), sweep)["gm"]
     gm_scale = {mhz: float(abs(gm[index + 1]) / abs(gm[0])) for index, mhz in enumerate(frequencies_mhz)}
+    gm_lag = {mhz: float(-np.angle(gm[index + 1] / gm[0]) / (2 * math.pi * mhz * 1e6))
+              for index, mhz in enumerate(frequencies_mhz)}
 
     # the converter's current drawn from the input node as vin rises, its output held where the comparator
-    # trips; the held output moves the rest current a little, so the curve is scaled to meet the rest and the
-    # trip current of the comparator
+    # trips, and its output conductance there
     currents = np.array([converter_current(tables, devices, vdd, vcm + value, vth, found.switch_cin)[0]
                          for value in CURVE])
     at_rest = float(np.interp(0.0, CURVE, currents))
     rest_current = rest.output_current
     if at_rest == found.current:
         raise ToolError(f"{corner.name}: the converter's held current does not move between rest and the trip point")
-    drawn = (at_rest - currents) * (rest_current - found.current) / (at_rest - found.current)
-    if drawn[-1] <= rest_current - found.current:
+    conductance = (converter_current(tables, devices, vdd, found.vin, vth, found.switch_cin - OUTPUT_STEP)[0]
+                   - converter_current(tables, devices, vdd, found.vin, vth, found.switch_cin + OUTPUT_STEP)[0]) \
+        / (2 * OUTPUT_STEP)
+
+    # the curve is scaled so that, with the output conductance, the converter meets the rest current at rest
+    # and the comparator's need at the trip point, as the DC trip search has it
+    needed = rest_current - found.current - conductance * (found.switch_cin - rest.voltages["cin"])
+    drawn = (at_rest - currents) * needed / (at_rest - found.current)
+    if drawn[-1] <= needed:
         raise ToolError(f"{corner.name}: the converter's current does not pass the trip current as vin rises")
 
-    # the comparator's static path from rest, out to the current that the largest sine draws
+    # the comparator's currents into its input node and fb, and the capacitance between the two
     comparator = cc.pick(devices, cc.COMPARATOR)
-    furthest = float(np.interp(max(overdrives_mv) * 1e-3 + above, CURVE, drawn))
-    absorbed, path_cin, path_fb = [], [], []
-    for share in np.linspace(0.0, 1.0, PATH_POINTS):
-        try:
-            cin, fb = cc.alone(tables, comparator, vdd, rest_current - share * furthest)
-        except ToolError:
-            # past here the comparator cannot take the current with its input node inside the supply
-            break
-        absorbed.append(share * furthest)
-        path_cin.append(cin)
-        path_fb.append(fb)
-    if len(absorbed) < 2 or absorbed[-1] < rest_current - found.current:
-        raise ToolError(f"{corner.name}: the comparator's static path ends before the trip current")
+    grid_input = np.linspace(0.0, vdd, COMPARATOR_POINTS[0])
+    grid_feedback = np.linspace(0.0, vdd, COMPARATOR_POINTS[1])
+    comparator_currents = np.zeros((2, len(grid_input), len(grid_feedback)))
+    for row, level in enumerate(grid_input):
+        for column, feedback in enumerate(grid_feedback):
+            voltages = {"vdd": vdd, "vss": 0.0, "cin": level, "fb": feedback}
+            comparator_currents[0, row, column] = vi.residual(tables, comparator, "cin", voltages, clamp=True)
+            comparator_currents[1, row, column] = vi.residual(tables, comparator, "fb", voltages, clamp=True)
+    nets = cc.SMALL_SIGNAL_NETS
+    _, capacitance = cc.stamp(tables, cc.pick(devices, cc.COMPARATOR + cc.FIRST_STAGE), rest, nets)
+    coupling = -capacitance[nets.index("cin"), nets.index("fb")]
 
     stages = driver_stages(devices)
     chain = [Stage(f"drv{number}", stage[0].drain, node_capacitance(tables, devices, stage[0].drain, vdd))
@@ -482,9 +516,10 @@ def corner_model(spec, devices, tables_root, corner, overdrives_mv, frequencies_
         gate = cc.stage_output(tables, stage, vdd, gate)
         initial.append(gate)
     return CornerModel(**vars(found_offsets), vdd=vdd, rest_cin=rest.voltages["cin"], rest_fb=rest.voltages["fb"],
-                       c_input=small.model["c_input"], c_feedback=small.model["c_feedback_node"], curve=CURVE.copy(),
-                       drawn=drawn, gm_scale=gm_scale, path_absorbed=np.array(absorbed), path_cin=np.array(path_cin),
-                       path_fb=np.array(path_fb), stages=chain, grid=grid,
+                       rest_current=rest_current, c_input=small.model["c_input"],
+                       c_feedback=small.model["c_feedback_node"], c_coupling=coupling, curve=CURVE.copy(),
+                       drawn=drawn, gm_scale=gm_scale, gm_lag=gm_lag, output_conductance=conductance, grid_input=grid_input,
+                       grid_feedback=grid_feedback, comparator_currents=comparator_currents, stages=chain, grid=grid,
                        currents=stage_currents(tables, stages, vdd, grid), initial=np.array(initial))
 
 
@@ -508,25 +543,14 @@ class Prediction:
         return math.isfinite(self.delay)
 
 
-def path_charge(model, input_capacitance, feedback_capacitance):
-    """Charge stored on the input node and fb at each point of the comparator's static path, counted from rest."""
-    towards_input = math.copysign(1.0, model.trip.switch_cin - model.rest_cin)
-    towards_fb = math.copysign(1.0, model.trip.switch_v - model.rest_fb)
-    charge = (input_capacitance * towards_input * (model.path_cin - model.rest_cin)
-              + feedback_capacitance * towards_fb * (model.path_fb - model.rest_fb))
-    if np.any(np.diff(charge) <= 0):
-        raise ToolError(f"{model.corner}: the stored charge does not rise along the comparator's static path")
-    return charge
-
-
 def predict_delay(model, spec, overdrive_mv, frequency_mhz, wiring=None, netlist="schematic"):
-    """Delay of one sine at one corner from the charge stored on the input node and fb, and the driver.
+    """Delay of one sine at one corner from the comparator's input node and fb, and the driver.
 
-    The converter's current charges the two nodes against the comparator's static current, from the sine's
-    start at rest; the trip comes when the charge reaches what the parking distance and fb's swing hold, and
-    fb then drives the driver chain into the load. The delay splits into the shift of the trip crossing from
-    vth's by the systematic offset, the charge's lag behind the trip crossing, and the driver. wiring adds
-    each net's capacitance.
+    The converter's current drives the two nodes through the comparator's own currents, from the sine's start
+    at rest; the trip comes when fb reaches the first driver stage's switching point, and fb then drives the
+    driver chain into the load. The delay splits into the shift of the trip crossing from vth's by the
+    systematic offset, the trip's lag behind the trip crossing, and the driver. wiring adds each net's
+    capacitance.
     """
     wiring = wiring or {}
     window = spec.conditions.delay.window_ns * 1e-9
@@ -544,28 +568,34 @@ def predict_delay(model, spec, overdrive_mv, frequency_mhz, wiring=None, netlist
     terms["shift"] = crossing_shift(model.offset, model.above, amplitude, frequency)
     input_capacitance = model.c_input + wiring.get("cin", 0.0)
     feedback_capacitance = model.c_feedback + wiring.get("fb", 0.0)
-    stored = path_charge(model, input_capacitance, feedback_capacitance)
-    trip_charge = input_capacitance * model.parking + feedback_capacitance * model.fb_swing
+    capacitance = np.array([[input_capacitance, -model.c_coupling], [-model.c_coupling, feedback_capacitance]])
     terms["input_fc"] = input_capacitance * model.parking * 1e15
     terms["fb_fc"] = feedback_capacitance * model.fb_swing * 1e15
     scale = model.gm_scale[frequency_mhz]
 
-    def drawn(value):
-        return scale * float(np.interp(value, model.curve, model.drawn))
-
-    def absorbed(charge):
-        return float(np.interp(charge, stored, model.path_absorbed))
+    def converter(value, node):
+        return (model.rest_current - scale * float(np.interp(value, model.curve, model.drawn))
+                - model.output_conductance * (node - model.rest_cin))
 
     vth_time = math.asin(model.above / amplitude) / omega
     stop = vth_time + window
-    time, charge = charge_transient(drawn, absorbed, 0.0, frequency, amplitude, stop)
-    trip_time = first_reach(time, charge, trip_charge)
-    terms["stored_fc"] = float(charge.max()) * 1e15
+    time, input_node, fb_wave = comparator_transient(
+        converter, model.grid_input, model.grid_feedback, model.comparator_currents, capacitance,
+        (model.rest_cin, model.rest_fb), frequency, amplitude, model.gm_lag[frequency_mhz], stop)
+
+    # the charge that the two nodes hold past rest, against what the trip needs, for a search's shortfall
+    towards_input = math.copysign(1.0, model.trip.switch_cin - model.rest_cin)
+    towards_fb = math.copysign(1.0, model.trip.switch_v - model.rest_fb)
+    stored = (input_capacitance * towards_input * (input_node - model.rest_cin)
+              + feedback_capacitance * towards_fb * (fb_wave - model.rest_fb))
+    terms["stored_fc"] = float(stored.max()) * 1e15
+
+    trip_time = first_reach(time, towards_fb * fb_wave, towards_fb * model.trip.switch_v)
     if trip_time is None:
-        return none(f"the stored charge peaks at {charge.max() * 1e15:.3g} fC of the {trip_charge * 1e15:.3g} fC "
-                    f"that the trip needs")
+        peak = fb_wave[np.argmax(towards_fb * fb_wave)]
+        return none(f"fb peaks at {peak:.4f} V, short of the first driver stage's switching point at "
+                    f"{model.trip.switch_v:.4f} V")
     terms["charge"] = trip_time - (vth_time + terms["shift"])
-    fb_wave = np.interp(charge, stored, model.path_fb)
     capacitances = [stage.capacitance + wiring.get(stage.node, 0.0) for stage in model.stages]
     crossings = driver_transient(model.grid, model.currents, capacitances, model.initial, load.ladder(spec.load),
                                  lambda value: float(np.interp(value, time, fb_wave)), model.vdd, stop)
@@ -609,15 +639,17 @@ KNOB_STEPS = 14
 
 
 def scaled(model, knob, factor):
-    """The model with one quantity scaled: a capacitance, the parking distance along the comparator's static
-    path, or the converter's current past its rest current, the comparator's static path held."""
+    """The model with one quantity scaled: a capacitance, the parking distance (the comparator's currents
+    stretched along the input node about rest), or the converter's current past its rest current, the
+    comparator held."""
     if knob == "input node capacitance":
         return replace(model, c_input=model.c_input * factor), {"cin": factor}
     if knob == "fb capacitance":
         return replace(model, c_feedback=model.c_feedback * factor), {"fb": factor}
     if knob == "parking distance":
         moved = replace(model.trip, switch_cin=model.rest_cin + factor * (model.trip.switch_cin - model.rest_cin))
-        return replace(model, trip=moved, path_cin=model.rest_cin + factor * (model.path_cin - model.rest_cin)), {}
+        stretched = model.rest_cin + factor * (model.grid_input - model.rest_cin)
+        return replace(model, trip=moved, grid_input=stretched), {}
     if knob == "converter current":
         return replace(model, drawn=model.drawn * factor), {}
     raise ToolError(f"no knob named {knob}")
