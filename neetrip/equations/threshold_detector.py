@@ -201,8 +201,8 @@ def comparator_transient(converter, grid_input, grid_feedback, currents, capacit
     the time grid and both nodes on it.
 
     converter(v, cin) gives the converter's current into the input node at an input v above the common mode,
-    which it follows lag seconds late (the input is at rest until then), currents the comparator's currents into the input node and fb over the two grids, and capacitance the
-    2 by 2 matrix of the two nodes. Neither node is held to the comparator's static path, so fb can lag the
+    which it follows lag seconds late (the input is at rest until then), currents the comparator's currents
+    into the input node and fb over the two grids, and capacitance the 2 by 2 matrix of the two nodes. Neither node is held to the comparator's static path, so fb can lag the
     input node and overshoot the static path past the trip, as the inverter's gain and fb's capacitance make it.
     """
     omega = 2 * math.pi * frequency

@@ -203,12 +203,12 @@ tests/test_current_comparator.py holds the comparison at the four corners on tab
 | Term | Model |
 |---|---|
 | shift | the trip crossing's shift from vth's by the systematic offset, [asin((vth - vcm + vos)/A) - asin((vth - vcm)/A)] / (2 pi f) |
-| charge | the converter's current charges the input node and fb against the comparator's static current from the sine's start at rest, and the trip comes when the stored charge reaches the input node's capacitance times the parking distance plus fb's capacitance times its swing |
-| driver | fb follows the stored charge along the comparator's static path and drives the six stages, each charging its node with its table current, into the load ladder, to the load's crossing of vdd/2 |
+| charge | from the sine's start at rest the converter's current, late by the phase of its transconductance, drives the input node and fb as two nodes through the comparator's own currents, and the trip comes when fb reaches the first driver stage's switching point |
+| driver | fb drives the six stages, each charging its node with its table current, into the load ladder, to the load's crossing of vdd/2 |
 | systematic offset | the input at which the converter, its output held where fb reaches the first driver stage's switching point, delivers the current that puts fb there, less vth |
 | offset sigma | each device's threshold sigma (the kit's Pelgrom terms, 3.356 mV um for nfet and 5.856 mV um for pfet, with the nfet model's length and width factors) times its trip sensitivity, summed in squares over the converter, the comparator and the first driver stage, for the design and for the four inputs at half width |
 
-A missing edge is predicted where the stored charge never reaches the trip charge, where the load does not reach vdd/2 within the 3 ns window, or where the output would rise before the input crosses vth. `--extracted` adds each net's wiring capacitance from the net report of `neetrip parasitics` and runs the delay transients on that netlist too. At ss_n40c and sf_n40c with `--extracted` the report gives the factor on the input node's capacitance, the parking distance, fb's capacitance and the converter's current past rest at which the 20 mV, 1 GHz case just meets the delay_20mv bound, the optimiser's targets.
+A missing edge is predicted where fb never reaches the switching point, where the load does not reach vdd/2 within the 3 ns window, or where the output would rise before the input crosses vth. `--extracted` adds each net's wiring capacitance from the net report of `neetrip parasitics` and runs the delay transients on that netlist too. At ss_n40c and sf_n40c with `--extracted` the report gives the factor on the input node's capacitance, the parking distance, fb's capacitance and the converter's current past rest at which the 20 mV, 1 GHz case just meets the delay_20mv bound, the optimiser's targets.
 
 | Bench | Runs |
 |---|---|
