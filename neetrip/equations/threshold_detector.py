@@ -202,8 +202,9 @@ def comparator_transient(converter, grid_input, grid_feedback, currents, capacit
 
     converter(v, cin) gives the converter's current into the input node at an input v above the common mode,
     which it follows lag seconds late (the input is at rest until then), currents the comparator's currents
-    into the input node and fb over the two grids, and capacitance the 2 by 2 matrix of the two nodes. Neither node is held to the comparator's static path, so fb can lag the
-    input node and overshoot the static path past the trip, as the inverter's gain and fb's capacitance make it.
+    into the input node and fb over the two grids, and capacitance the 2 by 2 matrix of the two nodes.
+    Neither node is held to the comparator's static path, so fb can lag the input node and overshoot the
+    static path past the trip, as the inverter's gain and fb's capacitance make it.
     """
     omega = 2 * math.pi * frequency
     inverse = np.linalg.inv(capacitance)
@@ -518,8 +519,9 @@ def corner_model(spec, devices, tables_root, corner, overdrives_mv, frequencies_
     return CornerModel(**vars(found_offsets), vdd=vdd, rest_cin=rest.voltages["cin"], rest_fb=rest.voltages["fb"],
                        rest_current=rest_current, c_input=small.model["c_input"],
                        c_feedback=small.model["c_feedback_node"], c_coupling=coupling, curve=CURVE.copy(),
-                       drawn=drawn, gm_scale=gm_scale, gm_lag=gm_lag, output_conductance=conductance, grid_input=grid_input,
-                       grid_feedback=grid_feedback, comparator_currents=comparator_currents, stages=chain, grid=grid,
+                       drawn=drawn, gm_scale=gm_scale, gm_lag=gm_lag, output_conductance=conductance,
+                       grid_input=grid_input, grid_feedback=grid_feedback, comparator_currents=comparator_currents,
+                       stages=chain, grid=grid,
                        currents=stage_currents(tables, stages, vdd, grid), initial=np.array(initial))
 
 
