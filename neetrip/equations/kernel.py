@@ -625,31 +625,6 @@ def _interp(x, xs, ys):
 
 
 @njit(cache=True)
-def _charge_slope(time, charge, omega, amplitude, drawn_x, drawn_y, absorbed_x, absorbed_y):
-    return _interp(amplitude * math.sin(omega * time), drawn_x, drawn_y) - _interp(charge, absorbed_x, absorbed_y)
-
-
-@njit(cache=True)
-def charge_transient(drawn_x, drawn_y, absorbed_x, absorbed_y, start_charge, frequency, amplitude, step, count):
-    """Charge on the input node and fb at count points step apart, by fourth-order Runge-Kutta."""
-    omega = 2 * math.pi * frequency
-    charge = np.empty(count)
-    charge[0] = start_charge
-    value = start_charge
-    for index in range(1, count):
-        time = (index - 1) * step
-        k1 = _charge_slope(time, value, omega, amplitude, drawn_x, drawn_y, absorbed_x, absorbed_y)
-        k2 = _charge_slope(time + step / 2, value + step / 2 * k1, omega, amplitude, drawn_x, drawn_y, absorbed_x,
-                           absorbed_y)
-        k3 = _charge_slope(time + step / 2, value + step / 2 * k2, omega, amplitude, drawn_x, drawn_y, absorbed_x,
-                           absorbed_y)
-        k4 = _charge_slope(time + step, value + step * k3, omega, amplitude, drawn_x, drawn_y, absorbed_x, absorbed_y)
-        value += step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
-        charge[index] = value
-    return charge
-
-
-@njit(cache=True)
 def _plane(first_grid, second_grid, table, first, second):
     first_step, second_step = first_grid[1] - first_grid[0], second_grid[1] - second_grid[0]
     first_last, second_last = first_grid.shape[0] - 1, second_grid.shape[0] - 1
@@ -968,7 +943,9 @@ def warm():
     drain_current(circuit, 0, voltages, True)
     terminal_current(circuit, 0, 0.9, 0.9, 0.0, 0.0, True)
     line = np.array([0.0, 1.0])
-    charge_transient(line, line, line, line, 0.0, 1e9, 0.04, 1e-12, 3)
+    table = comparator_table(circuit, voltages.copy(), line, line)
+    comparator_transient(0.0, 0.0, 1e9, 0.04, 0.0, 0.0, 1.0, line, line, 0.0, 0.0, line, line, table,
+                         np.eye(2) * 1e15, 1e-12, 3)
     grid = np.linspace(0.0, 1.8, 3)
     driver_transient(grid, np.zeros((1, 3, 3)), np.array([1e-15]), np.array([0.0]), np.ones(4), 0.1, np.ones(4),
                      line, line, 0.9, 1e-12, 2e-12)
