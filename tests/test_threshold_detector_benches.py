@@ -11,12 +11,6 @@ with contextlib.chdir(ROOT):
     SPEC = specification.load_spec("specs/threshold_detector.yaml")
 SIZES = ROOT / "designs/threshold_detector/sizes.yaml"
 
-# the schematic's figures beyond their tolerance in the run of neetrip equations delay that the delay model's
-# document records,
-# none since the comparator's two nodes are integrated apart
-MISSES = {}
-
-
 @pytest.fixture(scope="module")
 def tables(detector_tables):
     return detector_tables
@@ -27,10 +21,6 @@ def compared(detector_runs):
     comparisons = detector.compare(detector_runs.predictions, detector_runs.benches)
     comparisons += detector.compare_offsets({**detector_runs.models, **detector_runs.offsets}, detector_runs.benches)
     return detector_runs.models, detector_runs.predictions, comparisons
-
-
-def key_of(item):
-    return (item.kind, item.corner, item.where)
 
 
 def test_the_comparisons_cover_every_case(compared):
@@ -45,15 +35,8 @@ def test_the_comparisons_cover_every_case(compared):
 @pytest.mark.parametrize("kind", ["delay", "dispersion", "offset", "sigma"])
 def test_equations_lie_within_their_tolerance_of_the_benches(compared, kind):
     missed = [f"{item.corner} {item.where}: {item.predicted:.4g} against {item.simulated:.4g}" for item in compared[2]
-              if item.kind == kind and not item.within and key_of(item) not in MISSES]
+              if item.kind == kind and not item.within]
     assert not missed
-
-
-@pytest.mark.parametrize("key", [pytest.param(key, marks=pytest.mark.xfail(
-    strict=True, reason=f"neetrip:equations:delay_figures, {reason}")) for key, reason in MISSES.items()])
-def test_listed_misses(compared, key):
-    item = next(item for item in compared[2] if key_of(item) == key)
-    assert item.within, f"{item.predicted:.4g} against {item.simulated:.4g}"
 
 
 def test_driver_delay_against_a_hand_calculation_from_the_tables(compared, tables):

@@ -222,7 +222,7 @@ tests/test_threshold_detector_benches.py runs the schematic comparison at the fo
 
 ## Sizing
 
-`neetrip size SPEC [--sizes START] [--candidates 8] [--seed N] [--jobs N]` sizes the converter's inputs and tails, the comparator's feedback inverter, followers and feedback pair, and the first two driver stages by SciPy's differential evolution on the equations, and confirms every candidate that the search returns in ngspice before anything else is done with it. `make size` runs it after `make tables`, `make views` and an extraction of the start. Before any work the command refuses a count of candidates, members, generations or jobs under 1, a negative seed, a margin or weight that is negative or not a finite number, and tables missing at a corner or finger width of the start, naming the option. The start is the first candidate and is confirmed as it stands. The search, its constraints, the objective and the corrections are described in doc/optimiser.md, which also holds the runs and their candidates.
+`neetrip size SPEC [--sizes START] [--candidates 3] [--population 3] [--generations 12] [--seed N] [--jobs N]` sizes the converter's inputs and tails (finger counts and lengths), the comparator's feedback inverter, followers and feedback pair, and the first two driver stages by SciPy's differential evolution on the equations, and confirms every candidate that the search returns in ngspice before anything else is done with it. `make size` runs it after `make tables`, `make views` and an extraction of the start. Before any work the command refuses a count of candidates, members, generations or jobs under 1, a negative seed, a margin or weight that is negative or not a finite number, and tables missing at a corner or finger width of the start, naming the option. The start is the first candidate and is confirmed as it stands. Every point of the search is scored on the extracted prediction at all 15 corners, as the summed excess of every row at every corner. The search, its constraints, the objective and the corrections are described in doc/optimiser.md, which also holds the runs and their candidates.
 
 | Output | Content |
 |---|---|
@@ -231,11 +231,13 @@ tests/test_threshold_detector_benches.py runs the schematic comparison at the fo
 | build/size/report.md | the sizes, the verdicts, the predictions beside the simulations, and the corrections with a note for each figure that taught none and why |
 | build/size/sizes.yaml | the best confirmed candidate: fewest binding misses, then the largest least margin |
 
-The search holds delay_20mv, dispersion and the supply current at the held corners on the extracted prediction with margins of 20, 20 and 5 %, the offset sigma at tt_27c, ss_n40c, sf_n40c and ff_85c with 10 %, the trip point three offset sigmas above the common mode, the phase margin at 60 degrees and the area with 10 %. Where the objective's terms conflict, the least margin of delay, dispersion and current wins over the supply current at ff_85c, and that over the systematic offset, the area and the impedance ratio, which is carried as a term because no point of this topology meets it. The confirmation runs the detector testbench on the schematic at all 15 corners at 0.9 V and at 0.6 and 1.0 V of common mode, 40 fixed-seed mismatch samples at the four sampled corners, and the 12 delay transients on the candidate's own layout and extraction (`signoff extract`) at ss_n40c, sf_n40c and fs_85c.
+The search holds delay_20mv, dispersion and the supply current at every corner on the extracted prediction with margins of 20, 20 and 5 %, the offset sigma at tt_27c, ss_n40c, sf_n40c and ff_85c with 10 %, the trip point three offset sigmas above the common mode at every corner, the phase margin at 60 degrees and the area with 10 %. Where the objective's terms conflict, the least margin of delay, dispersion and current wins over the supply current at ff_85c, and that over the systematic offset, the area and the impedance ratio, which is carried as a term because no point of this topology meets it. The confirmation runs the detector testbench on the schematic at all 15 corners at 0.9 V and at 0.6 and 1.0 V of common mode, 40 fixed-seed mismatch samples at the four sampled corners, and the 12 delay transients on the candidate's own layout and extraction (`signoff extract`) at ss_n40c, sf_n40c and fs_85c.
+
+The equations run as compiled kernels (numba, from PyPI): the table currents, the nested bias-point searches (Brent's method written as a state machine) and the fixed-step fourth-order Runge-Kutta integrations of the delay model. The first use on a fresh clone compiles them in about 25 CPU seconds and caches them beside the sources, and `make test` compiles them once before its process pools start. A search worker opens each corner's tables lazily and keeps only the slices of the lengths and quantities that it reads, about 0.4 GB a worker for 15 corners. `neetrip benchmark SPEC` times the equations of one candidate at the 15 corners in one process, as a worker scores a point. Its run on the committed sizes at commit BENCHMARK_COMMIT, on this machine, printed 4.74 CPU s for the first pass with the tables opened and read, then 1.86, 1.87 and 1.88 CPU s, against 207.7 CPU s in attempt 1 of doc/optimiser.md. With the delay model of that attempt, the compiled equations gave every figure of the 15 corners on both netlists within 3e-5 of the code they replaced (the largest difference 0.005 ps in a 354 ps delay), and the same verdict of an edge in every case.
 
 Sizes leave the tool only as a sizes file with its record, which names the command, the corners, the netlists, the samples, the margins, the simulated figures, the rows missed and a hash of the size values. `neetrip size` is the only writer of a record. tests/test_record.py fails when the committed sizes file has no record, when the record was not written by `neetrip size`, or when its hash does not match the size values. The committed sizes carry the record of the start's confirmation in attempt 3 of doc/optimiser.md, because no searched candidate did better.
 
-In attempt 1, `neetrip size specs/threshold_detector.yaml --candidates 4 --generations 5` on this machine's 8 cores, the equations of one candidate at 15 corners took 30.0 s of wall time and 207.7 CPU seconds, and the whole run took 1,490 s of wall time and 10,536 CPU seconds, under the 30 minutes aimed at, without a candidate that meets every binding row. The search does not run in CI.
+The search does not run in CI.
 
 tests/test_size.py holds the search on a stand-in problem whose constraint is just met or just missed, each bound of the constraints and of the confirmation's verdict a step either side, the correction factor picked in both orders, a confirmation whose transient finds no edge, which must not pass, a missing table, a garbled LEF and bench figures that are not numbers, sizes files with a missing or stale record, and the predicted supply current at ff_85c against a hand sum of the table currents.
 
