@@ -233,7 +233,7 @@ tests/test_threshold_detector_benches.py runs the schematic comparison at the fo
 
 The search holds delay_20mv, dispersion and the supply current at every corner on the extracted prediction with margins of 20, 20 and 5 %, the offset sigma at tt_27c, ss_n40c, sf_n40c and ff_85c with 10 %, the trip point three offset sigmas above the common mode at every corner, the phase margin at 60 degrees and the area with 10 %. Where the objective's terms conflict, the least margin of delay, dispersion and current wins over the supply current at ff_85c, and that over the systematic offset, the area and the impedance ratio, which is carried as a term because no point of this topology meets it. The confirmation runs the detector testbench on the schematic at all 15 corners at 0.9 V and at 0.6 and 1.0 V of common mode, 40 fixed-seed mismatch samples at the four sampled corners, and the 12 delay transients on the candidate's own layout and extraction (`signoff extract`) at ss_n40c, sf_n40c and fs_85c.
 
-The equations run as compiled kernels (numba, from PyPI): the table currents, the nested bias-point searches (Brent's method written as a state machine) and the fixed-step fourth-order Runge-Kutta integrations of the delay model. The first use on a fresh clone compiles them in about 25 CPU seconds and caches them beside the sources, and `make test` compiles them once before its process pools start. A search worker opens each corner's tables lazily and keeps only the slices of the lengths and quantities that it reads, about 0.4 GB a worker for 15 corners. `neetrip benchmark SPEC` times the equations of one candidate at the 15 corners in one process, as a worker scores a point. Its run on the committed sizes at commit BENCHMARK_COMMIT, on this machine, printed 4.74 CPU s for the first pass with the tables opened and read, then 1.86, 1.87 and 1.88 CPU s, against 207.7 CPU s in attempt 1 of doc/optimiser.md. With the delay model of that attempt, the compiled equations gave every figure of the 15 corners on both netlists within 3e-5 of the code they replaced (the largest difference 0.005 ps in a 354 ps delay), and the same verdict of an edge in every case.
+The equations run as compiled kernels (numba, from PyPI): the table currents, the nested bias-point searches (Brent's method written as a state machine) and the fixed-step fourth-order Runge-Kutta integrations of the delay model. The first use on a fresh clone compiles them in about 25 CPU seconds and caches them beside the sources, and `make test` compiles them once before its process pools start. A search worker opens each corner's tables lazily and keeps only the slices of the lengths and quantities that it reads, about 0.4 GB a worker for 15 corners (the tables read whole take 3.3 GB). `neetrip benchmark SPEC` times the equations of one candidate at the 15 corners in one process, as a worker scores a point. Its run on the committed sizes at commit 1f0a6bb, on this machine, printed 4.61 CPU s for the first pass with the tables opened and read, then 1.71, 1.71 and 1.77 CPU s, in a process of 0.40 GB at its largest, against 207.7 CPU s in attempt 1 of doc/optimiser.md. With the delay model of that attempt, the compiled equations gave every figure of the 15 corners on both netlists within 3e-5 of the code they replaced (the largest difference 0.005 ps in a 354 ps delay), and the same verdict of an edge in every case.
 
 Sizes leave the tool only as a sizes file with its record, which names the command, the corners, the netlists, the samples, the margins, the simulated figures, the rows missed and a hash of the size values. `neetrip size` is the only writer of a record. tests/test_record.py fails when the committed sizes file has no record, when the record was not written by `neetrip size`, or when its hash does not match the size values. The committed sizes carry the record of the start's confirmation in attempt 3 of doc/optimiser.md, because no searched candidate did better.
 
