@@ -1,6 +1,6 @@
 # Sizing optimiser
 
-`neetrip size SPEC` sizes the detector in rounds. The first candidate is the start (`--sizes`, the committed sizes by default), confirmed as it stands, so that the first search already runs on corrected equations. Each later round runs SciPy's differential evolution on the equations of neetrip/equations/, confirms the point that it returns in ngspice, learns a correction for every figure that the confirmation simulated, and starts the next search from the corrected model and the candidate's own extraction. The loop stops after `--candidates` candidates (8 by default, the start included) or at the first candidate that meets every binding row at every corner with its margin on both netlists.
+`neetrip size SPEC` sizes the detector in rounds. The first candidate is the start (`--sizes`, the committed sizes by default), confirmed as it stands, so that the first search already runs on corrected equations. Each later round runs SciPy's differential evolution on the equations of neetrip/equations/, confirms the point that it returns in ngspice, learns a correction for every figure that the confirmation simulated, and starts the next search from the corrected model and the candidate's own extraction. The loop stops after `--candidates` candidates (3 by default, the start included) or at the first candidate that meets every binding row at every corner with its margin on both netlists. Each search has `--population` members per variable (3) and runs `--generations` generations (12).
 
 ## Search space
 
@@ -10,33 +10,35 @@ Each variable is a finger count on a log scale, in whole fingers of a characteri
 |---|---|---|
 | pmos inputs | mp_ref, mp_sig (one finger more, the drawn skew) | 6 to 20 fingers of 4 um |
 | nmos inputs | mn_ref, mn_sig | 2 to 10 fingers of 4 um |
-| pmos tail, nmos tail | mp_tail, mn_tail | 8 to 24 fingers of 8 um each |
+| input lengths | mp_ref and mp_sig, mn_ref and mn_sig | each pair one of 0.15, 0.18, 0.25, 0.3, 0.35, 0.5 and 1.0 um |
+| pmos tail, nmos tail | mp_tail, mn_tail | 1 to 24 fingers of 8 um each |
+| tail lengths | mp_tail, mn_tail | each one of the seven table lengths |
 | feedback inverter | mp_inv, mn_inv | 1 to 8 and 1 to 6 fingers of 4 um |
 | followers | mn_follow, mp_follow | 0.42, 1 or 2 um, and 0.42, 1, 2 or 4 um, one finger |
 | feedback pair | mn_feedback length, mp_feedback width | 0.15 to 0.5 um (table lengths) at 0.42 um, and 0.42, 1 or 2 um at 0.15 um |
 | first driver stage | mp_drv1, mn_drv1 | 1 to 4 fingers of 4 um each |
 | second driver stage | mp_drv2, mn_drv2 | 1 to 4 fingers of 4.5 um, 1 to 3 fingers of 4 um |
 
-Every other device keeps the start's size, so stages 3 to 6 keep the committed taper to 160/72 um. Lengths stay at 0.15 um but for the feedback nfet. `--variables wide` doubles the upper finger count of the inputs, the tails and the first driver stage.
+Every other device keeps the start's size, so stages 3 to 6 keep the committed taper to 160/72 um. The tails may shrink to one finger and grow to 1 um long, so that a tail can saturate at ff_85c and limit the fast corners' current while it stays in triode at ss_n40c. `--variables wide` doubles the upper finger count of the inputs, the tails and the first driver stage.
 
 ## Constraints and objective
 
-A point is scored on the equations at the held corners, one corner after the other, and the scoring stops at the first corner where the summed excess of the corners scored so far passes `--stop-excess` (zero by default, so at the first corner that fails). The held corners start as ss_n40c, sf_n40c, fs_85c, ff_85c and tt_27c. After each round every corner where the returned point's equations fail joins them, so a candidate is held at all 15 corners once the equations have seen it fail there.
+A point is scored on the equations at all 15 corners, on the extracted prediction (the wiring of each net taken from the last extraction's net report), as the summed excess of every row at every corner. No corner is left unscored, so a point that fails a late corner badly scores worse than one that fails an early corner slightly, whatever the order.
 
 | Constraint | Held at |
 |---|---|
-| delay_20mv and dispersion on the extracted prediction, the wiring of each net taken from the last extraction's net report | the held corners, with a 20 % margin |
-| supply current, the largest of the four static inputs | the held corners, with a 5 % margin |
+| delay_20mv and dispersion on the extracted prediction | every corner, with a 20 % margin |
+| supply current, the largest of the four static inputs | every corner, with a 5 % margin |
 | offset sigma from the Pelgrom terms and the trip sensitivities | tt_27c, ss_n40c, sf_n40c and ff_85c, with a 10 % margin |
-| trip point at least three offset sigmas above the common mode, with the largest sigma of the four corners | the held corners |
-| phase margin at least 60 degrees at rest and at the trip point, where the loop gain reaches 1 | the held corners |
+| trip point at least three offset sigmas above the common mode, with the largest sigma of the four corners | every corner |
+| phase margin at least 60 degrees at rest and at the trip point, where the loop gain reaches 1 | every corner |
 | area from the finger footprints and a routing factor | once, with a 10 % margin |
 
-The margins are printed in the report and written into each candidate's record (`--margin FIGURE=VALUE` sets another). A point that fails scores 100 times one plus its summed excess over the bounds plus the corners left unscored, which lies above every objective. A case with no predicted edge counts an excess of one plus the trip charge over the stored charge, between 1.5 and 3, so the search can see which way an edge lies. A point that holds every constraint scores its objective.
+The margins are printed in the report and written into each candidate's record (`--margin FIGURE=VALUE` sets another). A point that fails scores 100 times one plus its summed excess over the bounds, which lies above every objective. A corner whose equations have no solution counts an excess of 10, and a point that cannot be drawn 1000. A case with no predicted edge counts an excess of one plus the trip charge over the stored charge, between 1.5 and 3, so the search can see which way an edge lies. A point that holds every constraint scores its objective.
 
 | Term | Weight |
 |---|---|
-| the least margin of delay, dispersion and supply current over the held corners (subtracted) | 4 |
+| the least margin of delay, dispersion and supply current over the 15 corners (subtracted) | 4 |
 | the supply current at ff_85c over 2 mA | 1 |
 | the largest systematic offset over 3 mV | 0.5 |
 | the area over 5000 um2 | 0.3 |
