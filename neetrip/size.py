@@ -1144,7 +1144,7 @@ def _cell(value, form="{:.0f}"):
 
 
 def sizes_table(candidates, variables=VARIABLES):
-    names = [name for variable in variables for name in variable.devices]
+    names = list(dict.fromkeys(name for variable in variables for name in variable.devices))
     lines = ["| candidate | origin | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
     for candidate in candidates:
         by_name = {device.name: device for device in candidate.devices}

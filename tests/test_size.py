@@ -1126,3 +1126,10 @@ def test_a_worker_opens_each_corner_once_and_lazily(monkeypatch):
         for name in names:
             size.corner_tables("tables", name, [4.0])
     assert loads == [(name, True) for name in names]
+
+
+def test_the_sizes_table_names_a_device_of_two_variables_once():
+    candidate = size.Candidate(1, "start", DEVICES, Path("candidate1.yaml"))
+    header = size.sizes_table([candidate])[0].split(" | ")
+    assert header.count("mp_tail") == 1 and header.count("mp_ref") == 1
+    assert len(size.sizes_table([candidate])[2].split(" | ")) == len(header)

@@ -216,7 +216,7 @@ A missing edge is predicted where fb never reaches the switching point, where th
 | trip search | the rising and falling DC searches of the schematic detector deck without mismatch, at every corner: the span swept on a 20 mV grid, then on 5, 1, 0.25 and 0.05 mV grids over the bracket of the crossing found on the grid before, each point solved afresh as in the full sweep, so the crossing is the full sweep's own |
 | mismatch samples | the same searches with the kit's mismatch models, seeds 1 to 40 (`--samples`), at tt_27c and sf_n40c (`--sigma-corners`), for the design and for the four inputs at half width |
 
-In the run of `neetrip equations delay specs/threshold_detector.yaml --extracted build/extracted/threshold_detector.spice --jobs 8` on the sizes of commit c5660ef (study/delay.md, 2,641 CPU seconds of benches), 174 of 187 figures lie within 1.5 times their bench, every systematic offset within 1.5 mV of the trip search, and the sigma within 4 % of the 40 samples (2.72 against 2.64 mV at tt_27c, 2.84 against 2.81 mV at sf_n40c, and 3.79 against 3.86 and 3.88 against 3.96 mV with the half-width pair). The 13 misses are listed in signoff/pending as neetrip:equations:delay_figures: five on the schematic (the 20 mV, 1 GHz case at ss_n40c, predicted without an edge, and three dispersions), which tests/test_threshold_detector_benches.py holds as expected failures, and eight on the extracted cell (the slower third cycle at 200 mV at three corners, and the 20 mV, 1 GHz case at fs_85c, predicted without an edge), which no test holds because CI runs no extracted transient outside the sign-off.
+In the run of `neetrip equations delay specs/threshold_detector.yaml --extracted build/extracted/threshold_detector.spice --jobs 4` at commit 1f0a6bb, on the sizes committed before attempt 4 of doc/optimiser.md (study/delay.md, 1,220 CPU seconds of benches), 180 of 187 figures lie within 1.5 times their bench, every systematic offset within 1.5 mV of the trip search, and the sigma within 4 % of the 40 samples. Every schematic figure lies within, the 20 mV, 1 GHz case at ss_n40c among them (587 ps predicted, the schematic answering in 650 and 639 ps on the first and third crossings). The 7 misses are all on the extracted cell and are listed in signoff/pending as neetrip:equations:delay_figures: the 20 mV, 100 MHz case at tt_27c and sf_n40c, the third cycle at 200 mV and 1 GHz at tt_27c and ss_n40c, which the model runs short by the part of extraction that it leaves out, and the 20 mV, 1 GHz case at ss_n40c with its dispersion, predicted with an edge where the extracted cell gives none. No test holds them, because CI runs no extracted transient outside the sign-off.
 
 tests/test_threshold_detector_benches.py runs the schematic comparison at the four corners on tables reduced in length, the offsets at all 15 corners, the 40 samples at tt_27c and sf_n40c, and the driver's delay at tt_27c and 200 mV, 1 GHz against a hand sum of stage delays from the table currents. tests/test_threshold_detector.py holds the short tests: each judged row a step either side of its bound, the largest delay and dispersion picked in either order, a missing edge in both senses, the kit's threshold sigma and the crossing shift against hand figures, the input node of a resistor-like comparator against its exponential, the converter's lag and fb's coupling to the input node, a driver stage of constant current against its ramp in either sense, a bilinear read of a linear table, and the failures of a missing table, a converter curve of one point, a garbled waveform file, a bench output without a trip point and a garbled case name.
 

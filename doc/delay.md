@@ -19,21 +19,21 @@ The systematic offset is the trip input less vth, from a root search on the same
 | Run | Made |
 |---|---|
 | `neetrip equations delay specs/threshold_detector.yaml --tables build/tables --extracted build/extracted/threshold_detector.spice --bench-corners none --sigma-corners none --jobs 4` on the committed sizes | the equations below at 15 corners on the schematic and the extracted cell, and the targets of the cold corners |
-| `neetrip equations delay specs/threshold_detector.yaml --extracted build/extracted/threshold_detector.spice --jobs 8` on the sizes of commit c5660ef, the same device sizes as the committed ones | study/delay.md, with the equations before the two-node comparator: the delay transients at tt_27c, ss_n40c, sf_n40c and fs_85c on both netlists (20, 50, 100 and 200 mV at 100 MHz, 600 MHz and 1 GHz), the trip search at 15 corners and 40 fixed-seed mismatch samples of the design and of the half-width input pair at tt_27c and sf_n40c, all on the schematic but the extracted transients, and the targets of the cold corners |
+| `neetrip equations delay specs/threshold_detector.yaml --extracted build/extracted/threshold_detector.spice --jobs 4` at commit 1f0a6bb, on the sizes committed before attempt 4 of doc/optimiser.md | study/delay.md: the delay transients at tt_27c, ss_n40c, sf_n40c and fs_85c on both netlists (20, 50, 100 and 200 mV at 100 MHz, 600 MHz and 1 GHz), the trip search at 15 corners and 40 fixed-seed mismatch samples of the design and of the half-width input pair at tt_27c and sf_n40c, all on the schematic but the extracted transients, beside the two-node equations; the benches took 1,220 CPU seconds |
 | the whole sign-off of the committed design | the extracted delay_20mv and dispersion at 15 corners |
 | `signoff extract signoff/threshold_detector.toml threshold_detector` on the layout of commit c5660ef | the extracted netlist, made before the runs above; a later extraction of the same GDS gave the same wiring capacitance on every net, with the supply fragments numbered differently |
 | `neetrip characterise specs/threshold_detector.yaml --finger-width 4,8,2,0.42,1,4.5,5,6,7.2` | the tables, with every finger width of the driver |
 
-The benches took 2,641 CPU seconds and the equations about 20 CPU seconds a corner. The comparisons of the schematic at the four corners are also run by tests/test_threshold_detector_benches.py on tables reduced in length. The waveforms of the model and of the schematic transient at ss_n40c, 20 mV and 1 GHz that this document quotes were printed from the same equations and from the detector testbench's delay deck of that case with cin, fb and d1 to d5 saved.
+The equations take about 0.12 CPU seconds a corner as the sizing search runs them (README, Sizing). The comparisons of the schematic at the four corners are also run by tests/test_threshold_detector_benches.py on tables reduced in length. The waveforms of the model and of the schematic transient at ss_n40c, 20 mV and 1 GHz that this document quotes were printed from the same equations and from the detector testbench's delay deck of that case with cin, fb and d1 to d5 saved.
 
 ## Predictions against the benches
 
-The equations below are compared with the benches of the earlier run. 179 of 187 figures lie within a factor of 1.5 of their bench (an offset also within 1.5 mV), where a missing edge agrees only with a missing edge.
+In the run of study/delay.md, 180 of 187 figures lie within a factor of 1.5 of their bench (an offset also within 1.5 mV), where a missing edge agrees only with a missing edge.
 
 | Figure | Compared | Within | Misses |
 |---|---|---|---|
 | delay, schematic | 80 | 80 | none |
-| delay, extracted | 80 | 73 | tt_27c and sf_n40c at 20 mV and 100 MHz (305 against 488 ps, 336 against 550 ps), the third cycle at 200 mV and 1 GHz (tt_27c 407 against 615 ps, ss_n40c 525 against 806 ps, sf_n40c 478 against 717 ps), and ss_n40c at 20 mV and 1 GHz, predicted 714 ps against no edge on either crossing |
+| delay, extracted | 80 | 74 | tt_27c and sf_n40c at 20 mV and 100 MHz (305 against 488 ps, 336 against 547 ps), the third cycle at 200 mV and 1 GHz (tt_27c 407 against 615 ps, ss_n40c 525 against 804 ps), and ss_n40c at 20 mV and 1 GHz, predicted 714 ps against no edge on either crossing |
 | dispersion, schematic | 4 | 4 | none |
 | dispersion, extracted | 4 | 3 | ss_n40c, 254 ps against no edge |
 | systematic offset | 15 | 15 | none; the largest difference is 1.08 mV (fs_85c, +2.95 against +1.87 mV) |

@@ -60,17 +60,20 @@ Each simulated figure is compared with the equations at the same point: delay_20
 
 ## Runs
 
-Three recorded attempts were made on this machine's 8 cores, each from the committed sizes, so each confirmed the start again as its first candidate with the same figures. Each attempt's report is committed under study/size/ as the command wrote it (build/size/report.md), with the sizes of every candidate, the verdicts, every prediction beside its simulation and the corrections.
+Four recorded attempts were made on this machine's 8 cores, each from the sizes committed at the time, so each confirmed the start again as its first candidate with the same figures. Each attempt's report is committed under study/size/ as the command wrote it (build/size/report.md), with the sizes of every candidate, the verdicts, every prediction beside its simulation and the corrections.
 
 | Attempt | Command | Differs by |
 |---|---|---|
 | 1 | `neetrip size specs/threshold_detector.yaml --candidates 4 --generations 5` | the defaults; each search started from the last candidate, and no charge correction was learnt (both changed after this run, see below) |
 | 2 | `neetrip size specs/threshold_detector.yaml --candidates 2 --generations 5 --variables wide --stop-excess 1 --jobs 4` | twice the finger range of the converter and the first driver stage, and a point scored on until its excess passes 1 |
 | 3 | `neetrip size specs/threshold_detector.yaml --candidates 2 --generations 5 --margin delay_20mv_ps=0.1 --margin dispersion_ps=0.1 --stop-excess 1 --jobs 4` | half the margin on delay and dispersion, and the scoring of attempt 2 |
+| 4 | `neetrip size specs/threshold_detector.yaml` | the defaults of commit 1f0a6bb: every point scored at all 15 corners, the compiled equations with the two-node delay model of doc/delay.md, the lengths of the tails and inputs among the variables, 3 candidates, 3 x 18 members and 12 generations |
 
 Attempts 2 and 3 ran side by side with four processes each, beside a test run of the project, so their wall times are loaded ones: attempt 1 took 1,490 s of wall time and 10,536 CPU seconds, attempt 2 2,890 s and 9,716 CPU seconds, and attempt 3 3,143 s and 8,497 CPU seconds. The equations of one candidate at 15 corners took 30.0 s of wall time and 207.7 CPU seconds in attempt 1, the only one that ran alone.
 
-The code that made attempt 1 differed from the committed code in four ways: each search started from the last candidate instead of the best confirmed one, no charge factor was learnt, a point that met the first held corner would have stopped the search with an error (no point did), and a testbench run that failed stopped the whole run. Attempts 2 and 3 ran on the committed code. An earlier try of attempt 2 stopped when its process pool ran the machine out of memory (every worker kept the tables of all 15 corners), and a first try before it stopped on a testbench run that failed at sf_n40c and 1.0 V; both are mended, and neither try is counted.
+Attempt 4 ran alone on the 8 cores and took 903 s of wall time and 6,834 CPU seconds (15.1 minutes under `/usr/bin/time`, 0.93 GB at the largest process). The equations of the start at 15 corners on the schematic took 2.1 s of wall time and 7.1 CPU seconds in its pool, which includes each worker's first reading of its tables. Attempts 2 and 3 were run with the `--stop-excess` option, which scored a point corner by corner and stopped at the first corner whose excess passed it; the option was removed before attempt 4.
+
+The code that made attempt 1 differed from the code of attempts 2 and 3 in four ways: each search started from the last candidate instead of the best confirmed one, no charge factor was learnt, a point that met the first held corner would have stopped the search with an error (no point did), and a testbench run that failed stopped the whole run. Attempts 2 and 3 ran on the committed code. An earlier try of attempt 2 stopped when its process pool ran the machine out of memory (every worker kept the tables of all 15 corners), and a first try before it stopped on a testbench run that failed at sf_n40c and 1.0 V; both are mended, and neither try is counted.
 
 ### Candidates
 
@@ -82,10 +85,17 @@ Every candidate's predicted and simulated figures, corner by corner and on both 
 | 1, 2 (3 and 4 repeated it) | inputs 64/68 um and 36 um, tails 152/120 um, feedback inverter 24/4 um, followers 1/0.42 um, feedback nfet 0.25 um long, feedback pfet 2 um, mn_drv1 12 um, mp_drv2 13.5 um | 41 | 5 | no edge at all three | 2.297 mA | -29.3 to -9.1 mV | 1.92 to 2.50 mV |
 | 2, 2 | inputs 28/32 um and 48 um, tails 80/296 um, feedback inverter 28/8 um, followers 1/0.42 um, feedback pfet 2 um, mn_drv1 28 um, mp_drv2 13.5 um, mn_drv2 8 um | 46 | 3 | no edge at all three | 1.799 mA | -39.8 to -11.0 mV | 1.91 to 3.03 mV |
 | 3, 2 | inputs 24/28 um and 28 um, tails 88/104 um, feedback inverter 24/4 um, mn_follow 1 um, mn_drv1 12 um, mn_drv2 12 um | 38 | 6 | no edge, no edge, 0.575 ns | 1.451 mA | -38.6 to -8.9 mV | 2.37 to 3.57 mV |
+| 4, 2 | pmos inputs 60/64 um, nmos inputs 16 um at 0.3 um long, mp_tail 64/0.18 um, mn_tail 72/0.5 um, mp_inv 24 um, followers 1/0.42 um, first stage 8/8 um, second stage 13.5/8 um | 2 | 15 | no edge, 0.904 ns, 0.692 ns | 1.239 mA | -13.5 to -2.7 mV | 1.68 to 2.04 mV |
+| 4, 3 | pmos inputs 56/60 um, nmos inputs 20 um, tails as candidate 2, mp_drv2 18 um, mn_feedback 0.25 um long, mp_feedback 2 um, first stage 8/8 um, mn_drv2 8 um | 4 | 15 | no edge, 0.912 ns, 0.649 ns | 1.239 mA | -14.1 to -3.3 mV | 2.41 to 2.69 mV |
 
 The start misses delay_20mv and dispersion at ss_n40c after extraction and holds its trip point only 5.5 mV above the common mode at sf_n40c (a systematic offset of -14.5 mV) against three sigmas of 8.4 mV. Every searched candidate moved the systematic offset further below vth at every corner, so that the trip point fell below the common mode at most corners and their transients were flagged (the output high at rest). The search never scored those corners: no point met ss_n40c, so the scoring stopped there, and the trip point's constraint at the other corners never entered the score. The best confirmed candidate of every attempt is therefore the start, and the committed sizes carry the record of the start's confirmation in attempt 3.
 
+In attempt 4 the search scored every corner, and both searched candidates kept the trip point above the common mode at every corner with no flagged transient. Candidate 2 holds the trip point 6.5 mV above the common mode at sf_n40c (a systematic offset of -13.5 mV) against three sigmas of 6.1 mV (2.04 mV from 40 samples), so its only misses are delay_20mv and dispersion at ss_n40c after extraction. It draws 1.239 mA at ff_85c against the start's 1.865 mA, because its tails saturate there (mn_tail 0.5 um long), and 0.153 against 0.160 mA at ss_n40c. Its longer nmos inputs lower the offset sigma from 2.58 to 2.81 mV to 1.68 to 2.04 mV. Its extracted sf_n40c delay rises from 0.847 to 0.904 ns and its fs_85c delay falls from 0.908 to 0.692 ns, and its layout grows from 1,809 to 1,891 um2. Candidate 3 met the trip point's constraint on the equations but not in simulation at sf_n40c, and missed the schematic's dispersion with its margin there.
+
 ### Predictions against the confirmation
+
+In attempt 4, on the two-node delay model, the schematic's 20 mV delay lay 0.96 to 1.17 times the prediction over the three candidates and 15 corners, its dispersion 0.84 to 1.35 times, the supply current 0.960 to 1.055 times and the offset sigma 0.894 to 1.019 times. The extracted 20 mV delay at sf_n40c and fs_85c lay 1.29 to 1.47 times the prediction, the part of extraction that the model leaves out (doc/delay.md). At ss_n40c the equations predict an extracted edge (756 to 794 ps) where none of the three layouts gives one. The text below this paragraph is that of attempts 1 to 3, on the delay model they used.
+
 
 On the start the equations predicted the supply current within 4 % at every corner (0.960 to 1.040 of the simulation), the systematic offset within 0.4 mV, and the offset sigma within 3 % (the simulation 0.972 to 1.012 times the prediction). The schematic's 20 mV delay lay 0.76 to 1.03 times the prediction where both have an edge. The dispersion, a difference of two delays, lay 0.29 (fs_27c) to 1.52 (tt_27c) times it. At ss_n40c the equations predict no 20 mV edge at 1 GHz on either netlist, where the schematic answers in 701 ps, so no factor is learnt there. After the last candidate of attempt 3 the charge factors lie between 0.50 (fs_85c, on the extracted cell, where the equations without a correction predict no 20 mV edge) and 1.72 (tt_n40c). They are largest where the equations' stored charge barely reaches the trip charge, the same cases that doc/delay.md lists as the model's misses.
 
