@@ -105,7 +105,7 @@ At ss_n40c the 20 mV sine at 1 GHz gives the extracted cell no output edge, and 
 
 doc/delay.md puts the need at about 1.5 times the converter's current past rest at ss_n40c after extraction. Scaled into ff_85c that is about 2.1 mA for the converter alone, so with the comparator's 0.48 mA the supply current would reach about 2.6 mA against the 2 mA bound. Candidate 2 of attempt 1 shows the same trade in simulation: with inputs of 64, 68 and 36 um it drew 1.47 times the start's current at ss_n40c (0.235 mA) and still gave the extracted cell no 20 mV edge at 1 GHz there, while ff_85c drew 2.30 mA, and its larger and more unequal inputs moved the systematic offset to -12.5 to -29.3 mV, so the trip fell below the common mode at 11 corners and those transients were flagged. The remaining knobs lower the charge that the trip needs (the input node's and fb's capacitance, and the parking distance), and they are bounded by the comparator's own devices and by the wiring of the extracted cell (18.5 fF on cin and 12.3 fF on fb).
 
-Within the self-biased Bazes converter with nfet_01v8 and pfet_01v8 at a 0.9 V common mode, and the 2 mA bound at ff_85c, the three attempts found no sizing that gives ss_n40c its extracted edge. The remedies lie outside this sizing: a bias whose current does not follow the input devices' thresholds over the corners, or a comparator form with more gain ahead of the first driver stage, such as Tang and Pun's three-inverter loop, whose uncompensated forms oscillated in the trials (doc/current_comparator.md). Neither was tried here, and the row stands unmet with its best figure.
+Attempt 4 moved the other way: its candidate 2 lets the tails saturate at ff_85c, which brings that corner's supply current from 1.865 to 1.239 mA, but at ss_n40c it draws 0.153 mA and its extracted cell still gives no 20 mV edge at 1 GHz, because the search cannot see that corner's miss (Known weaknesses). Within the self-biased Bazes converter with nfet_01v8 and pfet_01v8 at a 0.9 V common mode, and the 2 mA bound at ff_85c, the four attempts found no sizing that gives ss_n40c its extracted edge. The remedies lie outside this sizing: a bias whose current does not follow the input devices' thresholds over the corners, or a comparator form with more gain ahead of the first driver stage, such as Tang and Pun's three-inverter loop, whose uncompensated forms oscillated in the trials (doc/current_comparator.md). Neither was tried here, and the row stands unmet with its best figure.
 
 ## half_input_pair
 
@@ -113,6 +113,7 @@ The committed sizes are unchanged, so the fault stays uncaught: in the whole sig
 
 ## Known weaknesses of the search
 
-- The scoring stops at the first held corner whose excess passes `--stop-excess`, and ss_n40c comes first. A point that fails ss_n40c is never scored at the other corners, so the search traded the trip point at every other corner for a smaller shortfall at ss_n40c, and the confirmations then failed there.
-- Scoring a corner in place of leaving it unscored counts its excess instead of 1, so a point that meets the first corner and fails the second by more than the first's excess plus one can score worse than a point that fails the first.
-- The equations predict no 20 mV edge at 1 GHz at ss_n40c on either netlist, where the schematic answers, so that corner teaches no correction, and its shortfall alone steers the search.
+- The equations predict an extracted 20 mV, 1 GHz edge at ss_n40c (756 to 794 ps in attempt 4) where no layout gives one, so that corner's binding misses are invisible to the search. The charge factor that a confirmation teaches there is none, because the transient has no edge, and only the raised margin remains.
+- The extracted prediction runs 0.69 to 0.77 times the whole sign-off's delay at the corners that answer. The charge factors learnt from the three extracted corners correct those corners, but the other twelve learn theirs from the schematic, so their extracted delays stay optimistic in the search.
+- The trip point's constraint uses the equations' sigma and the systematic offset with the shift learnt from the last confirmation. Candidate 3 of attempt 4 met it on the equations and missed it in simulation at sf_n40c by less than 1 mV.
+- The second search of attempt 4 set out from candidate 2 and returned a point with more misses. With three candidates a run confirms two searched points, and a longer run was not tried.
