@@ -90,7 +90,7 @@ Every candidate's predicted and simulated figures, corner by corner and on both 
 
 The start misses delay_20mv and dispersion at ss_n40c after extraction and holds its trip point only 5.5 mV above the common mode at sf_n40c (a systematic offset of -14.5 mV) against three sigmas of 8.4 mV. Every searched candidate moved the systematic offset further below vth at every corner, so that the trip point fell below the common mode at most corners and their transients were flagged (the output high at rest). The search never scored those corners: no point met ss_n40c, so the scoring stopped there, and the trip point's constraint at the other corners never entered the score. The best confirmed candidate of every attempt is therefore the start, and the committed sizes carry the record of the start's confirmation in attempt 3.
 
-In attempt 4 the search scored every corner, and both searched candidates kept the trip point above the common mode at every corner with no flagged transient. Candidate 2 holds the trip point 6.5 mV above the common mode at sf_n40c (a systematic offset of -13.5 mV) against three sigmas of 6.1 mV (2.04 mV from 40 samples), so its only misses are delay_20mv and dispersion at ss_n40c after extraction. It draws 1.239 mA at ff_85c against the start's 1.865 mA, because its tails saturate there (mn_tail 0.5 um long), and 0.153 against 0.160 mA at ss_n40c. Its longer nmos inputs lower the offset sigma from 2.58 to 2.81 mV to 1.68 to 2.04 mV. Its extracted sf_n40c delay rises from 0.847 to 0.904 ns and its fs_85c delay falls from 0.908 to 0.692 ns, and its layout grows from 1,809 to 1,891 um2. Candidate 3 met the trip point's constraint on the equations but not in simulation at sf_n40c, and missed the schematic's dispersion with its margin there.
+In attempt 4 the search scored every corner, and both searched candidates kept the trip point above the common mode at every corner with no flagged transient. Candidate 2 holds the trip point 6.5 mV above the common mode at sf_n40c (a systematic offset of -13.5 mV) against three sigmas of 6.1 mV (2.04 mV from 40 samples), so its only misses are delay_20mv and dispersion at ss_n40c after extraction. It draws 1.239 mA at ff_85c against the start's 1.865 mA, because its tails saturate there (mn_tail 0.5 um long), and 0.153 against 0.160 mA at ss_n40c. Its longer nmos inputs lower the offset sigma from 2.58 to 2.81 mV to 1.68 to 2.04 mV. Its extracted sf_n40c delay rises from 0.847 to 0.904 ns and its fs_85c delay falls from 0.908 to 0.692 ns, and its layout grows from 1,809 to 1,891 um2. Candidate 2's sizes file is kept as study/size/attempt4_candidate2.yaml. It is not the committed sizes yet (signoff/pending, neetrip:optimiser:attempt4_candidate). Candidate 3 met the trip point's constraint on the equations but not in simulation at sf_n40c, and missed the schematic's dispersion with its margin there.
 
 ### Predictions against the confirmation
 
