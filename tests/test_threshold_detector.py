@@ -370,20 +370,24 @@ def test_a_driver_stage_that_is_not_an_inverter_fails(terminal):
         detector.driver_stages(broken)
 
 
+def kernel_bilinear(grid, tables, first, second):
+    return np.array([kernel._bilinear(grid, table, a, b) for table, a, b in zip(tables, first, second)])
+
+
 def test_bilinear_is_exact_on_a_linear_table():
     grid = np.linspace(0.0, 1.8, 7)
     rows, columns = np.meshgrid(grid, grid, indexing="ij")
     tables = np.stack([0.3 + 2.0 * rows - 0.5 * columns, -1.0 * rows + 4.0 * columns])
     first, second = np.array([0.41, 1.23]), np.array([1.07, 0.08])
     expected = [0.3 + 2.0 * 0.41 - 0.5 * 1.07, -1.0 * 1.23 + 4.0 * 0.08]
-    assert detector.bilinear(grid, tables, first, second) == pytest.approx(expected, abs=1e-12)
+    assert kernel_bilinear(grid, tables, first, second) == pytest.approx(expected, abs=1e-12)
 
 
 def test_bilinear_clamps_to_the_edge_of_the_grid():
     grid = np.linspace(0.0, 1.8, 7)
     rows, columns = np.meshgrid(grid, grid, indexing="ij")
     tables = np.stack([0.3 + 2.0 * rows - 0.5 * columns])
-    beyond = detector.bilinear(grid, tables, np.array([2.5]), np.array([-0.4]))
+    beyond = kernel_bilinear(grid, tables, np.array([2.5]), np.array([-0.4]))
     assert beyond == pytest.approx([0.3 + 2.0 * 1.8])
 
 

@@ -772,7 +772,7 @@ def _curves(table, kind, length):
 class Bound:
     """A device list bound to one corner's tables: the arrays that every kernel reads, and the net numbers."""
 
-    def __init__(self, tables, devices, shifts=None):
+    def __init__(self, tables, devices):
         from . import current_comparator as cc
         self.devices = list(devices)
         nets = list(NETS)
@@ -796,7 +796,7 @@ class Bound:
                 slopes.append(slope)
             numbers[position] = [keys[key], device.nf] + [self.nets[net] for net in
                                                           (device.drain, device.gate, device.source, device.bulk)]
-            values[position] = [1.0 if device.kind == "nfet" else -1.0, (shifts or {}).get(device.name, 0.0)]
+            values[position] = [1.0 if device.kind == "nfet" else -1.0, 0.0]
         names = [device.name for device in self.devices]
         groups = [[index for index, device in enumerate(self.devices) if device.stage == "vi"],
                   [names.index(name) for name in cc.COMPARATOR if name in names],
@@ -848,17 +848,15 @@ class Bound:
 
 
 def bind(tables, devices):
-    """The binding of a device list to a corner's tables (or to shifted tables), kept on the tables."""
-    shifts = getattr(tables, "shifts", None)
-    base = tables.tables if shifts is not None else tables
-    cache = base.__dict__.setdefault("_bound", {})
+    """The binding of a device list to a corner's tables, kept on the tables."""
+    cache = tables.__dict__.setdefault("_bound", {})
     key = tuple(devices)
     bound = cache.get(key)
     if bound is None:
         if len(cache) > 24:
             cache.clear()
-        bound = cache[key] = Bound(base, devices)
-    return bound.shifted(shifts) if shifts else bound
+        bound = cache[key] = Bound(tables, devices)
+    return bound
 
 
 def check(status, what):

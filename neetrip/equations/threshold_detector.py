@@ -53,34 +53,6 @@ def threshold_sigma(device):
     return sigma
 
 
-class ShiftedTable:
-    """A table read with the gate drive of one device lowered by a threshold shift."""
-
-    def __init__(self, table, shift):
-        self.table = table
-        self.shift = shift
-
-    def current(self, kind, length, vgs, vds, vsb=0.0, clamp=False):
-        return self.table.current(kind, length, max(vgs - self.shift, 0.0), vds, vsb, clamp)
-
-    def __getattr__(self, name):
-        return getattr(self.table, name)
-
-
-class Shifted:
-    """The tables of a corner with threshold shifts on named devices (V, positive raises the magnitude)."""
-
-    def __init__(self, tables, shifts):
-        self.tables = tables
-        self.shifts = shifts
-        self.corner = tables.corner
-
-    def table(self, device):
-        table = self.tables.table(device)
-        shift = self.shifts.get(device.name, 0.0)
-        return ShiftedTable(table, shift) if shift else table
-
-
 def half_input_pair(devices):
     """The four converter inputs at half width with the same finger count, as the half_input_pair fault draws them."""
     return [replace(device, w=device.w / 2) if device.name in vi.INPUTS else device for device in devices]
@@ -232,20 +204,6 @@ def stage_currents(tables, stages, vdd, grid):
                                         grid) for stage in stages])
 
 
-def bilinear(grid, tables, first, second):
-    """Values of stacked tables over (first, second) on a uniform grid, one point per table."""
-    step = grid[1] - grid[0]
-    first = np.clip(first, grid[0], grid[-1])
-    second = np.clip(second, grid[0], grid[-1])
-    row = np.minimum(((first - grid[0]) / step).astype(int), len(grid) - 2)
-    column = np.minimum(((second - grid[0]) / step).astype(int), len(grid) - 2)
-    across = (first - grid[row]) / step
-    down = (second - grid[column]) / step
-    index = np.arange(len(tables))
-    return ((1 - across) * (1 - down) * tables[index, row, column] + across * (1 - down) * tables[index, row + 1, column]
-            + (1 - across) * down * tables[index, row, column + 1] + across * down * tables[index, row + 1, column + 1])
-
-
 def driver_transient(grid, currents, capacitances, initial, ladder, gate, vdd, stop):
     """The driver chain and the load after a gate waveform (times, values) at the first stage.
 
@@ -385,7 +343,7 @@ def offsets(spec, devices, tables, corner, spread=True, half=True):
     Without spread the sigma and sensitivities are left out (nan and empty), and without half the half-width
     pair, so that a sizing search pays only for what it holds.
     """
-    if not isinstance(tables, (vi.Tables, Shifted)):
+    if not isinstance(tables, vi.Tables):
         tables = vi.Tables(tables, corner.name, offset_widths(devices))
     vcm = spec.conditions.input.common_mode_v
     above = spec.conditions.threshold_above_common_mode_mv * 1e-3

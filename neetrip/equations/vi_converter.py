@@ -5,7 +5,6 @@ import math
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
 
 from .. import characterise, circuit, simulate
 from ..errors import ToolError
@@ -118,18 +117,6 @@ def residual(tables, devices, node, voltages, clamp=False):
         if device.source == node:
             total += current
     return total
-
-
-def root(function, low, high, what):
-    """The root of a function that falls from low to high; the bracket is the supply."""
-    at_low, at_high = function(low), function(high)
-    if at_low < 0 or at_high > 0:
-        raise ToolError(f"{what}: no sign change between {low:g} and {high:g} V ({at_low:.3g} and {at_high:.3g} A)")
-    if at_low == 0:
-        return low
-    if at_high == 0:
-        return high
-    return brentq(function, low, high, xtol=1e-9, rtol=1e-12, maxiter=200)
 
 
 @dataclass
