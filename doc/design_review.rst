@@ -119,7 +119,7 @@ The table lists the findings DR-1 to DR-17 of the design review of the threshold
 Second review cases
 -------------------
 
-Three cases came from a second reading of the architecture and the specification. Each was simulated on the schematic of the trial sizes with ``neetrip study``, whose reports are study/common_mode.md (15 corners at 0.6, 0.9 and 1.0 V of common mode, no mismatch) and study/mismatch.md (8 fixed seeds at tt_27c, ss_n40c and sf_n40c, at 0.9 V), as they stood before commit c5660ef. Both reports were regenerated for the comparator resized at that commit, and the rows in signoff/pending carry their new figures. A flagged transient reads 3 ns.
+Cases 1 to 3 came from a second reading of the architecture and the specification. Each was simulated on the schematic of the trial sizes with ``neetrip study``, whose reports are study/common_mode.md (15 corners at 0.6, 0.9 and 1.0 V of common mode, no mismatch) and study/mismatch.md (8 fixed seeds at tt_27c, ss_n40c and sf_n40c, at 0.9 V), as they stood before commit c5660ef. Both reports were regenerated for the comparator resized at that commit, and the rows in signoff/pending carry their new figures. A flagged transient reads 3 ns.
 
 .. list-table::
    :header-rows: 1
@@ -144,6 +144,11 @@ Three cases came from a second reading of the architecture and the specification
      - The supply current is taken 100 mV from the threshold, while at the idle input (20 mV below vth) the driver's first stages can draw crowbar current.
      - The mechanism is there but small in this design. At 0.9 V the idle and the 20 mV-above currents are at most 1.614 mA (ff_85c), under the 1.710 mA taken 100 mV above vth. At 1.0 V and sf_n40c the idle current (0.134 mA) exceeds both 100 mV figures (0.071 mA and 0.070 mA). The rule stands: the detector bench reports the current at all four inputs and the row takes the largest.
      - none, the row was removed when the detector testbench came to print static_current_ma at all four inputs (the CI run of commit b40b210: 1.458 mA idle and 1.522 mA 100 mV above vth at ff_85c)
+     - closed
+   * - 4
+     - The README claimed more supply, supply network, pulse width and common mode than the benches hold.
+     - It holds on the extracted cell with the thesis load, outside the project's benches (README, Design and Sign-off figures).
+     - none
      - closed
 
 Input-stage review

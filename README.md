@@ -10,6 +10,8 @@ The cell is drawn flat and contains three stages.
 2. A current comparator of the Traff type with resistive feedback. An NMOS and a PMOS source follower in push-pull hold the input node and are driven from it through the feedback inverter. An always-on MOS device from the feedback inverter's output back to the input node holds that node at the inverter's switching point at rest.
 3. A tapered inverter driver into the load of the thesis testbench (table 5.1), which is a 1 nH bond wire, a 4 mm trace and a 2.5 pF switch input. The driver sees about 3.75 pF behind 1.5 nH. The load is placed in the testbenches and never in the cell.
 
+Every figure is for vdd and vss held ideal at the cell's pins, with vin and vth referenced to vss. The driver's load current returns through the same pins as the input stage. With 1 nH bond wires on vdd and vss and 100 pF of on-chip decoupling, the cell fails to toggle at 500 MHz when vin and vth are referenced to the board, and misses 20 mV edges at fs_85c when they are referenced to vss.
+
 Only `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` are used, at vdd = 1.8 V. The schematic is a flat SPICE netlist with one line per device giving the total width and the finger count.
 
 The threshold drives the inverter that sets vbias, and the signal drives the inverter whose current goes to the comparator. With the signal on the bias inverter the tails would have to move before the output current could, which the starting designs found slower and more dispersive. The always-on feedback pair (an nfet of 0.42/0.3 um with its gate at vdd beside a pfet of 1/0.15 um with its gate at vss) holds the comparator input at the feedback inverter's switching point at rest, so a small overdrive does not have to slew that node off a follower's conduction edge. The pfet carries the current where the nfet alone is nearly off (fs corners).
@@ -18,11 +20,13 @@ The sizes in designs/threshold_detector/sizes.yaml were chosen without the optim
 
 | Port | Direction | Function |
 |---|---|---|
-| vin | input | signal, common mode 0.6 V to 1.0 V (0.9 V in every testbench) |
+| vin | input | signal, common mode 0.9 V; at 0.6 V and 1.0 V the rows are not met (signoff/pending, neetrip:design:common_mode_range) |
 | vth | input | threshold, a DC voltage |
 | out | output | high while vin is above vth |
 | vdd | supply | 1.8 V |
 | vss | supply | ground and substrate tie |
+
+The sign-off judges the rows at vdd = 1.8 V only, and no supply tolerance is claimed: at 1.71 V the output of sf_n40c sits high at rest, and at 1.89 V fs_85c gives no edge for 20 mV at 1 GHz and ff_85c draws more than 2 mA.
 
 ## Build and test
 
@@ -329,6 +333,8 @@ Every figure below comes from the whole sign-off run of commit c5660ef (`make up
 | toggle_1ghz (stretch) | 1 | 0 | fs_85c | missed at 1 corner |
 | energy_per_decision (stretch) | at most 2.8 pJ | 1.76 pJ | fs_85c | met |
 | systematic_offset (stretch) | -3 mV to 3 mV | -14.6 mV | sf_n40c | missed at 14 corners |
+
+The delay rows are for sines from rest. A single pulse 20 mV past vth that stays above it for less time than the 20 mV sine at 1 GHz can be missed, as at ss_n40c, ss_27c and fs_85c.
 
 A delay that reads 3 ns is a missing output edge in its 3 ns window, and it also sets the dispersion of its corner. The one missing edge is the 20 mV case at 1 GHz at ss_n40c, which the schematic answers (study/comparator/inv2_stage_4_4_small_followers_study.md). Against the whole sign-off run of commit 2c9a241, with the comparator before the trial of doc/current_comparator.md (feedback inverter 8/4 um, followers 2/4 um, first driver stage 4/2 um), sf_n40c gained its 1 GHz edge, fs_85c's dispersion fell from 451.8 to 368.8 ps, ss_n40c and ss_27c now toggle at 1 GHz and fs_85c no longer does, the largest offset sigma fell from 3.582 to 2.962 mV, the largest static current rose from 1.482 to 1.647 mA (ff_85c), and the systematic offset at sf_n40c moved from -10.26 to -14.6 mV.
 
