@@ -154,7 +154,7 @@ Cases 1 to 3 came from a second reading of the architecture and the specificatio
 Input-stage review
 ------------------
 
-The NMOS load pair of doc/vi_converter.md (mn_ref_load 16/1 um on vbias and mn_sig_load 19/1 um on cin, gates on vbias, in study/input_stage/nmos_loads.yaml) was reviewed by a reader who had no part in it. The reviewer worked the cases on the schematic with ``neetrip study`` and with decks of its own that were kept outside the project, and those reproduced the study's figures at ss_n40c and ff_85c exactly. The mismatch runs used ``neetrip study specs/threshold_detector.yaml --sizes study/input_stage/nmos_loads.yaml --corners ss_n40c,sf_n40c --vcm 0.6,0.9 --seeds 1-8``. Not run: 40-sample offset sigma, any fault, any layout or extracted netlist, the impedance and stability benches, a supply-ramp start-up and mismatch at ff_85c.
+A reader who had no part in the NMOS load pair of doc/vi_converter.md (mn_ref_load 16/1 um on vbias and mn_sig_load 19/1 um on cin, gates on vbias, in study/input_stage/nmos_loads.yaml) worked the cases below on it, on the schematic with ``neetrip study`` and with decks of its own that were kept outside the project, and those reproduced the study's figures at ss_n40c and ff_85c exactly. The mismatch runs used ``neetrip study specs/threshold_detector.yaml --sizes study/input_stage/nmos_loads.yaml --corners ss_n40c,sf_n40c --vcm 0.6,0.9 --seeds 1-8``. Not run: 40-sample offset sigma, any fault, any layout or extracted netlist, the impedance and stability benches, a supply-ramp start-up and mismatch at ff_85c.
 
 .. list-table::
    :header-rows: 1
